@@ -1,0 +1,41 @@
+# verdigris-dac build
+PDK ?= ihp-sg13g2
+export PDK
+PYTHON ?= python3
+
+CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
+XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
+
+.PHONY: all netlists stimuli test meas-test signoff clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+build/stimuli/%.inc: tools/stimuli.py
+	$(PYTHON) tools/stimuli.py $* --folder build/stimuli
+
+xschem/dac_array.sch: tools/dac_array.py tools/schematic.py
+	$(PYTHON) tools/dac_array.py $@
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
+	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@ $(HOME)/.xschem
+
+meas-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/verdigris.toml
+
+test: all meas-test signoff
+
+clean:
+	rm -rf build

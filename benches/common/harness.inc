@@ -1,0 +1,30 @@
+* bench harness: supplies, reference, clock, load and the macro
+* the deck sets period, duty and ripple before including this file
+
+* supplies through 0.5 ohm and 1 nH
+vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple} 5meg)
+rvdda vdda_src vdda_l 0.5
+lvdda vdda_l vdda 1n
+vvdds vdds_src 0 dc {vdds} sin({vdds} {ripple} 5meg)
+rvdds vdds_src vdds_l 0.5
+lvdds vdds_l vdds 1n
+rvss 0 vss_l 0.5
+lvss vss_l vss 1n
+
+* reference through 50 ohm
+vvref vref_src 0 0.6
+rvref vref_src vref 50
+
+* clock through 50 ohm, 100 ps edges, rising at t = 0
+vclk clk_src 0 pulse(0 {vdds} 0 100p 100p {duty*period-100p} {period})
+rclk clk_src clk 50
+
+* load: 2 pF and 5 kohm to 0.6 V
+cload out 0 2p
+rload out vmid 5k
+vmid vmid 0 0.6
+
+xdut vdda vdds vss vref clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dx ofs9 ofs8 ofs7 ofs6 swap cal az strobe
++ trim9_4 trim9_3 trim9_2 trim9_1 trim9_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
++ trim7_4 trim7_3 trim7_2 trim7_1 trim7_0 trim6_4 trim6_3 trim6_2 trim6_1 trim6_0
++ cmp out verdigris_dac

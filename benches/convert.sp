@@ -1,0 +1,15 @@
+* convert: staircase of 9 codes held 3 periods each, then 511 and 512 held 8 periods each
+.param period=50n duty=0.5 ripple=0
+.include common/harness.inc
+.include ../build/stimuli/convert.inc
+.include ../spice/verdigris_dac.spice
+
+.option method=gear reltol=1e-4
+.tran 1n {(stimulus_periods+1)*period}
+
+.control
+save v(out)
+run
+wrdata out.txt v(out)
+.endc
+.end

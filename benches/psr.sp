@@ -1,0 +1,15 @@
+* psr: the sine with 20 mV of 5 MHz ripple on vdda and vdds together
+.param period=50n duty=0.5 ripple=20m
+.include common/harness.inc
+.include ../build/stimuli/psr.inc
+.include ../spice/verdigris_dac.spice
+
+.option method=gear reltol=1e-4
+.tran 1n {(stimulus_periods+1)*period}
+
+.control
+save v(out)
+run
+wrdata out.txt v(out)
+.endc
+.end

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Generate xschem/dac_array.sch, the charge-transfer array with its switches."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schematic import Schematic  # noqa: E402
+
+UNIT = dict(w="2u", l="2u")
+# 1.14 x 1.714 um gives half of a 2 x 2 um unit once the perimeter term is counted
+HALF = dict(w="1.14u", l="1.714u")
+TRIM_BITS = (6, 7, 8, 9)
+SHORT = 4
+
+# bottom-plate switch widths in um: vref side (pmos), vss side (nmos)
+REF_WIDTH = {9: 64, 8: 32, 7: 16, 6: 8, 5: 4, 4: 2, 3: 1, 2: 0.5, 1: 0.3, 0: 0.3, "x": 0.3}
+GND_WIDTH = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.3, 2: 0.3, 1: 0.3, 0: 0.3, "x": 0.3}
+
+
+def units(bit):
+    return 2 ** bit - (SHORT if bit in TRIM_BITS else 0)
+
+
+def bottom_switches(sch, key, plate):
+    ref_w, gnd_w = REF_WIDTH[key], GND_WIDTH[key]
+    sch.pmos(f"MR{key}", plate, f"br{key}_n", "vref", b="vref", w=f"{ref_w}u",
+             note=f"to vref: about 300 ohm per 3.2 pF at ss_cold, scaled with the bit")
+    sch.nmos(f"MG{key}", plate, f"bg{key}", "vss", w=f"{gnd_w}u", note="to vss, scaled with the bit")
+    inverter_w = max(0.15, ref_w / 64)
+    sch.pmos(f"MRI{key}p", f"br{key}_n", f"br{key}", "vdds", b="vdds", w=f"{2 * inverter_w:g}u",
+             note="local inverter: about 1 ns into the switch gate")
+    sch.nmos(f"MRI{key}n", f"br{key}_n", f"br{key}", "vss", w=f"{inverter_w:g}u")
+
+
+def trim_switches(sch, bit, index, plate):
+    word = f"trim{bit}_{index}"
+    sch.pmos(f"MTI{bit}_{index}p", f"{word}_n", word, "vdds", b="vdds", w="0.3u")
+    sch.nmos(f"MTI{bit}_{index}n", f"{word}_n", word, "vss", w="0.15u")
+    sch.nmos(f"MTN{bit}_{index}", plate, word, f"b{bit}", w="0.5u", note="static transmission gate")
+    sch.pmos(f"MTP{bit}_{index}", plate, f"{word}_n", f"b{bit}", b="vdds", w="1u")
+    sch.nmos(f"MTG{bit}_{index}", plate, f"{word}_n", "vss", w="0.3u", note="parks an unused trim on vss")
+
+
+def build():
+    sch = Schematic("dac_array", "dac_array: binary MIM array, trims, feedback capacitors and their switches")
+    ports = ["x", "out", "gt", "gx", "gfa", "gfa_r", "gfb", "gfb_r"]
+    ports += [f"br{i}" for i in range(10)] + ["brx"] + [f"bg{i}" for i in range(10)] + ["bgx"]
+    ports += [f"trim{bit}_{index}" for bit in TRIM_BITS for index in range(5)]
+    ports += ["vref", "vdds", "vss"]
+    for port in ports:
+        sch.port(port)
+    sch.text("One instance per unit so that every unit draws its own mismatch; plus plates (top) face T or X.")
+    sch.text("Bits 6 to 9 are drawn 4 units short and their 5-bit trims add 4 units at code 16.")
+
+    # bit units and dummy
+    for bit in range(10):
+        for unit in range(units(bit)):
+            sch.cmim(f"CB{bit}_{unit}", "t", f"b{bit}", **UNIT, note="unit 2 x 2 um, 6.3 fF" if unit == 0 else "")
+        bottom_switches(sch, bit, f"b{bit}")
+        sch.wire_load(f"CWB{bit}", f"b{bit}", c=f"{5 + 0.2 * units(bit):.1f}f", note="bottom net, estimated")
+    sch.cmim("CDUM", "t", "bx", **UNIT, note="dummy unit, an extra LSB for calibration")
+    bottom_switches(sch, "x", "bx")
+
+    # trims: 0.25 as two half units in series, then 0.5, 1, 2, 4 units
+    for bit in TRIM_BITS:
+        sch.cmim(f"CT{bit}_0a", "t", f"tm{bit}", **HALF, note="0.25 unit: two half units in series")
+        sch.cmim(f"CT{bit}_0b", f"tm{bit}", f"tb{bit}_0", **HALF)
+        sch.nmos(f"MTK{bit}", f"tm{bit}", "vss", "vss", w="0.15u",
+                 note="off device: leakage gives the series node its DC level")
+        sch.cmim(f"CT{bit}_1", "t", f"tb{bit}_1", **HALF, note="0.5 unit")
+        for index, count in ((2, 1), (3, 2), (4, 4)):
+            for unit in range(count):
+                sch.cmim(f"CT{bit}_{index}_{unit}", "t", f"tb{bit}_{index}", **UNIT)
+        for index in range(5):
+            trim_switches(sch, bit, index, f"tb{bit}_{index}")
+
+    # feedback capacitors, plate a toward x, plate b toward out
+    for name in ("a", "b"):
+        for unit in range(1024):
+            sch.cmim(f"CF{name}_{unit}", f"f{name}x", f"f{name}o", **UNIT,
+                     note="feedback unit, same cell as the bits" if unit == 0 else "")
+        gate, reset = f"gf{name}", f"gf{name}_r"
+        sch.nmos(f"MF{name}x", f"f{name}x", gate, "x", w="20u", note="joins x: 55 ohm at ss_cold, boosted gate")
+        sch.nmos(f"MF{name}o", f"f{name}o", gate, "out", w="40u", note="joins out: 135 ohm at 0.9 V, ss_cold")
+        sch.nmos(f"MF{name}rx", f"f{name}x", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
+        sch.nmos(f"MF{name}ro", f"f{name}o", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
+
+    # top-plate switches
+    sch.nmos("MST", "t", "gt", "vref", w="20u", note="S_T: 55 ohm at ss_cold, boosted gate")
+    sch.nmos("MSX", "t", "gx", "x", w="20u", note="S_X: 55 ohm at 0.6 V, ss_cold, boosted gate")
+
+    # estimated wire loads
+    sch.wire_load("CWT", "t", c="250f", note="T strips over the array, estimated")
+    sch.wire_load("CWX", "x", c="50f", note="x route to the buffer, estimated")
+    sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
+    for name in ("a", "b"):
+        sch.wire_load(f"CWF{name}x", f"f{name}x", c="60f", note="feedback plate route, estimated")
+        sch.wire_load(f"CWF{name}o", f"f{name}o", c="60f", note="feedback plate route, estimated")
+    return sch
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1] if len(sys.argv) > 1 else "xschem/dac_array.sch")

@@ -1,0 +1,125 @@
+"""Write placed, label-connected xschem schematics for leaf cells.
+
+Each device goes on a grid with a net label on every terminal and its sizing
+reason as a text beside it, so the file opens in xschem and netlists exactly
+like a drawn schematic.
+"""
+import os
+import re
+
+KIT_SYMBOLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/xschem")
+XSCHEM_DEVICES = "/usr/local/share/xschem/xschem_library/devices"
+
+PITCH_X = 360
+PITCH_Y = 160
+ROWS = 12
+
+
+def symbol_pins(symbol):
+    for root in (KIT_SYMBOLS, XSCHEM_DEVICES):
+        path = os.path.join(root, symbol)
+        if os.path.exists(path):
+            break
+    else:
+        raise FileNotFoundError(symbol)
+    pins = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\w+)", line)
+            if match:
+                x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
+                pins.append((match.group(5), (x1 + x2) / 2, (y1 + y2) / 2))
+    return pins
+
+
+MAX_FINGER_UM = 5.0
+
+
+def _microns(text):
+    match = re.fullmatch(r"([0-9.]+)(u?)", str(text))
+    if not match:
+        raise ValueError(f"width {text} is not in um")
+    return float(match.group(1))
+
+
+def _fingers(w, ng):
+    """Split wide devices: the kit's PSP cards lose most of a PMOS's current above 10 um a finger."""
+    if ng == 1 and _microns(w) > MAX_FINGER_UM:
+        return -(-_microns(w) // MAX_FINGER_UM)
+    return ng
+
+
+def _num(value):
+    return f"{value:g}"
+
+
+class Schematic:
+    def __init__(self, name, title=""):
+        self.name = name
+        self.title = title
+        self.ports = []
+        self.devices = []
+        self.lines = []
+        self.label_count = 0
+
+    def port(self, net, direction="inout"):
+        self.ports.append((net, {"in": "ipin.sym", "out": "opin.sym"}.get(direction, "iopin.sym")))
+
+    def device(self, symbol, name, nets, note="", **params):
+        self.devices.append((symbol, name, nets, note, params))
+
+    # kit devices
+    def nmos(self, name, d, g, s, b="vss", w="1u", l="0.13u", ng=1, m=1, note=""):
+        ng = int(_fingers(w, ng))
+        self.device("sg13g2_pr/sg13_lv_nmos.sym", name, {"D": d, "G": g, "S": s, "B": b}, note,
+                    l=l, w=w, ng=ng, m=m, model="sg13_lv_nmos", spiceprefix="X")
+
+    def pmos(self, name, d, g, s, b="vdd", w="1u", l="0.13u", ng=1, m=1, note=""):
+        ng = int(_fingers(w, ng))
+        self.device("sg13g2_pr/sg13_lv_pmos.sym", name, {"D": d, "G": g, "S": s, "B": b}, note,
+                    l=l, w=w, ng=ng, m=m, model="sg13_lv_pmos", spiceprefix="X")
+
+    def cmim(self, name, top, bottom, w="2u", l="2u", m=1, note=""):
+        self.device("sg13g2_pr/cap_cmim.sym", name, {"c0": top, "c1": bottom}, note,
+                    model="cap_cmim", w=w, l=l, m=m, spiceprefix="X")
+
+    def rppd(self, name, plus, minus, w="0.5u", l="5u", b=0, m=1, body="vss", note=""):
+        self.device("sg13g2_pr/rppd.sym", name, {"P": plus, "M": minus}, note,
+                    w=w, l=l, model="rppd", body=body, b=b, m=m, spiceprefix="X")
+
+    def wire_load(self, name, net, ground="vss", c="10f", note="estimated wire load"):
+        self.device("sg13g2_pr/cap_cpara.sym", name, {"c0": net, "c1": ground}, note,
+                    model="cparasitic", C=c, spiceprefix="X")
+
+    def text(self, line):
+        self.lines.append(line)
+
+    def _label(self, x, y, net):
+        self.label_count += 1
+        return f"C {{lab_pin.sym}} {_num(x)} {_num(y)} 0 0 {{name=l{self.label_count} sig_type=std_logic lab={net}}}"
+
+    def render(self):
+        out = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        y0 = -200 - 40 * len(self.lines)
+        if self.title:
+            out.append(f"T {{{self.title}}} 0 {_num(y0 - 60)} 0 0 0.5 0.5 {{}}")
+        for index, line in enumerate(self.lines):
+            out.append(f"T {{{line}}} 0 {_num(y0 + 40 * index)} 0 0 0.3 0.3 {{}}")
+        for index, (net, symbol) in enumerate(self.ports):
+            out.append(f"C {{{symbol}}} -200 {_num(index * 40)} 0 0 {{name=p{index + 1} lab={net}}}")
+        for index, (symbol, name, nets, note, params) in enumerate(self.devices):
+            x = (index // ROWS) * PITCH_X
+            y = (index % ROWS) * PITCH_Y
+            body = " ".join(f"{key}={value}" for key, value in [("name", name)] + list(params.items()))
+            out.append(f"C {{{symbol}}} {_num(x)} {_num(y)} 0 0 {{{body}}}")
+            for pin, px, py in symbol_pins(symbol):
+                if pin not in nets:
+                    raise KeyError(f"{name}: pin {pin} of {symbol} has no net")
+                out.append(self._label(x + px, y + py, nets[pin]))
+            if note:
+                out.append(f"T {{{note}}} {_num(x + 45)} {_num(y + 35)} 0 0 0.2 0.2 {{layer=8}}")
+        return "\n".join(out) + "\n"
+
+    def write(self, path):
+        with open(path, "w") as handle:
+            handle.write(self.render())

@@ -1,0 +1,3 @@
+# verdigris-dac: the kit's settings, then this folder's cells
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

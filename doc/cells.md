@@ -1,0 +1,112 @@
+# Cells and their ports
+
+Every cell is a subcircuit whose ports appear in the order of the tables below. Logic levels are vss and vdds unless a row says otherwise. A boosted gate swings from vss to vref plus vdds, so a switch whose terminals sit near 0.6 V sees a gate-source voltage of about vdds when on and about -0.6 V when off.
+
+## Clock phases
+
+All phases come from dac_clockgen and are full-swing vdds signals, each with its complement (suffix `_b`). Times are taken from the rising clk edge of a 50 ns period at 50 % duty.
+
+| phase | high from | high until | use |
+|---|---|---|---|
+| p1 | 0.5 ns | clk fall + 0.6 ns | code latch transparent, bottom plates at their phase-1 levels, idle feedback capacitor reset |
+| p1e | with p1 | clk fall + 0.2 ns | S_T closed, V+ sampling capacitor on vref |
+| p2 | p1 fall + 0.3 to 1 ns | 2 to 3 ns later | bottom plates move to their phase-3 levels, T floats |
+| p3 | p2 fall + 0.3 to 1 ns | next clk rise + 0.1 ns | S_X closed, the new feedback capacitor joins X |
+
+The gaps between p3 and p1, p1 and p2, and p2 and p3 are 0.3 to 1 ns at every corner.
+
+## dac_clockgen
+
+| port | dir | description |
+|---|---|---|
+| clk | in | 20 MHz clock |
+| p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | out | phases and complements |
+| vdds vss | supply | |
+
+## dac_refdriver
+
+| port | dir | description |
+|---|---|---|
+| p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | in | phases |
+| d0 to d9 | in | code, latched while p1 is high (transparent throughout when cal is high) |
+| dx | in | phase-1 level of the dummy unit |
+| ofs6 to ofs9 | in | phase-3 levels of bits 6 to 9 (bits 0 to 5 and the dummy use 0) |
+| swap | in | exchanges the phase-1 and phase-3 level of every bit |
+| cal | in | calibration mode |
+| az | in | auto-zero, used in calibration |
+| br0 to br9, brx | out | gate of bit i's (and the dummy's) bottom-plate switch to vref, high to close, edges of 1 ns or slower |
+| bg0 to bg9, bgx | out | gate of the same bottom plate's switch to vss, high to close; never high together with br |
+| gt | out | boosted gate of S_T: p1e, off in calibration |
+| gx | out | boosted gate of S_X: p3; in calibration on, except while az and p1 are both high so that its booster recharges |
+| gfa gfb | out | boosted gates that join C_FA (C_FB) to X and out; they swap at the start of p3 and the leaving one opens first |
+| gfa_r gfb_r | out | boosted gates that reset both plates of the idle C_FA (C_FB) to vref during p1; both high in calibration |
+| gaz gaz_b | out | boosted gate of S_AZ and of its dummy: cal and az |
+| gvs | out | boosted gate of the V+ sampling capacitor's switch to vref: p1e, and cal and az |
+| gvh | out | boosted gate of the V+ sharing switch: p2, and cal and az |
+| vref vdds vss | supply | |
+
+Bottom plates take their phase-1 level while p1 is high and their phase-3 level otherwise. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
+
+## dac_array
+
+| port | dir | description |
+|---|---|---|
+| x | inout | buffer's inverting input |
+| out | inout | buffer output |
+| gt gx gfa gfa_r gfb gfb_r | in | boosted switch gates |
+| br0 to br9, brx, bg0 to bg9, bgx | in | bottom-plate switch gates |
+| trim6_0 to trim6_4, ..., trim9_0 to trim9_4 | in | static trim words, LSB first in each group |
+| vref vdds vss | supply | |
+
+## dac_buffer
+
+| port | dir | description |
+|---|---|---|
+| x | in | inverting input |
+| out | out | held output |
+| gaz gaz_b gvs gvh | in | boosted gates of S_AZ, its dummy, and the V+ sampler |
+| vref | in | reference, sampled onto V+ |
+| nbias | in | bias from dac_bias |
+| vdda vss | supply | |
+
+## dac_bias
+
+| port | dir | description |
+|---|---|---|
+| nbias | out | bias for dac_buffer |
+| vdda vss | supply | |
+
+## dac_comparator
+
+| port | dir | description |
+|---|---|---|
+| inp | in | out |
+| inn | in | vref |
+| strobe | in | comparator clock |
+| cmp | out | decision, held by the SR latch until the next strobe |
+| vdda vss | supply | |
+
+## dac_decap
+
+| port | dir | description |
+|---|---|---|
+| vref vdda vdds vss | supply | 20 pF or more on vref, MIM on both rails |
+
+## verdigris_dac
+
+The top level is hand-written SPICE (spice/verdigris_dac.spice). Its ports, in order:
+
+| port | dir | description |
+|---|---|---|
+| vdda | supply | analog rail (buffer, bias, comparator) |
+| vdds | supply | switch-driver rail (clock generator, reference driver, latches) |
+| vss | ground | |
+| vref | in | 0.6 V reference |
+| clk | in | 20 MHz, duty 48 to 52 % |
+| d9 to d0 | in | offset-binary code |
+| dx | in | dummy-unit level, 0 in normal operation |
+| ofs9 to ofs6 | in | phase-3 levels of the MSBs, 1000 in normal operation |
+| swap cal az strobe | in | calibration controls, 0 in normal operation |
+| trim9_4 to trim9_0, trim8_4 to trim8_0, trim7_4 to trim7_0, trim6_4 to trim6_0 | in | trim words, 10000 is nominal |
+| cmp | out | comparator decision |
+| out | out | held output, 0.3 to 0.9 V |
