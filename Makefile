@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlists stimuli test meas-test signoff clean
+.PHONY: all netlists stimuli sine test meas-test signoff clean
 
 all: netlists stimuli
 
@@ -28,6 +28,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 
 build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
+
+sine: all
+	signoff sim signoff/verdigris.toml sfdr --corner tt
 
 meas-test:
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,8 @@
 .include ../build/stimuli/psr.inc
 .include ../spice/verdigris_dac.spice
 
-.option method=gear reltol=1e-4
-.tran 1n {(stimulus_periods+1)*period}
+.option method=gear
+.tran 1n {(stimulus_periods+1)*period} uic
 
 .control
 save v(out)

@@ -55,6 +55,17 @@ def endpoint_errors(rows, every_period=(511, 512)):
     return low, high, errors
 
 
+def hold_drift(rows):
+    """Largest change between the first and the last period of one held code, in volts."""
+    drift, start = 0.0, None
+    for index, (code, level, last) in enumerate(rows):
+        if start is None or rows[index - 1][0] != code:
+            start = level
+        if last:
+            drift = max(drift, abs(level - start))
+    return drift
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
@@ -76,6 +87,7 @@ def main(argv=None):
     print(f"vout_code0_v = {low:.6f}")
     print(f"vout_code1023_v = {high:.6f}")
     print(f"max_error_lsb = {max(abs(error) for error in errors):.4f}")
+    print(f"hold_drift_lsb = {hold_drift(rows) / ((high - low) / FULL_SCALE):.4f}")
     return 0
 
 

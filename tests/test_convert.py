@@ -137,3 +137,16 @@ def test_command_line(tmp_path, capsys):
     garbled.write_text("0 0.3\n1e-9 abc\n")
     assert convert.main([str(garbled), "--codes", str(codes_file(tmp_path, codes)),
                          "--period", "50n", "--sample-offset", "25n"]) == 1
+
+
+@pytest.mark.parametrize("offsets", [(0.0, 2.0), (2.0, 0.0)])
+def test_hold_drift_takes_the_larger_change(offsets):
+    # two holds whose first period is off by 0 and 2 LSB, in both orders
+    codes = [0, 0, 0, 1023, 1023, 1023]
+    rows = []
+    for index, code in enumerate(codes):
+        first = index in (0, 3)
+        level = 0.3 + LSB * code + (offsets[index // 3] * LSB if first else 0.0)
+        last = index in (2, 5)
+        rows.append((code, level, last))
+    assert convert.hold_drift(rows) == pytest.approx(2 * LSB)

@@ -28,3 +28,8 @@ xdut vdda vdds vss vref clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dx ofs9 ofs8 ofs7 ofs6
 + trim9_4 trim9_3 trim9_2 trim9_1 trim9_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + trim7_4 trim7_3 trim7_2 trim7_1 trim7_0 trim6_4 trim6_3 trim6_2 trim6_1 trim6_0
 + cmp out verdigris_dac
+
+* The operating point of the whole circuit does not converge (x floats between capacitors), so the
+* transient starts from zero with uic and the V+ capacitors precharged, as after a long run.
+* The charge of a cap_cmim sits behind its series resistor, on the inner node 1.
+.ic v(xdut.xbuffer.vp)=0.6 v(xdut.xbuffer.xch.1)=0.6 v(xdut.xbuffer.vs)=0.6 v(xdut.xbuffer.xcs.1)=0.6

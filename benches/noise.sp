@@ -1,0 +1,98 @@
+* verdigris-dac: output noise of dac_buffer in transfer and hold
+
+* .noise linearises the circuit with every switch frozen in one phase, so these figures are an
+* estimate for a clocked circuit. The sampled kT/C noise of T, C_F and V+ is not in them.
+
+* supply, reference and bias
+vsupply vdda_src 0 {vdd}
+rsupply vdda_src vdda_l 0.5
+lsupply vdda_l vdda 1n
+vref_src vref_src 0 dc 0.6 ac 1
+rref vref_src vref 50
+vboost boost_src 0 {0.6+vdds}
+rboost boost_src boost 100
+xbias nbias vdda 0 dac_bias
+
+* switch gates, each through 100 ohm
+vgate_f gate_f_src 0 {0.6+vdds}
+rgate_f gate_f_src gate_f 100
+vgate_x gate_x_src 0 {0.6+vdds}
+rgate_x gate_x_src gate_x 100
+
+* buffer with V+ tied to vref through both sampler switches, so their noise is counted
+xbuffer x out 0 boost boost boost vref nbias vdda 0 dac_buffer
+
+* output load
+vload load 0 0.6
+xcload out 0 cap_cmim w=36.5u l=36.5u
+xrload out load 0 rppd w=1u l=19u b=0
+
+* feedback capacitor, parasitic at x, array top plate behind S_X
+xsfo out gate_f cft 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xcf cft cfb cap_cmim w=65.5u l=65.5u
+xsfx cfb gate_f x 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xcx x 0 cap_cmim w=18.2u l=18.2u
+xsx t gate_x x 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xct t 0 cap_cmim w=65.5u l=65.5u
+xctp t 0 cap_cmim w=18.2u l=18.2u
+
+* DC path from out to x, open above a few kHz
+lhold out x 1e6
+
+* a lone rppd (4.9 kohm nominal) to show that the kit's resistors are noisy in .noise
+vcheck check_src 0 dc 0.3 ac 1
+xrcheck check_src check 0 rppd w=1u l=19u b=0
+xccheck check 0 cap_cmim w=10u l=10u
+
+.option method=gear itl1=500 itl6=500
+* the DC solution needs a hint: the loop through the 1 MH inductor is too stiff for gmin stepping
+.nodeset v(out)=0.6 v(x)=0.6
+
+.control
+op
+let vout_op_v = v(out)
+echo "vout_op_v = $&vout_op_v"
+set op_ok = 1
+if abs(vout_op_v - 0.6) > 0.05
+  set op_ok = 0
+end
+
+* resistor check: density at 1 kHz against 4kTR of 4.9 kohm at 300 K (9.0 nV/sqrt(Hz))
+noise v(check) vcheck lin 2 1e3 2e3 1
+setplot noise1
+let rppd_noise_nv = onoise_spectrum[0]*1e9
+let rppd_noise_ratio = rppd_noise_nv/9.0
+echo "rppd_noise_nv = $&rppd_noise_nv"
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+
+* transfer
+noise v(out) vref_src dec 20 1e3 1e7 1
+setplot noise4
+let vn_transfer = onoise_total*1e6
+echo "vn_transfer_uv = $&vn_transfer"
+set vn_transfer = "$&vn_transfer"
+
+* hold
+alter vgate_x dc = 0
+op
+if abs(v(out) - 0.6) > 0.05
+  set op_ok = 0
+end
+noise v(out) vref_src dec 20 1e3 1e7 1
+setplot noise6
+let vn_hold = onoise_total*1e6
+echo "vn_hold_uv = $&vn_hold"
+set vn_hold = "$&vn_hold"
+
+let vn_max = $vn_transfer
+if $vn_hold > vn_max
+  let vn_max = $vn_hold
+end
+if $op_ok = 1
+  echo "vn_uv = $&vn_max"
+else
+  echo "operating point of out outside 0.55 to 0.65 V, vn_uv withheld"
+  quit 1
+end
+.endc
+.end
