@@ -23,6 +23,8 @@ The gaps between p3 and p1, p1 and p2, and p2 and p3 are 0.3 to 1 ns at every co
 | p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | out | phases and complements |
 | vdds vss | supply | |
 
+The gaps and widths are taken at vdds/2. A phase only rises once the previous one has fallen, so the order holds whatever the load. The p2 width comes from an rppd and MIM timer started by the clk fall.
+
 ## dac_refdriver
 
 | port | dir | description |
@@ -46,6 +48,8 @@ The gaps between p3 and p1, p1 and p2, and p2 and p3 are 0.3 to 1 ns at every co
 | vref vdds vss | supply | |
 
 Bottom plates take their phase-1 level while p1 is high and their phase-3 level otherwise. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
+
+br and bg are never above 0.3 V together. The turn-on edge of either gate is about three times slower than its turn-off edge, and every edge is 1 ns or slower (10 to 90 %). A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on. The bootstrap capacitor Cb is ten times the gate load it was sized for (gt and gx 60 fF, gfa and gfb 120 fF, gfa_r and gfb_r 60 fF, the others 10 fF) and at least 200 fF. gaz_b is only boosted after its first low period, so it sits unboosted from power-up until the first az pulse in calibration. The toggle that picks the active feedback capacitor starts in either state.
 
 ## dac_array
 
@@ -85,6 +89,8 @@ Bottom plates take their phase-1 level while p1 is high and their phase-3 level 
 | strobe | in | comparator clock |
 | cmp | out | decision, held by the SR latch until the next strobe |
 | vdda vss | supply | |
+
+cmp is high when inp is above inn. strobe high evaluates and strobe low resets the latch, which the SR latch ignores. A 1 mV decision is on cmp within 2.5 ns of the strobe rise at every corner.
 
 ## dac_decap
 
