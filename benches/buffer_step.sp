@@ -73,7 +73,6 @@ xrfb_o fb_o gfb_r vref 0 sg13_lv_nmos w=10u l=0.13u ng=2
 tran 20p 250n
 
 * final values, taken just before S_X opens at the end of p3
-wrdata /tmp/buf/step_out.txt v(out) v(x)
 meas tran final_rise find v(out) at=149.5n
 meas tran final_fall find v(out) at=199.5n
 meas tran start_rise find v(out) at=128.5n

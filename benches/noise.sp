@@ -45,7 +45,7 @@ xrcheck check_src check 0 rppd w=1u l=19u b=0
 xccheck check 0 cap_cmim w=10u l=10u
 
 .option method=gear itl1=500 itl6=500
-* the DC solution needs a hint: the loop through the 1 MH inductor is too stiff for gmin stepping
+* out and x start at their expected level; gmin stepping alone does not always reach it
 .nodeset v(out)=0.6 v(x)=0.6
 
 .control

@@ -45,7 +45,7 @@ xct t 0 cap_cmim w=65.5u l=65.5u
 xctp t 0 cap_cmim w=18.2u l=18.2u
 
 * S_AZ is copied outside the cell so that the probe can sit in its loop
-xsaz out gate_az xn 0 sg13_lv_nmos w=1u l=0.13u
+xsaz out gate_az xn 0 sg13_lv_nmos w=4u l=0.13u
 
 * loop probe at x (series voltage and shunt current); the inductor gives x its DC level
 lprobe out shift 1e6
@@ -54,7 +54,7 @@ vprobe x xn dc 0 ac 0
 iprobe 0 xn dc 0 ac 0
 
 .option method=gear itl1=500 itl6=500
-* the DC solution needs a hint: the loop through the 1 MH inductor is too stiff for gmin stepping
+* out and x start at their expected level; gmin stepping alone does not always reach it
 .nodeset v(out)=0.6 v(x)=0.6 v(xn)=0.6
 
 .control
@@ -71,6 +71,12 @@ end
 if abs(vx_op - vout_op_v) > 0.001
   set op_ok = 0
 end
+
+* a configuration whose analysis fails keeps this value and fails the row
+set pm_transfer = -999
+set pm_hold = -999
+set pm_az_open = -999
+set pm_az_closed = -999
 
 * transfer
 alter vgate_f dc = $von
@@ -94,7 +100,6 @@ let ti = (i(vprobe) + 1)/(-i(vprobe))
 let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-wrdata /tmp/buf/loop_transfer.txt loop_db loop_ph
 meas ac fc_transfer when loop_db = 0 fall = 1 from = 1e5
 meas ac phase_transfer find loop_ph when loop_db = 0 fall = 1 from = 1e5
 let pm_transfer = 180 + phase_transfer
@@ -125,7 +130,6 @@ let ti = (i(vprobe) + 1)/(-i(vprobe))
 let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-wrdata /tmp/buf/loop_hold.txt loop_db loop_ph
 meas ac fc_hold when loop_db = 0 fall = 1 from = 1e5
 meas ac phase_hold find loop_ph when loop_db = 0 fall = 1 from = 1e5
 let pm_hold = 180 + phase_hold
@@ -156,7 +160,6 @@ let ti = (i(vprobe) + 1)/(-i(vprobe))
 let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-wrdata /tmp/buf/loop_az_open.txt loop_db loop_ph
 meas ac fc_az_open when loop_db = 0 fall = 1 from = 1e5
 meas ac phase_az_open find loop_ph when loop_db = 0 fall = 1 from = 1e5
 let pm_az_open = 180 + phase_az_open
@@ -187,7 +190,6 @@ let ti = (i(vprobe) + 1)/(-i(vprobe))
 let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-wrdata /tmp/buf/loop_az_closed.txt loop_db loop_ph
 meas ac fc_az_closed when loop_db = 0 fall = 1 from = 1e5
 meas ac phase_az_closed find loop_ph when loop_db = 0 fall = 1 from = 1e5
 let pm_az_closed = 180 + phase_az_closed
@@ -254,6 +256,10 @@ if $pm_hold < pm_min
 end
 if $pm_az_open < pm_min
   let pm_min = $pm_az_open
+end
+* auto-zero runs with S_X closed for most of each az clock, so it counts too
+if $pm_az_closed < pm_min
+  let pm_min = $pm_az_closed
 end
 if $op_ok = 1
   echo "pm_deg = $&pm_min"

@@ -70,15 +70,19 @@ br and bg are never above 0.3 V together. The turn-on edge of either gate is abo
 | out | out | held output |
 | gaz gaz_b gvs gvh | in | boosted gates of S_AZ, its dummy, and the V+ sampler |
 | vref | in | reference, sampled onto V+ |
-| nbias | in | bias from dac_bias |
+| nbias | in | gate voltage of the 10 uA unit of dac_bias (an NMOS of 2 um by 1 um); the buffer copies it with fingers of the same size |
 | vdda vss | supply | |
+
+V+ takes vref on Cs while gvs is high and shares it onto Chold while gvh is high. With gvs and gvh high together, V+ is tied to vref. S_AZ joins x to out while gaz is high, and its dummy on x should be driven by gaz_b, the complement, with the same edges.
 
 ## dac_bias
 
 | port | dir | description |
 |---|---|---|
-| nbias | out | bias for dac_buffer |
+| nbias | out | gate voltage of a diode-connected 2 um by 1 um NMOS carrying the 10 uA unit at tt (about 6 uA at ss_cold and 16 uA at ff_hot) |
 | vdda vss | supply | |
+
+nbias drives gates only. A cell that takes a current from it copies the 2 um by 1 um NMOS finger.
 
 ## dac_comparator
 

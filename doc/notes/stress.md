@@ -4,9 +4,9 @@ The oxide limit of the sg13_lv devices is 1.65 V. Every device in the macro must
 
 ## The testbench
 
-benches/stress.sp runs the whole circuit on the sfdr stimulus (build/stimuli/sfdr.inc, 5 cycles in 64 points at -0.5 dBFS, trims at mid-code) with the common harness. The transient only stores the last 10 periods (2.95 to 3.45 us). These hold the codes 974, 853, 652, 417, 205, 65, 31, 110 and 284, so both ends of the range (the whole record runs from 29 to 994) and the steepest steps of the sine are covered.
+The check rides on the sfdr testbench (benches/sfdr.sp), so the sine is simulated once for SFDR, power and stress. The deck stores the MOSFET terminal nets over the whole run, and the script judges the 64 periods of the record after the four warm-up periods (from 250 ns), whose codes run from 29 to 994 and include the steepest steps of the sine.
 
-Saving every node would be too much data. The MIM and poly cells of the kit each add inner nodes, and the whole circuit has about 3,600 nodes against some 420 MOSFET terminal nets. So the deck first calls `meas/stress.py --saves` on the run's own netlist (run.sp and cells.spice in the run folder), which writes an ngspice script that puts every MOSFET terminal net in the variable `stress_nets`. The deck sources it and runs `save $stress_nets`. A `save` inside a sourced script does not reach the circuit, which is why the list travels in a variable. If the script fails, the deck stops before the transient instead of storing everything. The record is written as `stress.raw` (binary ngspice raw) in the run folder.
+Saving every node would be too much data. The MIM and poly cells of the kit each add inner nodes, and the whole circuit has about 3,600 nodes against some 420 MOSFET terminal nets. So the deck first calls `meas/stress.py --saves` on the run's own netlist (run.sp and cells.spice in the run folder), which writes an ngspice script that puts every MOSFET terminal net in the variable `stress_nets`. The deck sources it and runs `save $stress_nets`. A `save` inside a sourced script does not reach the circuit, which is why the list travels in a variable. If the script fails, the deck stops before the transient instead of storing everything. The record is written as `stress.raw` (binary ngspice raw) in the run folder, about 70 MB for the whole sine.
 
 ## The script
 
