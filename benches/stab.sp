@@ -21,9 +21,12 @@ vgate_t gate_t_src 0 0
 rgate_t gate_t_src gate_t 100
 vgate_r gate_r_src 0 0
 rgate_r gate_r_src gate_r 100
+vgate_azb gate_azb_src 0 {0.6+vdds}
+rgate_azb gate_azb_src gate_azb 100
 
-* buffer with V+ tied to vref through both sampler switches; its own S_AZ and dummy stay off
-xbuffer x out 0 0 boost boost vref nbias vdda 0 dac_buffer
+* buffer with V+ tied to vref through both sampler switches; its own S_AZ stays off, and gaz_b
+* goes low in auto-zero to switch in the extra compensation as in calibration
+xbuffer x out 0 gate_azb boost boost vref nbias vdda 0 dac_buffer
 
 * output load
 vload load 0 0.6
@@ -82,12 +85,15 @@ set pm_az_closed = -999
 alter vgate_f dc = $von
 alter vgate_x dc = $von
 alter vgate_az dc = 0
+alter vgate_azb dc = $von
 alter vgate_t dc = 0
 alter vgate_r dc = 0
 op
 if abs(v(out) - 0.6) > 0.05
   set op_ok = 0
 end
+let czen_transfer = v(xbuffer.czen)
+echo "czen_transfer_v = $&czen_transfer"
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1e3 3e9
@@ -112,6 +118,7 @@ set pm_transfer = $&pm_transfer
 alter vgate_f dc = $von
 alter vgate_x dc = 0
 alter vgate_az dc = 0
+alter vgate_azb dc = $von
 alter vgate_t dc = $von
 alter vgate_r dc = 0
 op
@@ -142,6 +149,7 @@ set pm_hold = $&pm_hold
 alter vgate_f dc = 0
 alter vgate_x dc = 0
 alter vgate_az dc = $von
+alter vgate_azb dc = 0
 alter vgate_t dc = $von
 alter vgate_r dc = $von
 op
@@ -172,12 +180,15 @@ set pm_az_open = $&pm_az_open
 alter vgate_f dc = 0
 alter vgate_x dc = $von
 alter vgate_az dc = $von
+alter vgate_azb dc = 0
 alter vgate_t dc = 0
 alter vgate_r dc = $von
 op
 if abs(v(out) - 0.6) > 0.05
   set op_ok = 0
 end
+let czen_az = v(xbuffer.czen)
+echo "czen_az_v = $&czen_az"
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1e3 3e9
@@ -205,6 +216,7 @@ alter iprobe acmag = 0
 alter vgate_f dc = $von
 alter vgate_x dc = 0
 alter vgate_az dc = 0
+alter vgate_azb dc = $von
 alter vgate_t dc = $von
 alter vgate_r dc = 0
 alter vshift dc = 0

@@ -34,11 +34,16 @@ def segment(time, value, start, stop, slack):
     return times, np.interp(times, time, value)
 
 
-def settle_window(time, value, start, t_initial, t_final, band, slack):
-    """Leave time and settling time of the step that starts at start."""
+def settle_window(time, value, start, t_initial, t_final, band, slack, t_stay=None):
+    """Leave time and settling time of the step that starts at start.
+
+    out must stay within the band of the final level from the settling instant up to t_stay
+    (by default the final sample itself).
+    """
     initial = float(np.interp(t_initial, time, value))
     final = float(np.interp(t_final, time, value))
-    times, values = segment(time, value, start, t_final, slack)
+    # with the initial sample inside the window, out is only watched from that sample on
+    times, values = segment(time, value, max(start, t_initial), t_final if t_stay is None else t_stay, slack)
 
     # first exit from the initial band
     outside = np.flatnonzero(np.abs(values - initial) > band)
@@ -59,14 +64,14 @@ def settle_window(time, value, start, t_initial, t_final, band, slack):
         j = outside[-1]
         if j >= len(times) - 2:
             raise MeasureError(f"out never enters the band of {band:g} V around {final:.6g} V "
-                               f"before {t_final:.6g} s")
+                               f"before {times[-1]:.6g} s")
         level = final + band if values[j] > final else final - band
         enter = crossing(times[j], values[j], times[j + 1], values[j + 1], level)
 
     return initial, final, leave, max(0.0, enter - leave)
 
 
-def settle_record(time, value, t0, period, hold, windows, offset, band):
+def settle_record(time, value, t0, period, hold, windows, offset, band, first_period=False):
     if period <= 0 or band <= 0:
         raise MeasureError("period and band must be positive")
     if hold < 1 or windows < 2:
@@ -87,8 +92,9 @@ def settle_record(time, value, t0, period, hold, windows, offset, band):
         start = t0 + k * hold * period
         t_initial = start - period + offset
         t_final = start + hold * period - period + offset
+        t_stay = start + offset if first_period else None
         try:
-            initial, final, leave, settle = settle_window(time, value, start, t_initial, t_final, band, slack)
+            initial, final, leave, settle = settle_window(time, value, start, t_initial, t_final, band, slack, t_stay)
         except MeasureError as error:
             raise MeasureError(f"window {k}: {error}") from None
         results.append(Window(k, initial, final, leave, settle))
@@ -105,6 +111,9 @@ def main(argv=None):
     parser.add_argument("--sample-offset", required=True, help="held sample instant within a period (s)")
     parser.add_argument("--band", required=True, help="settling band (V)")
     parser.add_argument("--name", required=True)
+    parser.add_argument("--first-period", action="store_true",
+                        help="out must stay settled only up to the held sample of the step's own period; "
+                             "the final level still comes from the window's last period")
     parser.add_argument("--verbose", action="store_true", help="print every window's figures")
     args = parser.parse_args(argv)
 
@@ -117,7 +126,8 @@ def main(argv=None):
         for path in args.files:
             time, value = read_wrdata(path)
             try:
-                windows = settle_record(time, value, t0, period, args.hold, args.windows, offset, band)
+                windows = settle_record(time, value, t0, period, args.hold, args.windows, offset, band,
+                                        args.first_period)
             except MeasureError as error:
                 raise MeasureError(f"{path}: {error}") from None
             for window in windows:

@@ -215,3 +215,44 @@ def test_garbled_file(tmp_path):
 def test_one_bad_file_fails_the_set(tmp_path):
     good = write_record(tmp_path / "good.txt", *record([0.3, 0.9, 0.3], [exponential(1e-9), exponential(1e-9)]))
     expect_failure(cli([good, tmp_path / "absent.txt"]), "absent.txt")
+
+
+def with_glitch(time, value, at, width=2e-9, size=5e-3):
+    """A square excursion of size V for width s starting at at."""
+    value = value.copy()
+    value[(time >= at) & (time < at + width)] += size
+    return value
+
+
+def test_first_period_ignores_a_later_transfer_glitch():
+    # a glitch in the second period of window 1 spoils 'stays' over the window but not over the first period
+    tau = 2e-9
+    time, value = record([0.3, 0.9, 0.3], [exponential(tau)] * 2)
+    value = with_glitch(time, value, 1 * HOLD * PERIOD + PERIOD + 30e-9)
+    expected = exponential_settle(0.6, tau)
+    first = settle.settle_record(time, value, 0.0, PERIOD, HOLD, 3, OFFSET, BAND, first_period=True)
+    whole = settle.settle_record(time, value, 0.0, PERIOD, HOLD, 3, OFFSET, BAND)
+    assert first[0].settle == pytest.approx(expected, rel=1e-3)
+    assert whole[0].settle > PERIOD
+
+
+def test_first_period_must_reach_the_last_periods_level():
+    # the first period holds 1 mV short of where the window ends, which is memory, not settling
+    time, value = record([0.3, 0.9, 0.3], [exponential(1e-9)] * 2)
+    start = 1 * HOLD * PERIOD
+    first_hold = (time >= start + DELAY) & (time < start + PERIOD)
+    value[first_hold] -= 1e-3
+    with pytest.raises(settle.MeasureError, match="never enters"):
+        settle.settle_record(time, value, 0.0, PERIOD, HOLD, 3, OFFSET, BAND, first_period=True)
+
+
+def test_offset_past_one_period_reads_the_next_periods_held_sample():
+    # the held output of a period is read early in the next one, so the record must reach that far
+    time, value = record([0.3, 0.9, 0.3], [exponential(2e-9)] * 2, stop=3 * HOLD * PERIOD + PERIOD)
+    windows = settle.settle_record(time, value, 0.0, PERIOD, HOLD, 3, PERIOD + 1e-9, BAND, first_period=True)
+    assert windows[0].final == pytest.approx(0.9, abs=1e-6)
+    short_time, short_value = time[time <= 3 * HOLD * PERIOD], value[time <= 3 * HOLD * PERIOD]
+    with pytest.raises(settle.MeasureError):
+        settle.settle_record(short_time, short_value, 0.0, PERIOD, HOLD, 3, PERIOD + 1e-9, BAND)
+    with pytest.raises(settle.MeasureError):
+        settle.settle_record(time, value, 0.0, PERIOD, HOLD, 3, 2 * PERIOD, BAND)

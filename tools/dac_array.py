@@ -81,7 +81,9 @@ def build():
                      note="feedback unit, same cell as the bits" if unit == 0 else "")
         gate, reset = f"gf{name}", f"gf{name}_r"
         sch.nmos(f"MF{name}x", f"f{name}x", gate, "x", w="20u", note="joins x: 55 ohm at ss_cold, boosted gate")
-        sch.nmos(f"MF{name}o", f"f{name}o", gate, "out", w="40u", note="joins out: 135 ohm at 0.9 V, ss_cold")
+        sch.rppd(f"RF{name}o", gate, f"{gate}_o", w="0.5u", l="20u",
+                 note="10 kohm with the switch gate: out side opens 0.5 ns after the x side")
+        sch.nmos(f"MF{name}o", f"f{name}o", f"{gate}_o", "out", w="40u", note="joins out: 135 ohm at 0.9 V, ss_cold")
         sch.nmos(f"MF{name}rx", f"f{name}x", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
         sch.nmos(f"MF{name}ro", f"f{name}o", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
 

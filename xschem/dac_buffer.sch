@@ -193,38 +193,72 @@ C {lab_pin.sym} 740 930 0 0 {name=l111 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 960 0 0 {name=l112 sig_type=std_logic lab=gaz}
 C {lab_pin.sym} 740 990 0 0 {name=l113 sig_type=std_logic lab=out}
 C {lab_pin.sym} 740 960 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {S_AZ: 4 um so that the auto-zero loop keeps 60 degrees with 0.5 pF on x} 765 995 0 0 0.2 0.2 {layer=8}
+T {S_AZ: 4 um; a wider switch does not help once C_T is on x, CCZ does} 765 995 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=SAZD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1090 0 0 {name=l115 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 1120 0 0 {name=l116 sig_type=std_logic lab=gaz_b}
 C {lab_pin.sym} 740 1150 0 0 {name=l117 sig_type=std_logic lab=x}
 C {lab_pin.sym} 740 1120 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {half-size dummy, cancels the channel charge of S_AZ} 765 1155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 1280 0 0 {name=CW_x model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 1250 0 0 {name=l119 sig_type=std_logic lab=x}
-C {lab_pin.sym} 720 1310 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {estimated wire load} 765 1315 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 1440 0 0 {name=CW_vp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 1410 0 0 {name=l121 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 720 1470 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {estimated wire load} 765 1475 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 1600 0 0 {name=CW_f2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 0 {name=l123 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 720 1630 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {estimated wire load} 765 1635 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 1760 0 0 {name=CW_s6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 1730 0 0 {name=l125 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 720 1790 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {estimated wire load} 765 1795 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=CW_g1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l127 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1080 30 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {estimated wire load} 1125 35 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1080 160 0 0 {name=CW_gn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 130 0 0 {name=l129 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1080 190 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {estimated wire load} 1125 195 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=CW_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 290 0 0 {name=l131 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1080 350 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 1280 0 0 {name=CCZ model=cap_cmim w=36.51u l=36.51u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1250 0 0 {name=l119 sig_type=std_logic lab=out}
+C {lab_pin.sym} 720 1310 0 0 {name=l120 sig_type=std_logic lab=kz}
+T {2 pF beside Cc while gaz_b is low: x then carries C_T through S_AZ, and the loop needs about a third of the bandwidth} 765 1315 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=SCZ l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 0 {name=l121 sig_type=std_logic lab=kz}
+C {lab_pin.sym} 700 1440 0 0 {name=l122 sig_type=std_logic lab=czen}
+C {lab_pin.sym} 740 1470 0 0 {name=l123 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 740 1440 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {on the s6 side, so that a vdda-level gate is enough; kz floats on CCZ otherwise} 765 1475 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MPZ1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1630 0 0 {name=l125 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 700 1600 0 0 {name=l126 sig_type=std_logic lab=gaz_b}
+C {lab_pin.sym} 740 1570 0 0 {name=l127 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 740 1600 0 0 {name=l128 sig_type=std_logic lab=vdda}
+T {pulls czen up while gaz_b is low; L of 1 um so that an unboosted gaz_b near vdds does not} 765 1635 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1760 0 0 {name=MPZ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1790 0 0 {name=l129 sig_type=std_logic lab=czen}
+C {lab_pin.sym} 700 1760 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1730 0 0 {name=l131 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 740 1760 0 0 {name=l132 sig_type=std_logic lab=vdda}
+T {holds zm near 0.5 V while gaz_b is boosted, so MPZ1 sees at most vdds + 0.3 V} 765 1795 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPZK l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 30 0 0 {name=l133 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 1060 0 0 0 {name=l134 sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 1100 -30 0 0 {name=l135 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1100 0 0 0 {name=l136 sig_type=std_logic lab=vdda}
+T {keeper, about 0.5 uA} 1125 35 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=MNZ l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 130 0 0 {name=l137 sig_type=std_logic lab=czen}
+C {lab_pin.sym} 1060 160 0 0 {name=l138 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1100 190 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 160 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {pull-down, about 2 uA, four times the keeper} 1125 195 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=CW_x model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 290 0 0 {name=l141 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1080 350 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {estimated wire load} 1125 355 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=CW_vp model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 450 0 0 {name=l143 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1080 510 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 515 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 640 0 0 {name=CW_f2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 610 0 0 {name=l145 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 1080 670 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 675 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 800 0 0 {name=CW_s6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 770 0 0 {name=l147 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 1080 830 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 835 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 960 0 0 {name=CW_g1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 930 0 0 {name=l149 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1080 990 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 995 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 1120 0 0 {name=CW_gn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 1090 0 0 {name=l151 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1080 1150 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 1155 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1080 1280 0 0 {name=CW_out model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1080 1250 0 0 {name=l153 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1080 1310 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {estimated wire load} 1125 1315 0 0 0.2 0.2 {layer=8}

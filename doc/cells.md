@@ -68,12 +68,14 @@ br and bg are never above 0.3 V together. The turn-on edge of either gate is abo
 |---|---|---|
 | x | in | inverting input |
 | out | out | held output |
-| gaz gaz_b gvs gvh | in | boosted gates of S_AZ, its dummy, and the V+ sampler |
+| gaz gaz_b gvs gvh | in | boosted gates of S_AZ, its dummy (gaz_b also switches in the auto-zero compensation), and the V+ sampler |
 | vref | in | reference, sampled onto V+ |
 | nbias | in | gate voltage of the 10 uA unit of dac_bias (an NMOS of 2 um by 1 um); the buffer copies it with fingers of the same size |
 | vdda vss | supply | |
 
 V+ takes vref on Cs while gvs is high and shares it onto Chold while gvh is high. With gvs and gvh high together, V+ is tied to vref. S_AZ joins x to out while gaz is high, and its dummy on x should be driven by gaz_b, the complement, with the same edges.
+
+While gaz_b is low, a second compensation capacitor of 2 pF is added beside Cc, so that the loop stays stable with C_T on x through S_AZ. gaz_b must therefore be low only while auto-zero runs. The extra capacitor is in once gaz_b is more than about 0.6 V below vdda, so an unboosted gaz_b near vdds leaves it out.
 
 ## dac_bias
 
