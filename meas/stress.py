@@ -16,7 +16,8 @@ from fft import MeasureError, parse_quantity  # noqa: E402
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
 BOOSTER = "dac_refdriver"
-BOOSTED_PORTS = ("gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh")
+RESISTORS = ("rppd", "rsil", "rhigh")
+BOOSTED_PORTS = ("gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh", "gx_b")
 GROUND = ("0", "gnd")
 
 # A boosted gate is at most vref + vdds, and its switch terminals stay above 0.3 V.
@@ -119,8 +120,11 @@ def read_netlists(paths):
 
 
 def flatten(subcircuits, top, global_nets, models=MOS_MODELS, booster=BOOSTER, boosted_ports=BOOSTED_PORTS):
-    """Every MOSFET with its terminal nets as ngspice names them, and the nets on the booster's boosted ports."""
-    devices, boosted = [], set()
+    """Every MOSFET with its terminal nets as ngspice names them, and the nets on the booster's boosted ports.
+
+    A net fed from a boosted net through a series resistor (a gate delay) counts as boosted too.
+    """
+    devices, boosted, resistors = [], set(), []
 
     def net_name(net, prefix, mapping):
         if net in global_nets:
@@ -131,6 +135,9 @@ def flatten(subcircuits, top, global_nets, models=MOS_MODELS, booster=BOOSTER, b
         for name, nodes, cell, where in instances:
             full = prefix + name
             nets = [net_name(node, prefix, mapping) for node in nodes]
+            if cell in RESISTORS:
+                resistors.append((nets[0], nets[1]))
+                continue
             if cell in models:
                 if len(nets) != len(TERMINALS):
                     raise StressError(f"{where}: {name} of {cell} has {len(nets)} nodes, expected {len(TERMINALS)}")
@@ -152,6 +159,13 @@ def flatten(subcircuits, top, global_nets, models=MOS_MODELS, booster=BOOSTER, b
             walk(body, full + ".", inner, path + (cell,))
 
     walk(top, "", {}, ())
+    grown = True
+    while grown:
+        grown = False
+        for one, other in resistors:
+            if (one in boosted) != (other in boosted):
+                boosted.update((one, other))
+                grown = True
     return devices, boosted
 
 

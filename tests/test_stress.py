@@ -85,6 +85,20 @@ def test_default_booster_is_the_reference_driver(tmp_path):
     assert {device.name: device.nets["d"] for device in devices} == {"xdriver.xm": "ngfb", "xsw": "a"}
 
 
+def test_gate_behind_a_series_resistor_is_boosted(tmp_path):
+    # a switch whose gate is fed from a boosted net through an rppd delay is a boosted switch too
+    deck = tmp_path / "run.sp"
+    deck.write_text("* top\n"
+                    ".subckt dac_refdriver p gfa vss\nxm gfa p vss vss sg13_lv_nmos\n.ends\n"
+                    "xdriver p ng 0 dac_refdriver\n"
+                    "xr ng ng_late 0 rppd w=0.5u l=20u\n"
+                    "xsw a ng_late b 0 sg13_lv_nmos w=1u l=0.13u\n"
+                    "xplain c p d 0 sg13_lv_nmos w=1u l=0.13u\n")
+    devices, boosted = stress.flatten(*stress.read_netlists([deck]), boosted_ports=["gfa"])
+    assert boosted == {"ng", "ng_late"}
+    assert {device.name for device in devices if device.nets["g"] in boosted} == {"xsw"}
+
+
 def test_save_list(tmp_path):
     devices, _ = stress.flatten(*stress.read_netlists(NETLISTS))
     path = tmp_path / "saves.cmd"

@@ -43,12 +43,13 @@ def trim_switches(sch, bit, index, plate):
 
 def build():
     sch = Schematic("dac_array", "dac_array: binary MIM array, trims, feedback capacitors and their switches")
-    ports = ["x", "out", "gt", "gx", "gfa", "gfa_r", "gfb", "gfb_r"]
+    ports = ["x", "out", "gt", "gx", "gx_b", "gfa", "gfa_r", "gfb", "gfb_r"]
     ports += [f"br{i}" for i in range(10)] + ["brx"] + [f"bg{i}" for i in range(10)] + ["bgx"]
     ports += [f"trim{bit}_{index}" for bit in TRIM_BITS for index in range(5)]
     ports += ["vref", "vdds", "vss"]
     for port in ports:
         sch.port(port)
+    sch.text("Written by tools/dac_array.py: edit the generator, not this file.")
     sch.text("One instance per unit so that every unit draws its own mismatch; plus plates (top) face T or X.")
     sch.text("Bits 6 to 9 are drawn 4 units short and their 5-bit trims add 4 units at code 16.")
 
@@ -90,6 +91,7 @@ def build():
     # top-plate switches
     sch.nmos("MST", "t", "gt", "vref", w="20u", note="S_T: 55 ohm at ss_cold, boosted gate")
     sch.nmos("MSX", "t", "gx", "x", w="20u", note="S_X: 55 ohm at 0.6 V, ss_cold, boosted gate")
+    sch.nmos("MSXD", "x", "gx_b", "x", w="10u", note="S_X dummy: takes back the half of its channel charge that lands on x")
 
     # estimated wire loads
     sch.wire_load("CWT", "t", c="250f", note="T strips over the array, estimated")

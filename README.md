@@ -39,4 +39,5 @@ Build everything from source, run the measurement scripts' tests and the whole s
 
 ## CPU time
 
-CPU_TABLE
+<!-- cpu: written by tools/cpu_table.py from no run yet -->
+<!-- cpu end -->

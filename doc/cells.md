@@ -45,11 +45,14 @@ The gaps and widths are taken at vdds/2. A phase only rises once the previous on
 | gaz gaz_b | out | boosted gate of S_AZ and of its dummy: cal and az |
 | gvs | out | boosted gate of the V+ sampling capacitor's switch to vref: p1e, and cal and az |
 | gvh | out | boosted gate of the V+ sharing switch: p2, and cal and az |
+| gx_b | out | boosted gate of the charge-injection dummy of S_X: the complement of gx, in normal operation and in calibration |
 | vref vdds vss | supply | |
 
 Bottom plates take their phase-1 level while p1 is high and their phase-3 level otherwise. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
 
-br and bg are never above 0.3 V together. The turn-on edge of either gate is about three times slower than its turn-off edge, and every edge is 1 ns or slower (10 to 90 %). A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on. The bootstrap capacitor Cb is ten times the gate load it was sized for (gt and gx 60 fF, gfa and gfb 120 fF, gfa_r and gfb_r 60 fF, the others 10 fF) and at least 200 fF. gaz_b is only boosted after its first low period, so it sits unboosted from power-up until the first az pulse in calibration. The toggle that picks the active feedback capacitor starts in either state.
+br and bg are never above 0.3 V together. The turn-on edge of either gate is about three times slower than its turn-off edge, and every edge is 1 ns or slower (10 to 90 %). A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on. The bootstrap capacitor Cb is ten times the gate load it was sized for (gt and gx 60 fF, gfa and gfb 120 fF, gfa_r and gfb_r 60 fF, gx_b 20 fF, the others 10 fF) and at least 200 fF. For gx_b it is 300 fF. gaz_b is only boosted after its first low period, so it sits unboosted from power-up until the first az pulse in calibration. gx_b likewise sits unboosted from power-up until the first p3. The toggle that picks the active feedback capacitor starts in either state.
+
+gx_b rises as gx falls. With 20 fF on gx_b and 60 fF on gx, the two edges must cross 1.1 V within about 0.1 ns of each other at every corner, and the 0.9 to 1.3 V rise time of gx_b must be close to the 1.3 to 0.9 V fall time of gx.
 
 ## dac_array
 

@@ -55,7 +55,7 @@ Every gate is padded with a MIM to at least 10 fF, and the driver strength is sc
 
 ### Bootstrapped gates
 
-All ten boosted gates use the same booster. With the gate off, the bottom plate of the bootstrap capacitor is at vss and the top plate is charged to vdds through a PMOS whose gate is the boosted gate itself. To turn on, a PMOS joins the top plate to the gate and the bottom plate is lifted to vref. The gate then settles at (vref + vdds) Cb/(Cb + Cload).
+All eleven boosted gates use the same booster, gx_b with the changes described below. With the gate off, the bottom plate of the bootstrap capacitor is at vss and the top plate is charged to vdds through a PMOS whose gate is the boosted gate itself. To turn on, a PMOS joins the top plate to the gate and the bottom plate is lifted to vref. The gate then settles at (vref + vdds) Cb/(Cb + Cload).
 
 | device | connection | reason |
 |---|---|---|
@@ -69,7 +69,7 @@ All ten boosted gates use the same booster. With the gate off, the bottom plate 
 
 We did not use an NMOS with its gate on the boosted node to lift the bottom plate (the usual arrangement), because its gate would sit at vref + vdds above its body. x is never touched, and vref only delivers the lift charge, which is the same every period.
 
-Note that the drain junction of the cascode NMOS sits at the boosted level (up to 1.69 V at ff_hot) against vss. No sg13_lv NMOS can avoid this, because its body must be on vss. A stress check that counts drain to body of that device against vdds will flag it.
+Note that the drain junction of the cascode NMOS sits at the boosted level (up to 1.73 V at ff_hot) against vss. No sg13_lv NMOS can avoid this, because its body must be on vss. A stress check that counts drain to body of that device against vdds will flag it.
 
 ### Gate logic
 
@@ -83,6 +83,7 @@ Note that the drain junction of the cascode NMOS sits at the boosted level (up t
 | gaz_b | not (cal and az) |
 | gvs | p1e, or cal and az |
 | gvh | p2, or cal and az |
+| gx_b | not gx, in normal operation and in calibration |
 
 The toggle is a master latch open during p2, fed from the inverse of the slave, and a slave latch open during p3. The slave flips at the p3 rise. gfa is `R AND (Q OR p2)` and gfb the mirror, so the leaving gate drops as p2 falls and the joining one rises when R flips.
 
@@ -90,9 +91,25 @@ gaz_b is high all through normal operation. Its booster only charges while its g
 
 In calibration az changes about 1 ns after the clk rise, while p1 rises at 0.5 ns. gx is therefore cut for about half a nanosecond at the start of the first vote clock. Its bootstrap capacitor loses part of its charge in that time, and gx then runs at 1.42 V instead of 1.58 V (tt) for the whole vote. S_X stays closed.
 
+### Dummy gate gx_b
+
+When S_X opens at the end of p3, half of its channel charge lands on x, and the held output steps by 3 to 4 mV. The array cancels this with a dummy of half the width on x, whose gate gx_b rises as gx falls. The cancellation only works if the two edges overlap, so we compare them at 1.1 V, which is about vref plus the threshold of S_X. That is where S_X opens and the dummy closes.
+
+gx_b uses the booster of the other gates with a 300 fF bootstrap capacitor for its 20 fF load, and with three changes:
+
+- Its booster control is driven by a NAND gate that copies gx_en, not by an inverter after it. The gx_b booster therefore starts one stage ahead of the gx pull-down, which makes up for the longer path of a rising boosted edge.
+- The NMOS that pulls the pass PMOS gate to the bottom plate is six times the default width. With the default size the bottom plate was lifted in time, but its source rides up with the plate and the pass gate followed 0.3 ns later at ss_cold.
+- The lift devices, the pass PMOS and the second control inverter are three times the size a 20 fF gate would get.
+
+We chose these sizes with the same bench stopped at 310 ns, and the gx_b rows of the failure table come from those runs.
+
+gx_b is high through p1, p2 and the gaps, about 30 ns of every period, and its booster recharges in p3. In calibration it is high only while az and p1 are both high, and it is recharged for the rest of the vote. Like gaz_b, it sits unboosted from power-up until the first p3, because its booster has not been charged before then.
+
+The edge that matters is the gx fall. The other edge (gx_b falling as gx rises at the start of p3) is not matched. gx_b crosses 1.1 V 0.17 to 0.69 ns before gx there, so the dummy releases its charge before S_X closes. The buffer settles through p3, so this has no effect on the held output.
+
 ### Figures
 
-From `refdriver_blk`, run directly with ngspice on the corner models with the header that signoff writes. `signoff sim signoff/verdigris.toml refdriver_blk --corner tt` gives the same tt figures. dac_clockgen supplies the phases. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap).
+From `refdriver_blk`, run directly with ngspice on the corner models with the header that signoff writes. dac_clockgen supplies the phases, and gx_b carries 20 fF for the gate of its dummy. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -100,26 +117,37 @@ From `refdriver_blk`, run directly with ngspice on the corner models with the he
 | gate errors (boosted gates against their logic) | 0 | 0 | 0 |
 | lowest boosted level (V) | 1.58 | 1.48 | 1.67 |
 | highest boosted level (V) | 1.61 | 1.52 | 1.69 |
-| droop of gx over p3 (mV) | 0.1 | -1.5 | 0.4 |
+| droop of gx over p3 (mV) | 0.1 | -1.6 | 0.4 |
 | droop of the active feedback gate over a period (mV) | 0.0 | 0.0 | 0.7 |
-| droop of gx over two vote clocks (mV) | -2.1 | -0.5 | 0.2 |
-| feedback hand-over, leaving gate below 0.6 V to joining gate above it (ns) | 0.73 | 1.30 | 0.49 |
-| joining gate after gx, at 0.6 V (ns) | 0.21 | 0.51 | 0.15 |
+| droop of gx over two vote clocks (mV) | -2.6 | -0.5 | -0.1 |
+| feedback hand-over, leaving gate below 0.6 V to joining gate above it (ns) | 0.74 | 1.30 | 0.49 |
+| joining gate after gx, at 0.6 V (ns) | 0.17 | 0.43 | 0.11 |
 | fastest bottom-plate edge, 10 to 90 % (ns) | 1.07 | 1.06 | 1.25 |
 | slowest bottom-plate edge (ns) | 3.63 | 3.60 | 3.85 |
 | smallest break-before-make gap at 10 % of vdds (ns) | 0.39 | 1.12 | -0.28 |
 | smallest break-before-make gap at 0.3 V (ns) | 1.19 | 1.93 | 0.52 |
 | br9 at 50 % after the p1 fall (ns) | 5.03 | 6.17 | 4.58 |
-| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 4.84 | 6.51 | 4.16 |
+| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 4.84 | 6.52 | 4.16 |
 | largest voltage between two terminals of a booster device, steady state (V) | 1.20 | 1.08 | 1.32 |
-| the same, peak while switching (V) | 1.61 | 1.41 | 1.72 |
-| highest boosted net, a drain junction of the cascode (V) | 1.61 | 1.52 | 1.69 |
-| vdds current of dac_refdriver (uA) | 46.4 | 40.1 | 59.2 |
+| the same, peak while switching (V) | 1.61 | 1.45 | 1.72 |
+| highest boosted net, a drain junction of the cascode (V) | 1.65 | 1.57 | 1.73 |
+| vdds current of dac_refdriver (uA) | 48.2 | 41.7 | 61.3 |
 | vdds current of dac_clockgen in the same run (uA) | 15.4 | 14.5 | 17.0 |
+| gx_b level after the gx fall (V) | 1.62 | 1.52 | 1.71 |
+| droop of gx_b from 3 ns after the gx fall to the p3 rise (mV) | -2.5 | -6.4 | -0.8 |
+| gx_b after gx at 1.1 V, end of p3 (ns) | 0.031 | 0.123 | -0.004 |
+| gx_b after gx at 1.1 V, az and p1 in calibration (ns) | 0.053 | 0.127 | 0.013 |
+| gx fall from 1.3 to 0.9 V, end of p3 (ns) | 0.065 | 0.098 | 0.050 |
+| gx_b rise from 0.9 to 1.3 V, end of p3 (ns) | 0.046 | 0.147 | 0.027 |
+| gx fall from 1.3 to 0.9 V, calibration (ns) | 0.065 | 0.097 | 0.048 |
+| gx_b rise from 0.9 to 1.3 V, calibration (ns) | 0.046 | 0.147 | 0.026 |
+| gx_b after gx at 1.1 V, start of p3 (ns) | -0.32 | -0.69 | -0.17 |
 
-A negative droop means the level was still rising when it was first sampled. The stress figure counts gate to source, drain and body, and drain to source, for every booster device, sampled at mid-p1 and mid-p3 and in a vote. The peak includes the switching transients.
+A negative droop means the level was still rising when it was first sampled. gx_b keeps rising slowly for the whole high time at every corner, so it shows no droop at all. The stress figure counts gate to source, drain and body, and drain to source, for every booster device, sampled at mid-p1 and mid-p3 and in a vote. The peak includes the switching transients.
 
-The break-before-make gap at 10 % of vdds is negative at ff_hot. There the gate turning off spends about a nanosecond in its tail below the feedback threshold, while the other gate starts to rise. At 0.3 V the gap is positive everywhere. That level is below the threshold of the bottom-plate switches in the present dac_array netlist at every corner (a 0.13 um NMOS to vss, and an inverter ahead of the PMOS to vref). A clean fix is to derive each driver's on and off conditions from an early and a late copy of `ph`, so that the turn-on waits for a fixed delay. That costs about 140 devices, and the cell already has 504 MOSFETs against a budget of 700 for the whole macro, so it is left for the next cut.
+The break-before-make gap at 10 % of vdds is negative at ff_hot. There the gate turning off spends about a nanosecond in its tail below the feedback threshold, while the other gate starts to rise. At 0.3 V the gap is positive everywhere. That level is below the threshold of the bottom-plate switches in the present dac_array netlist at every corner (a 0.13 um NMOS to vss, and an inverter ahead of the PMOS to vref). A clean fix is to derive each driver's on and off conditions from an early and a late copy of `ph`, so that the turn-on waits for a fixed delay. That costs about 140 devices, and the cell already has 519 MOSFETs against a budget of 700 for the whole macro, so it is left for the next cut.
+
+gx_b meets gx within 0.06 ns at tt and ff_hot. At ss_cold it is 0.12 to 0.13 ns late, which is a little outside the 0.1 ns aim, and its rise takes 0.15 ns against 0.10 ns for the gx fall. Neither a wider pass-gate pull-down nor a smaller bootstrap capacitor helped there (see the failure table).
 
 ## Comparator
 
@@ -150,4 +178,8 @@ From `comparator_blk`, run directly with ngspice on the corner models (the tt fi
 | negative break-before-make gaps of -0.15 to -0.59 ns | with equal edges the gate turning on reaches 10 % of vdds before the gate turning off gets there | turn-on edge about three times slower than turn-off, drivers scaled with the feedback load of the other gate, which leaves -0.28 ns at ff_hot only |
 | edges of 9 ns and gaps of -1.8 ns after an RC delay (10.7 kohm, 55 fF) was put in the feedback path | the slow drivers saw the filter capacitor as load | filter removed (a 50 kohm version without the capacitor also made ff_hot worse) |
 | comparator decided 0 at +1 mV | kickback of the input pair's channel charge onto the 2 pF on out | weak tail, so the decision integrates past the kick |
+| gx_b crossed 1.1 V 0.14 ns after gx at tt and 0.4 ns after it at ss_cold | the NMOS that pulls the pass PMOS gate to the bottom plate was default size and lost its drive as the plate rose, so the pass gate turned on late | that NMOS six times wider |
+| gx_b 0.25 ns after gx at tt with lift devices five times the 20 fF size | the larger lift devices slowed the booster control | lift devices three times the 20 fF size |
+| gx_b 0.15 ns after gx at ss_cold with the pass-gate pull-down twelve times wider, against 0.12 ns at six times | the wider device loads the control inverter as much as it helps | six times |
+| gx_b 0.15 ns after gx at ss_cold, with a 0.24 ns rise, on a 200 fF bootstrap capacitor | less charge sharing at the pass turn-on, so more of the rise waits for the lift | 300 fF |
 | refdriver_blk took about 25 minutes | reltol of 1e-4 and a 20 ps time step on 600 devices | reltol 1e-3 and a 0.1 ns step for this bench (about 5 minutes) |

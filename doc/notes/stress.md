@@ -12,7 +12,7 @@ Saving every node would be too much data. The MIM and poly cells of the kit each
 
 meas/stress.py reads the netlists that the run used and the raw record. It flattens the subcircuit hierarchy the way ngspice does, so the device `xdut.xarray.xmst` has its drain on the net `xdut.xarray.t` and its gate on `xdut.gt`. Every instance of sg13_lv_nmos or sg13_lv_pmos is a device with the terminals d, g, s and b. Ground (`0`, `gnd`) needs no saved voltage.
 
-A device is a bootstrapped switch when its gate net is on one of the boosted outputs of dac_refdriver (gt, gx, gfa, gfb, gfa_r, gfb_r, gaz, gaz_b, gvs, gvh). These nets are found through the connections of every dac_refdriver instance, not by name. For each pair of terminals the largest |V(a) - V(b)| over the record is taken, and the pairs are split as follows:
+A device is a bootstrapped switch when its gate net is on one of the boosted outputs of dac_refdriver (gt, gx, gx_b, gfa, gfb, gfa_r, gfb_r, gaz, gaz_b, gvs, gvh). These nets are found through the connections of every dac_refdriver instance, not by name. A net fed from a boosted net through a series resistor (the rppd gate delay of the out-side feedback switches in dac_array) counts as boosted too. For each pair of terminals the largest |V(a) - V(b)| over the record is taken, and the pairs are split as follows:
 
 | device | pairs | figure |
 |---|---|---|

@@ -1,0 +1,22 @@
+# Settling of a full-scale step
+
+The settle testbench steps the code 0, 1023, 0 with each code held three periods, at 48 % and 52 % clk duty. meas/settle.py times each step from the moment out leaves the band of 0.6 mV (0.1 % of full scale) around its held level before the step, to the moment after which it stays within that band of the final level. The final level is out's held sample (end of p1, 23 ns into the period) in the last period of the hold, so a first period that lands away from where the hold ends (memory) never counts as settled. out must stay in the band only up to the held sample of the step's own period (`--first-period`), because every later period starts with its own transfer. Note that in this architecture out is disturbed at the start of every p3 even when the code does not change: the feedback capacitor that joins is empty, and out and x both jump before the loop pulls them back.
+
+## Where the time goes
+
+A step at tt (schematic, 48 % duty) leaves the band about 1 ns after clk falls, as the phase edges couple into out, and moves mostly in the first 12 ns of p3. Two effects then set the figure:
+
+- When S_X opens at the end of p3, about half of its channel charge lands on x, so the held output steps by 3 to 4 mV after p3 has settled. out then enters the final band only after p3 ends.
+- The first period after a full-scale step held 1.1 mV (1.9 LSB) away from the following periods, toward the previous code.
+
+## Attempts
+
+| attempt | change | t_settle_ns at tt | run |
+|---|---|---|---|
+| 1 | none, first whole-circuit run; V+ still converging over tens of periods and out judged over the whole hold | 174.1 | `signoff sim ... settle --corner tt` |
+| 2 | sampling capacitor equal to the hold capacitor, so V+ settles within the warm-up | 174.1 (the first period held 1.1 mV from the later ones) | the same |
+| 3 | out-side feedback switches open 0.5 ns after the x-side ones (10 kohm rppd in their gate), out judged over the step's own period, held sample at 23 ns | 33.7 (memory down to 0.3 mV) | 48 % duty alone, ngspice on the signoff run folder |
+
+The memory of attempt 2 came from the order in which a leaving feedback capacitor's two switches open. Both share one gate, and the out-side switch, whose source follows out, turns off first whenever out is above 0.6 V. The charge it injects onto the capacitor's out-side plate then couples through C_F into x while the x-side switch is still closed, and that charge depends on the old output. With the out-side gate delayed, the x-side switch always opens first.
+
+The remaining step from S_X's injection is the next thing to remove: a half-size dummy on x whose boosted gate rises as gx falls.
