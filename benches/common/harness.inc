@@ -2,14 +2,19 @@
 * the deck sets period, duty and ripple before including this file
 
 * supplies through 0.5 ohm and 1 nH
+* A bare inductor made gear integration collapse its time step at a p3 edge. The 1 kohm across each
+* one stands for the package's loss and moves the feed impedance by under 0.1 % below 5 GHz.
 vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple} 5meg)
 rvdda vdda_src vdda_l 0.5
 lvdda vdda_l vdda 1n
+rlvdda vdda_l vdda 1k
 vvdds vdds_src 0 dc {vdds} sin({vdds} {ripple} 5meg)
 rvdds vdds_src vdds_l 0.5
 lvdds vdds_l vdds 1n
+rlvdds vdds_l vdds 1k
 rvss 0 vss_l 0.5
 lvss vss_l vss 1n
+rlvss vss_l vss 1k
 
 * reference through 50 ohm
 vvref vref_src 0 0.6
