@@ -31,17 +31,17 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With Miller compensation the output device's gate follows out above the dominant pole, so vdda ripple is rejected only by the loop gain: 1.9 mV held at ss_cold, -43.5 dBc.
      - blocking
      - Indirect (cascode) compensation, so the output device's gate follows vdda at 5 MHz. Each rail is budgeted at 32 dB or more to the held output.
-     - psr with 20 mV at 5 MHz on both rails. One run with the ripple on each rail alone is recorded in doc/notes/psr_rails.md.
+     - psr with 20 mV at 5 MHz on both rails, at every corner. The runs with the ripple on one rail at a time have not been made yet; stab prints the buffer's own rejection from vdda in hold (psr_hold_db).
    * - R5
      - A gate boosted to vref + vdds (1.92 V at ff_hot) puts 1.92 V across the device that pulls it down, and a static boosted gate droops by leakage.
      - blocking
      - Bootstrapped drivers refer to vref, their pull-downs are cascoded, the gate rests at 0 V, and no boosted gate is static in normal operation.
-     - stress (largest voltage across any two terminals of every device over the sine), convert at ff_hot.
+     - The stress check rides on the sfdr bench (stress_max_v and stress_boot_max_v over the sine, meas/stress.py), and convert at ff_hot.
    * - R6
      - The open-loop buffer integrates during a vote, so 37 ns gives a gain near 26. Switch injection and comparator offset push a flip point out of the trim range, and the auto-zero loop has about 45 degrees.
      - major
      - A vote spans 10 clocks (gain 200 or more), S_AZ is a minimum switch with a dummy, and the comparator's input pair is large enough for 5 mV of offset.
-     - stab includes the auto-zero configuration. Later: a transistor calibration run of one MSB in both polarities at ss_cold and ff_hot against the model's trim.
+     - stab includes auto-zero with S_X open and closed; a switched 2 pF compensation capacitor, on only in auto-zero, brings the S_X-closed case from 31 to 76 degrees. Later: a transistor calibration run of one MSB in both polarities at ss_cold and ff_hot against the model's trim.
    * - R7
      - In the drawn array each bottom plate reaches past its MIM under T, adding 4 to 9 % to every unit that a schematic C_F lacks, and bit 0 to 5 routes under T add up to 0.46 Cu.
      - blocking
@@ -66,12 +66,12 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - A long-channel NMOS has a threshold near 0.1 V at ff_hot and leaks microamperes at Vgs = 0, which is millivolts on C_F over a hold.
      - blocking
      - Only minimum-length devices held off at Vgs of -0.3 V or less touch X, T and V+, and code-dependent leakage into X stays below 10 nA at ff_hot.
-     - The device sweep (doc/devices.rst) and convert at ff_hot.
+     - The device sweep (doc/devices.rst) and convert at ff_hot, which so far stops with "timestep too small" before its end (doc/notes/ngspice_timestep.md).
    * - S1
      - An idle feedback capacitor shorted to out keeps its X-side plate at the old output, so its parasitic to ground carries charge from the previous sample into X. A full-scale step would land 2.7 mV away from its final value in its first period.
      - major
      - Each feedback capacitor has four switches. The idle one is cut from X and from out and both of its plates are reset to vref during p1, so it joins X with no charge and no memory of the old output.
-     - settle holds each code three periods and takes the final value from the last. convert prints hold_drift_lsb, the largest change between the first and the last period of a held code.
+     - settle holds each code three periods and takes the final value from the last. convert prints hold_drift_lsb, the largest change between the first and the last period of a held code. The first settle runs found a second source of memory, the out-side switch of the leaving capacitor opening first; its gate is now delayed (doc/notes/settling.md).
    * - S2
      - At power-up V+ is never charged in calibration mode, so the input pair is off, the comparator never changes, and each trim ends at its nominal code without any sign of failure.
      - major
