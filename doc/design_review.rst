@@ -36,7 +36,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - A gate boosted to vref + vdds (1.92 V at ff_hot) puts 1.92 V across the device that pulls it down, and a static boosted gate droops by leakage.
      - blocking
      - Bootstrapped drivers refer to vref, their pull-downs are cascoded, the gate rests at 0 V, and no boosted gate is static in normal operation.
-     - The stress check rides on the sfdr bench (stress_max_v and stress_boot_max_v over the sine, meas/stress.py), and convert at ff_hot.
+     - The stress check rides on the sfdr bench (stress_max_v and stress_boot_max_v over the sine, meas/stress.py), and convert at ff_hot. At tt it finds 1.94 V across the stacked devices of dac_refdriver's bottom-plate drivers and 1.59 V on booster pass devices, so this finding is still open (signoff/pending, stress_check).
    * - R6
      - The open-loop buffer integrates during a vote, so 37 ns gives a gain near 26. Switch injection and comparator offset push a flip point out of the trim range, and the auto-zero loop has about 45 degrees.
      - major
@@ -61,7 +61,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - About 11 sine runs, 21 weight runs and the fault reruns come to 130 to 190 CPU-minutes at 6 minutes a run.
      - major
      - Each bench's CPU time is measured and listed, weight runs stay at 20 periods or fewer, and faults are aimed at short benches.
-     - The CPU table in README.md.
+     - The CPU table in README.md. The longest run takes 25 to 30 minutes, so the budget is missed and stands in signoff/pending (cpu_budget).
    * - R11
      - A long-channel NMOS has a threshold near 0.1 V at ff_hot and leaks microamperes at Vgs = 0, which is millivolts on C_F over a hold.
      - blocking

@@ -16,8 +16,15 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def minutes(folder):
+    """Minutes of a finished run, the word 'stopped' for one that ngspice aborted, None otherwise."""
     start = folder / "run.log.cmd"
-    if not start.exists():
+    log = folder / "run.log"
+    if not start.exists() or not log.exists():
+        return None
+    text = log.read_text(errors="replace")
+    if "aborted" in text:
+        return "stopped"
+    if "Simulation executed" not in text and "Doing analysis" in text and "Data Rows" not in text:
         return None
     logs = [path for path in folder.iterdir() if path.name.endswith(".log")]
     end = max(path.stat().st_mtime for path in logs)
@@ -32,12 +39,14 @@ def table(spec_folder):
         for corner in CORNERS:
             folder = bench / corner
             value = minutes(folder) if folder.is_dir() else None
-            cells.append("" if value is None else f"{value:.1f}")
-            if value is not None and value > longest[0]:
+            cells.append("" if value is None else value if isinstance(value, str) else f"{value:.1f}")
+            if isinstance(value, float) and value > longest[0]:
                 longest = (value, f"{bench.name} at {corner}")
         rows.append(f"| {bench.name} | " + " | ".join(cells) + " |")
     rows.append("")
-    rows.append(f"Minutes of CPU per run. The longest run was {longest[1]}, {longest[0]:.1f} minutes.")
+    rows.append(f"Minutes per run, one ngspice process each. The longest finished run was {longest[1]}, "
+                f"{longest[0]:.1f} minutes. 'stopped' marks a run that ngspice aborted, and an empty cell a run "
+                f"that did not finish or was not made.")
     return "\n".join(rows)
 
 

@@ -18,12 +18,39 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The design review and the run that covers each of its findings are in doc/design_review.rst.
+The cells, their ports and the phase timing are in doc/cells.md. The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+
+| path | contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics (dac_array.sch is written by tools/dac_array.py) |
+| spice/verdigris_dac.spice | the hand-written top level |
+| benches/ | ngspice testbenches, one per figure, and the common harness |
+| meas/ | measurement scripts (FFT, settling, endpoint line, device stress) |
+| tests/ | known-answer tests of the measurement scripts |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
 
 ## Results
 
-<!-- results: written by tools/results_table.py from no run yet -->
-<!-- results end -->
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from one run of the project's benches through `signoff sim signoff/verdigris.toml convert psr sfdr settle stab noise startup --corner tt,ss_cold,ff_hot --samples 0`, with the decks and netlists that CI runs. The array has not been drawn yet, so no figure is from an extracted layout. Rows that wait for the real-number model, the calibration logic or the drawn array, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. Where ngspice stopped a run before its end, the cell says so (doc/notes/ngspice_timestep.md).
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 0.49 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 0.49 | 11.04 (missed) | stopped at 2.38 us |
+| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.3016 | 0.3094 | stopped |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8985 | 0.8942 | stopped |
+| (convert) | convert.hold_drift_lsb | | 0.79 | 5.60 | stopped |
+| sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 67.49 | not run to its end | stopped at 1.18 us |
+| power | sfdr.power_mw | 2.4 mW at most, tt | 0.98 | | |
+| psr | psr.spur_dbc | -46 dBc at most | -54.56 | -52.86 | -60.58 |
+| noise | noise.vn_uv (estimate for a clocked circuit) | 150 uV rms at most | 117.0 | 108.7 | 143.1 |
+| stability | stab.pm_deg | 60 deg at least | 66.7 | 69.8 | 69.2 |
+| startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | not run to its end in this run; 33.7 ns at tt and 48 % duty in an earlier run (doc/notes/settling.md) | | |
+| (stress) | sfdr.stress_max_v, sfdr.stress_boot_max_v | vdds, and vdds + 0.3 V | 1.94, 1.59 (missed) | | |
+
+"stopped" means that ngspice stopped the run with "timestep too small" at the time given. The sfdr run at ss_cold and the settle runs were ended by hand partway, to free cores for the others, so they gave no figure here. The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
 ## Set-up
 
@@ -39,5 +66,20 @@ Build everything from source, run the measurement scripts' tests and the whole s
 
 ## CPU time
 
-<!-- cpu: written by tools/cpu_table.py from no run yet -->
+The times come from the run that made the results above. Up to 12 processes shared the 8 cores during its second half, so the psr runs at ss_cold and ff_hot read up to about 40 % longer than their CPU time. The plan's budget of 6 minutes for the longest run is missed by a factor of four to five (signoff/pending, cpu_budget).
+
+<!-- cpu: written by tools/cpu_table.py from build/signoff/pre/spec -->
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert | 16.7 | 17.4 | stopped |
+| noise | 0.0 | 0.1 | 0.0 |
+| psr | 24.7 | 30.0 | 30.0 |
+| settle |  |  |  |
+| sfdr | 25.4 |  | stopped |
+| stab | 0.1 | 0.2 | 0.1 |
+| startup | 0.1 | 0.2 | 0.1 |
+
+Minutes per run, one ngspice process each. The longest finished run was psr at ff_hot, 30.0 minutes. 'stopped' marks a run that ngspice aborted, and an empty cell a run that did not finish or was not made.
+
 <!-- cpu end -->

@@ -60,3 +60,14 @@ In the top trial the worst pair is the node between the two 2 um PMOS of each bo
 The record of the top trial grows by about 14 points per ns, so the full 10 periods of the whole circuit should come to roughly 25 MB.
 
 The supplies reach the cells through 0.5 ohm and 1 nH, so a device across a rail can read a little more than vdds at the edges, as in the buffer trial.
+
+## First whole-circuit result
+
+From the sfdr bench at tt (`signoff sim signoff/verdigris.toml ... sfdr --corner tt`, schematic, 802 MOSFETs, 27 of them on boosted gates, record from 0.25 to 3.45 us):
+
+| figure | value | limit at tt |
+|---|---|---|
+| stress_max_v | 1.94 V, xdut.xrefdriver.xmn95 drain to gate (xmn94 to xmn97 alike) | 1.2 V |
+| stress_boot_max_v | 1.59 V, xdut.xrefdriver.xmp217 gate to drain | 1.5 V |
+
+The worst ordinary devices are the stacked NMOS of the bottom-plate drivers, whose middle node is pulled below vss when a plate level falls, as the trial runs had shown. Both figures miss, and the finding stands in signoff/pending.
