@@ -82,3 +82,5 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - major
      - The layout rule becomes a total: bits 0 to 5 and Cd together may carry at most 0.3 Cu of extra weight, and the dnl row takes its weights from the extracted array.
      - Later: the drawn array and its extracted weights.
+
+The numerical floor of the whole-circuit runs is recorded in doc/notes/numerical_floor.md: the sine at tt gives 67.49 dB at the default tolerances and 67.55 dB at tolerances ten times tighter.
