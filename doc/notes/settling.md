@@ -19,4 +19,6 @@ A step at tt (schematic, 48 % duty) leaves the band about 1 ns after clk falls, 
 
 The memory of attempt 2 came from the order in which a leaving feedback capacitor's two switches open. Both share one gate, and the out-side switch, whose source follows out, turns off first whenever out is above 0.6 V. The charge it injects onto the capacitor's out-side plate then couples through C_F into x while the x-side switch is still closed, and that charge depends on the old output. With the out-side gate delayed, the x-side switch always opens first.
 
-The remaining step from S_X's injection is the next thing to remove: a half-size dummy on x whose boosted gate rises as gx falls.
+| 4 | a 10 um dummy on x, driven by a boosted complement of gx (gx_b) that rises as gx falls | 33.9 at tt; at ss_cold the first period never comes within 0.6 mV of where the hold ends | the clean-clone run of `.ci/run` (signoff run, both duties) |
+
+The dummy did not shorten the figure, so S_X's injection is not the whole story: at tt out still enters the final band only after p3 has ended. At ss_cold the buffer does not finish a full-scale step within p3 (the convert bench shows the same as 5.6 LSB of drift between the first and last period of a code). Three attempts are recorded, so the row stays in signoff/pending with its best figure until the rest of the specification is built.
