@@ -47,7 +47,7 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | noise | noise.vn_uv (estimate for a clocked circuit) | 150 uV rms at most | 117.0 | 108.7 | 143.1 |
 | stability | stab.pm_deg | 60 deg at least | 66.7 | 69.8 | 69.2 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | 33.9 (CI run of a clean clone) | never settles within the step's period (CI run) | not finished in the session |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | 33.9 (CI run of a clean clone) | never settles within the step's period (CI run) | 37.0 (CI run) |
 | (stress) | sfdr.stress_max_v, sfdr.stress_boot_max_v | vdds, and vdds + 0.3 V | 1.94, 1.59 (missed) | | |
 
 "stopped" means that ngspice stopped the run with "timestep too small" at the time given. The sfdr run at ss_cold and the settle runs were ended by hand partway, to free cores for the others, so they gave no figure here. The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
