@@ -22,6 +22,9 @@ GROUND = ("0", "gnd")
 
 # A boosted gate is at most vref + vdds, and its switch terminals stay above 0.3 V.
 BOOST_HEADROOM = 0.6 - 0.3
+# junction breakdown of the process, drain and source to the body
+JUNCTION_LIMIT = 12.0
+JUNCTIONS = ("d-b", "s-b")
 
 
 class StressError(Exception):
@@ -264,7 +267,12 @@ def _count(path, key, value):
 # stress
 
 def stress(devices, boosted, time, voltages):
-    """Every pair of terminals of every device with its largest |V(a) - V(b)|, split into ordinary and boosted gate pairs."""
+    """Every pair of terminals of every device with its largest |V(a) - V(b)|.
+
+    Pairs are split by the limit that holds them: oxide pairs of ordinary devices and drain to
+    source of every device (vdds), the gate pairs of boosted switches (vdds + 0.3 V), and the
+    junctions to the body (the process's breakdown).
+    """
     if not devices:
         raise StressError(f"no MOSFET ({', '.join(MOS_MODELS)}) in the netlist")
     zero = np.zeros_like(time)
@@ -272,7 +280,7 @@ def stress(devices, boosted, time, voltages):
     def trace(net):
         return zero if net == "0" else voltages.get(net)
 
-    ordinary, gates, cache = [], [], {}
+    ordinary, gates, junctions, cache = [], [], [], {}
     for device in devices:
         waves = {terminal: trace(net) for terminal, net in device.nets.items()}
         if any(wave is None for wave in waves.values()):
@@ -285,14 +293,17 @@ def stress(devices, boosted, time, voltages):
                 difference = np.abs(waves[first] - waves[second])
                 index = int(np.argmax(difference))
                 cache[key] = (float(difference[index]), float(time[index]))
-            if switch and "g" in (first, second):
+            terminals = f"{first}-{second}"
+            if terminals in JUNCTIONS:
+                junctions.append(Pair(device.name, terminals, *cache[key]))
+            elif switch and "g" in (first, second):
                 other = second if first == "g" else first
                 # the channel shields the body while the gate is boosted, and the gate is at vss otherwise
                 if other != "b":
                     gates.append(Pair(device.name, f"g-{other}", *cache[key]))
             else:
-                ordinary.append(Pair(device.name, f"{first}-{second}", *cache[key]))
-    return ordinary, gates
+                ordinary.append(Pair(device.name, terminals, *cache[key]))
+    return ordinary, gates, junctions
 
 
 def worst(pairs, count):
@@ -361,7 +372,7 @@ def main(argv=None):
             if np.count_nonzero(keep) < 2:
                 raise StressError(f"{args.record}: fewer than two time points after {start:g} s")
             time, voltages = time[keep], {net: wave[keep] for net, wave in voltages.items()}
-        ordinary, gates = stress(devices, boosted, time, voltages)
+        ordinary, gates, junctions = stress(devices, boosted, time, voltages)
     except StressError as error:
         sys.exit(f"stress.py: {error}")
 
@@ -370,12 +381,14 @@ def main(argv=None):
         print(f"stress_max_v = {max(pair.value for pair in ordinary):.4f}")
     if gates:
         print(f"stress_boot_max_v = {max(pair.value for pair in gates):.4f}")
+    print(f"stress_junction_max_v = {max(pair.value for pair in junctions):.4f}")
     print(f"{len(devices)} MOSFETs, {switches} on boosted gates, {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us")
     if not boosted:
         print(f"no boosted gates: no instance of {args.booster} in the netlist")
     if limit is not None:
-        print(f"limits {limit:.3f} V, boosted gates {limit + BOOST_HEADROOM:.3f} V")
-    for line in describe("worst", worst(ordinary, args.worst)) + describe("worst boosted", worst(gates, args.worst)):
+        print(f"limits {limit:.3f} V, boosted gates {limit + BOOST_HEADROOM:.3f} V, junctions {JUNCTION_LIMIT:.1f} V")
+    lines = describe("worst", worst(ordinary, args.worst)) + describe("worst boosted", worst(gates, args.worst))
+    for line in lines + describe("worst junction", worst(junctions, args.worst)):
         print(line)
 
 

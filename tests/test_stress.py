@@ -146,9 +146,10 @@ def test_boosted_gates_are_counted_apart(tmp_path, capsys):
     assert figures["stress_boot_max_v"] == pytest.approx(1.65, abs=1e-4)
     assert worst_note(notes, "worst boosted") == ["xdut.xcore.xsw1", "g-d"]
 
-    # ga is also the drain of the cascode xmk, which must stay within vdds: 1.7 V to its ground body
-    assert figures["stress_max_v"] == pytest.approx(1.7, abs=1e-4)
-    assert worst_note(notes) == ["xdut.xpump.xmk", "d-b"]
+    # ga is also the drain of the cascode xmk: 1.7 V to its ground body is a junction, judged apart
+    assert figures["stress_junction_max_v"] == pytest.approx(1.7, abs=1e-4)
+    assert worst_note(notes, "worst junction") == ["xdut.xpump.xmk", "d-b"]
+    assert figures["stress_max_v"] < 1.7 - 0.05
 
 
 def test_gate_to_body_of_a_switch_is_left_out(tmp_path, capsys):
@@ -184,9 +185,9 @@ def test_limits_come_from_the_supply(tmp_path, capsys, monkeypatch):
     path = write_raw(tmp_path / "r.raw", time, voltages)
     monkeypatch.setenv("SIGNOFF_VDDS", "1.32")
     _, notes = run(capsys, path)
-    assert "limits 1.320 V, boosted gates 1.620 V" in notes
+    assert "limits 1.320 V, boosted gates 1.620 V, junctions 12.0 V" in notes
     _, notes = run(capsys, path, "--limit", "1.08")
-    assert "limits 1.080 V, boosted gates 1.380 V" in notes
+    assert "limits 1.080 V, boosted gates 1.380 V, junctions 12.0 V" in notes
 
 
 NGSPICE_DECK = """* stress record written by ngspice

@@ -16,14 +16,15 @@ A device is a bootstrapped switch when its gate net is on one of the boosted out
 
 | device | pairs | figure |
 |---|---|---|
-| every other device | all six | stress_max_v |
-| bootstrapped switch | d-s, d-b, s-b | stress_max_v |
+| every other device | g-s, g-d, g-b, d-s | stress_max_v |
+| bootstrapped switch | d-s | stress_max_v |
 | bootstrapped switch | g-s, g-d | stress_boot_max_v |
+| every device | d-b, s-b | stress_junction_max_v |
 | bootstrapped switch | g-b | none |
 
-The gate to body pair of a switch is left out because the inverted channel shields the body while the gate is boosted, and the gate sits at vss otherwise. Note that the devices that drive a boosted net from its drain (the booster's pull-down cascodes, for example) are ordinary devices and count against vdds.
+The gate to body pair of a switch is left out because the inverted channel shields the body while the gate is boosted, and the gate sits at vss otherwise. Drain and source junctions to the body are held only to the process's junction breakdown of 12 V, because the drain of a booster's pull-down cascode sits at the boosted level against its body on vss for a whole phase, and no sg13_lv NMOS can avoid that. Note that the devices that drive a boosted net from its drain are ordinary devices, so their gate pairs and drain to source count against vdds.
 
-The figures are printed as `name = number`. Lines without `=` follow them: the device count, the record span, the limits when vdds is known (from `--limit` or SIGNOFF_VDDS), and the worst pair of each kind with its voltage and time. The script does not judge the figures. The limits are vdds for stress_max_v and vdds + 0.3 V for stress_boot_max_v.
+The figures are printed as `name = number`. Lines without `=` follow them: the device count, the record span, the limits when vdds is known (from `--limit` or SIGNOFF_VDDS), and the worst pair of each kind with its voltage and time. The script does not judge the figures. The limits are vdds for stress_max_v, vdds + 0.3 V for stress_boot_max_v and 12 V for stress_junction_max_v.
 
 ```
 stress_max_v = 1.2004
