@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlists stimuli sine test meas-test signoff clean
+.PHONY: all netlists stimuli sine test meas-test signoff crossed clean
 
 all: netlists stimuli
 
@@ -39,6 +39,10 @@ signoff: all
 	signoff run signoff/verdigris.toml
 
 test: all meas-test signoff
+
+# block benches at the crossed corners, outside CI
+crossed: all
+	$(PYTHON) tools/crossed.py
 
 clean:
 	rm -rf build

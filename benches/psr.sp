@@ -10,6 +10,7 @@
 .control
 save v(out)
 run
+rusage time
 wrdata out.txt v(out)
 .endc
 .end

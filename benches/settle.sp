@@ -8,12 +8,14 @@
 .tran 1n {(stimulus_periods+1)*period} uic
 
 .control
-save v(out)
+save v(out) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p3)
 run
-wrdata out48.txt v(out)
+rusage time
+wrdata out48.txt v(out) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p3)
 alterparam duty=0.52
 reset
 run
-wrdata out52.txt v(out)
+rusage time
+wrdata out52.txt v(out) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p3)
 .endc
 .end

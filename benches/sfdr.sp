@@ -20,6 +20,7 @@ quit 1
 end
 save v(out) v(vdda_src) v(vdds_src) v(vref_src) i(vvdda) i(vvdds) i(vvref) $stress_nets
 run
+rusage time
 wrdata out.txt v(out)
 write stress.raw
 

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Write the CPU table of README.md from the run folders of a signoff run.
 
-Each bench run is one single-threaded ngspice process, and signoff runs no more of them
-at once than there are cores, so the time from a run's command file to its last log is
-taken as its CPU time.
+Every deck ends each analysis with `rusage time`, so its run.log carries ngspice's own
+analysis time, one line an analysis. A run without that line is listed as having no figure.
 """
 import argparse
 import pathlib
@@ -12,41 +11,50 @@ import sys
 
 BEGIN = "<!-- cpu: written by tools/cpu_table.py from "
 END = "<!-- cpu end -->"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
-def minutes(folder):
-    """Minutes of a finished run, the word 'stopped' for one that ngspice aborted, None otherwise."""
-    start = folder / "run.log.cmd"
+def seconds(folder):
+    """CPU seconds of one run, or a word for a run that gave none."""
     log = folder / "run.log"
-    if not start.exists() or not log.exists():
-        return None
+    if not log.exists():
+        return "no log"
     text = log.read_text(errors="replace")
-    if "aborted" in text:
+    times = [float(value) for value in ANALYSIS.findall(text)]
+    if "aborted" in text or "Timestep too small" in text:
         return "stopped"
-    if "Simulation executed" not in text and "Doing analysis" in text and "Data Rows" not in text:
-        return None
-    logs = [path for path in folder.iterdir() if path.name.endswith(".log")]
-    end = max(path.stat().st_mtime for path in logs)
-    return (end - start.stat().st_mtime) / 60
+    if not times:
+        return "no figure"
+    return sum(times)
+
+
+def runs(spec_folder):
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        for where in sorted(path for path in bench.iterdir() if path.is_dir()):
+            yield bench.name, where.name, seconds(where)
 
 
 def table(spec_folder):
-    rows = ["| bench | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    longest = (0.0, "")
-    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        cells = []
-        for corner in CORNERS:
-            folder = bench / corner
-            value = minutes(folder) if folder.is_dir() else None
-            cells.append("" if value is None else value if isinstance(value, str) else f"{value:.1f}")
-            if isinstance(value, float) and value > longest[0]:
-                longest = (value, f"{bench.name} at {corner}")
-        rows.append(f"| {bench.name} | " + " | ".join(cells) + " |")
+    rows = ["| bench | corner | CPU-minutes |", "|---|---|---|"]
+    total, longest, missing = 0.0, (0.0, ""), 0
+    for bench, where, value in runs(spec_folder):
+        if isinstance(value, str):
+            missing += 1
+            rows.append(f"| {bench} | {where} | {value} |")
+            continue
+        total += value
+        if value > longest[0]:
+            longest = (value, f"{bench} at {where}")
+        rows.append(f"| {bench} | {where} | {value / 60:.2f} |")
+    if len(rows) == 2:
+        raise ValueError(f"{spec_folder} holds no run folders")
+    rows.append(f"| all | | {total / 60:.1f} |")
     rows.append("")
-    rows.append(f"Minutes per run, one ngspice process each. The longest finished run was {longest[1]}, "
-                f"{longest[0]:.1f} minutes. 'stopped' marks a run that ngspice aborted, and an empty cell a run "
-                f"that did not finish or was not made.")
+    note = (f"ngspice's own analysis time, summed over the analyses of each run. The longest run was "
+            f"{longest[1]}, {longest[0] / 60:.1f} minutes.")
+    if missing:
+        note += f" {missing} runs gave no figure and are not in the sum."
+    rows.append(note)
     return "\n".join(rows)
 
 
@@ -58,8 +66,11 @@ def main():
     folder = pathlib.Path(args.spec_folder)
     if not folder.is_dir():
         sys.exit(f"{folder} is not a folder")
+    try:
+        block = f"{BEGIN}{folder} -->\n\n{table(folder)}\n\n{END}"
+    except ValueError as error:
+        sys.exit(str(error))
     text = open(args.readme).read()
-    block = f"{BEGIN}{folder} -->\n\n{table(folder)}\n\n{END}"
     pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         sys.exit(f"{args.readme} has no CPU block")
