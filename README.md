@@ -22,7 +22,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The design revi
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics (dac_array.sch is written by tools/dac_array.py) |
+| xschem/ | leaf cells as xschem schematics (dac_array.sch, dac_plate_switch.sch and dac_trim_switch.sch with their symbols are written by tools/dac_array.py) |
 | spice/verdigris_dac.spice | the hand-written top level |
 | benches/ | ngspice testbenches, one per figure, and the common harness |
 | meas/ | measurement scripts (FFT, settling, endpoint line, device stress) |
