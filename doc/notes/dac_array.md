@@ -53,14 +53,14 @@ From the schematic, `signoff sim signoff/verdigris.toml array_blk --corner CORNE
 | step_residue_max_pct, largest residue of a p2 step when p3 starts (%) | 0.10 | 0.59 | 0.05 |
 | trim_error_max_mv, trims at code 16 against their plates (mV) | 0.0010 | 0.043 | 0.0031 |
 
-The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. The plates that fall through their vss switches in p2 stay inside the same bounds.
+The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. In a rerun of the same deck at ss_cold with every plate saved, the plates that fall through their vss switches in p2 (code 511) were within 0.14 % of their step when p3 started (bit 4 the worst), so the vss switches keep their first-cut sizes.
 
 ## Feedback capacitors and top-plate switches
 
-S_T, S_X, the S_X dummy and the four switches of each feedback capacitor are unchanged. Two things seen in a rerun of the array_blk deck at tt with more nodes saved (period 0, C_FB joining) bear on the settling timeline:
+S_T, S_X, the S_X dummy and the four switches of each feedback capacitor are unchanged. Two things seen in reruns of the array_blk deck at tt and ss_cold with more nodes saved (period 0, C_FB joining) bear on the settling timeline:
 
-- The idle capacitor's plates float from the end of its reset (16 ns) to p3 (22 ns), with only about 60 fF each to ground, and both sit at 0.47 V when p3 starts. The likely cause is the channel charge and gate coupling of the 20 um reset switches as they open. The capacitor still joins empty (its two plates are within 0.1 mV of each other), but by our estimate its x-side plate takes about 8 fC from x as it comes up to 0.6 V. That charge does not depend on the code, so it is an offset near 1 mV on out, and any difference between the A and B reset switches would show at half the sample rate.
-- The out-side switch of the joining capacitor closes 0.24 ns after its x-side one (50 % of the gate swing), because the 10 kohm rppd that delays the opening of the out-side switch also delays its closing. The x-side plate meets the array's charge with the out side still floating, and x jumps by about 0.12 V in the block run before the out side closes.
+- The idle capacitor's plates float from the end of its reset (16 ns) to p3 (22 ns), with only about 60 fF each to ground. Both plates are at 0.600 V during the reset (ss_cold) and at 0.47 V when p3 starts (tt and ss_cold). The likely cause is the channel charge and gate coupling of the 20 um reset switches as they open. The capacitor still joins empty (its two plates are within 0.1 mV of each other), but by our estimate its x-side plate takes about 8 fC from x as it comes up to 0.6 V. That charge does not depend on the code, so it is an offset near 1 mV on out, and any difference between the A and B reset switches would show at half the sample rate.
+- The out-side switch of the joining capacitor closes 0.24 ns (tt) to 0.26 ns (ss_cold) after its x-side one, at 50 % of the gate swing, because the 10 kohm rppd that delays the opening of the out-side switch also delays its closing. The x-side plate meets the array's charge with the out side still floating, and x, held only through 100 ohm in the block run, jumps by 0.08 V (ss_cold) to 0.12 V (tt) before the out side closes. In the macro, x is the buffer's input and has no such hold.
 
 ## Weights
 
