@@ -23,8 +23,8 @@ rout out_src out 100
 * trim words at code 16 (10000)
 vtrim_on trim_on 0 {vdds}
 
-* bottom-plate gates through 100 ohm, 1 ns edges (10 to 90 %) with a 0.2 ns gap; the phase-1 levels
-* move 1.5 ns after the clk rise and the phase-3 levels 15.9 ns after it, as p1e falls
+* bottom-plate gates through 100 ohm, 1 ns edges (10 to 90 %) with a 0.2 ns gap. The phase-1 levels
+* move 1.5 ns after the clk rise and the phase-3 levels 15.9 ns after it, as p1e falls.
 vbr0 br0_src 0 pwl(0 0 52.95n 0 54.2n {vdds} 65.9n {vdds} 67.15n 0 102.95n 0 104.2n {vdds} 115.9n {vdds} 117.15n 0)
 rbr0 br0_src br0 100
 vbg0 bg0_src 0 pwl(0 {vdds} 51.5n {vdds} 52.75n 0 67.35n 0 68.6n {vdds} 101.5n {vdds} 102.75n 0 117.35n 0 118.6n {vdds})
@@ -71,7 +71,7 @@ vbgx bgx_src 0 pwl(0 {vdds} 51.5n {vdds} 52.75n 0 67.35n 0 68.6n {vdds} 101.5n {
 rbgx bgx_src bgx 100
 
 * boosted gates through 100 ohm with 0.3 ns edges: gt in p1e (0.5 to 15.6 ns), gx in p3 (22 to 41 ns),
-* gx_b its complement; C_FB joins in even periods and C_FA in odd ones, each reset in the p1 before
+* gx_b its complement. C_FB joins in even periods and C_FA in odd ones, each reset in the p1 before.
 vgt gt_src 0 pwl(0 0 0.5n 0 0.8n {0.9*(0.6+vdds)} 15.6n {0.9*(0.6+vdds)} 15.9n 0 50.5n 0 50.8n {0.9*(0.6+vdds)} 65.6n {0.9*(0.6+vdds)} 65.9n 0 100.5n 0 100.8n {0.9*(0.6+vdds)} 115.6n {0.9*(0.6+vdds)} 115.9n 0 150.5n 0 150.8n {0.9*(0.6+vdds)} 165.6n {0.9*(0.6+vdds)} 165.9n 0 200.5n 0 200.8n {0.9*(0.6+vdds)} 215.6n {0.9*(0.6+vdds)} 215.9n 0)
 rgt gt_src gt 100
 vgx gx_src 0 pwl(0 0 22n 0 22.3n {0.9*(0.6+vdds)} 41n {0.9*(0.6+vdds)} 41.3n 0 72n 0 72.3n {0.9*(0.6+vdds)} 91n {0.9*(0.6+vdds)} 91.3n 0 122n 0 122.3n {0.9*(0.6+vdds)} 141n {0.9*(0.6+vdds)} 141.3n 0 172n 0 172.3n {0.9*(0.6+vdds)} 191n {0.9*(0.6+vdds)} 191.3n 0 222n 0 222.3n {0.9*(0.6+vdds)} 241n {0.9*(0.6+vdds)} 241.3n 0)
@@ -103,7 +103,7 @@ linearize
 let supply = v(vdds)[0]
 
 * A plate's level is vref while its br is high and 0 otherwise, read from the gate at that instant.
-* Periods 1 to 4 are judged; period 0 only brings the plates from their start.
+* Periods 1 to 4 are judged, and period 0 only brings the plates from their start.
 let worst = 0
 let residue = 0
 foreach plate 0 1 2 3 4 5 6 7 8 9 x

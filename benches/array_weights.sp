@@ -17,7 +17,7 @@ vref_src vref_src 0 0.6
 rref vref_src vref 5
 xdecap vref vdds vdds 0 dac_decap
 
-* x holds T through S_X; out steps across C_FA
+* x holds T through S_X, and out steps across C_FA
 vx x_src 0 0.6
 rx x_src x 10
 vout out_src 0 pwl(0 0.6 8n 0.6 9n 0.3)
@@ -133,8 +133,8 @@ else
   echo "lower_cu = $&lower"
   echo "extra_weight_cu = $&extra"
 
-  * Calibration from bit 6 up: each MSB against the lower bits with their trims applied, at 0.25
-  * units a code, 16 nominal; the trim it needs must sit inside 0 to 7.75 units
+  * calibration from bit 6 up, each MSB against the bits below it with their trims applied
+  * (0.25 units a code, 16 nominal, the needed trim inside 0 to 7.75 units)
   let below = lower
   let below_raw = lower
   let margin = 100

@@ -16,7 +16,7 @@ FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))
 PLATE_PINS = ["plate", "br", "bg", "vref", "vdds", "vss"]
 TRIM_PINS = ["trim", "plate", "cap", "vdds", "vss"]
 
-# 77 um of each device gives 300 ohm at ss_cold for bit 9; 1 um keeps the small plates near 1 ns
+# 77 um of each device gives 300 ohm at ss_cold for bit 9, and 1 um keeps the small plates near 1 ns
 REF_WIDTH = {9: 77, 8: 38.5, 7: 19.25, 6: 9.6, 5: 4.8, 4: 2.4, 3: 1.2, 2: 1, 1: 1, 0: 1, "x": 1}
 GND_WIDTH = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.3, 2: 0.3, 1: 0.3, 0: 0.3, "x": 0.3}
 
@@ -52,7 +52,7 @@ def trim_switch():
     sch.pmos("MIP", "trim_n", "trim", "vdds", b="vdds", w="0.3u", note="static inverter")
     sch.nmos("MIN", "trim_n", "trim", "vss", w="0.15u")
     sch.nmos("MP", "cap", "trim", "plate", w="2u", l="0.5u",
-             note="follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units; L = 0.13 um would not pass vref")
+             note="follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units, where L = 0.13 um passes no vref")
     sch.nmos("MK", "cap", "trim_n", "vss", w="0.3u", note="parks an unused trim on vss")
     return sch
 

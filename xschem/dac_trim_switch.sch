@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l9 sig_type=std_logic lab=cap}
 C {lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 20 350 0 0 {name=l11 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units; L = 0.13 um would not pass vref} 45 355 0 0 0.2 0.2 {layer=8}
+T {follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units, where L = 0.13 um passes no vref} 45 355 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 sig_type=std_logic lab=cap}
 C {lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=trim_n}

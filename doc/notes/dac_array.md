@@ -4,7 +4,7 @@ dac_array holds the bit units, the dummy, the trims and both feedback capacitors
 
 ## Bottom-plate switches
 
-A plate goes to vref through a transmission gate and to vss through an NMOS of minimum length. The reference side needs both halves of the gate at ss_cold, where a 0.6 V node leaves little overdrive for either device (doc/devices.rst, bottom-plate reference switches). The NMOS is at L = 0.5 um with br on its gate. The PMOS is at L = 0.25 um with its gate on a local inverter of br, so the only gate signals the cell needs are br and bg from dac_refdriver.
+A plate goes to vref through a transmission gate and to vss through an NMOS of minimum length. The reference side needs both halves of the gate at ss_cold, where a 0.6 V node leaves little overdrive for either device (Devices, section "Bottom-plate reference switches"). The NMOS is at L = 0.5 um with br on its gate. The PMOS is at L = 0.25 um with its gate on a local inverter of br, so the only gate signals the cell needs are br and bg from dac_refdriver.
 
 | device | bit 9 | scaling | reason |
 |---|---|---|---|
@@ -13,9 +13,9 @@ A plate goes to vref through a transmission gate and to vss through an NMOS of m
 | NMOS to vss, L = 0.13 um | 16 um | halves each bit down, 0.3 um at least | unchanged, full vdds of overdrive |
 | local inverter, L = 0.13 um | 1.5 um NMOS, 3 um PMOS | with the gate, 0.15 um at least | turns the PMOS off before bg rises |
 
-The per-bit widths (wr, wg, wi and the finger counts ngr and ngg) are instance parameters of dac_plate_switch. The fingers stay at 5 um or less because the kit's PMOS cards lose most of their current in wider fingers (doc/notes/wide_pmos_fingers.md). An operating point of the bit-9 cell alone at ss_cold, with the plate 10 mV below vref, gave 196 ohm from plate to vref, and 16 Mohm for the same PMOS drawn as a single finger (a one-off deck on the schematic netlist, not kept as a testbench).
+The per-bit widths (wr, wg, wi and the finger counts ngr and ngg) are instance parameters of dac_plate_switch. The fingers stay at 5 um or less because the kit's PMOS cards lose most of their current in wider fingers (the note "Wide PMOS fingers lose their current"). An operating point of the bit-9 cell alone at ss_cold, with the plate 10 mV below vref, gave 196 ohm from plate to vref, and 16 Mohm for the same PMOS drawn as a single finger (a one-off deck on the schematic netlist, not kept as a testbench).
 
-Bits 0 to 2 and the dummy are held at 1 um, which keeps their plates (one to four units plus about 5 fF of wiring) near 1 ns at ss_cold. At ff_hot a plate resting on vss sits 0.04 to 0.08 mV away from it at both judged instants. We take this to be the off current of the long reference devices (about 1.6 nA per micron at ff_hot, doc/devices.rst) through the small vss switch. It is static and does not matter for the transfer.
+Bits 0 to 2 and the dummy are held at 1 um, which keeps their plates (one to four units plus about 5 fF of wiring) near 1 ns at ss_cold. At ff_hot a plate resting on vss sits 0.04 to 0.08 mV away from it at both judged instants. We take this to be the off current of the long reference devices (about 1.6 nA per micron at ff_hot, Devices, section "Results") through the small vss switch. It is static and does not matter for the transfer.
 
 The new gates load dac_refdriver more than before. The table gives the charge drawn from each gate over a full edge, divided by vdds, from a one-off transient of the cells alone at tt with a 1 pF plate (not kept as a testbench):
 
@@ -28,7 +28,7 @@ The new gates load dac_refdriver more than before. The table gives the charge dr
 
 A trim capacitor that is on follows its bit's plate through an NMOS at L = 0.5 um and 2 um wide (23 kohm at ss_cold, 0.8 ns into the four-unit trim). One that is off sits on vss through a minimum NMOS driven by a static inverter of its trim bit. The PMOS that the first cut had beside the pass device is gone. At L = 0.13 um it gave 88 kohm at ss_cold, so the single long NMOS follows the plate faster than the old pair did.
 
-Four devices a trim bit is the least that keeps both rules with active-high trim words: the park device needs the complement of the trim bit, and a PMOS cannot pull a node to vss. With the complement brought in as a port from the calibration logic, the inverter would go and each trim bit would take two devices.
+Four devices a trim bit is the least that keeps both rules with active-high trim words, because the park device needs the complement of the trim bit and a PMOS cannot pull a node to vss. With the complement brought in as a port from the calibration logic, the inverter would go and each trim bit would take two devices.
 
 ## Device count
 
