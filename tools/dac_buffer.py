@@ -10,18 +10,21 @@ from schematic import Schematic  # noqa: E402
 # currents in units of the 10 uA that dac_bias copies into every 4 um by 1 um NMOS finger
 SIZES = dict(
     tail=18,          # MT fingers
-    fold=26,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
+    fold=22,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
     pair_w=48, pair_ng=12, pair_l=0.7,
     casp_ng=15,       # MP3, MP4 5 um fingers
     casn_ng=15,       # MN5, MN6 4.8 um fingers
-    mirror_ng=10,     # MN3, MN4 4 um fingers
-    out_n=32,         # MNO fingers of MNB4
+    mirror_ng=10,     # MN3, MN4 fingers
+    mirror_fw=3.0, mirror_l=0.7,
+    out_n=36,         # MNO fingers of MNB4
     out_p_ng=14,      # MPO 5 um fingers
-    cc=22.5,          # Cc side in um
-    cb=18.26,
+    cc=20.3,          # Cc side in um
+    cb=26.0,
     unit_w=4.0,       # width of the nbias finger, L 1 um
-    rc_l=3.8,         # RC length in um, 0 for none
+    rc_l=6.0,         # RC length in um, 0 for none
     rc_w=4.0,
+    rd_l=2.0,         # source degeneration of the pair, length in um, 0 for none
+    rd_w=4.0,
 )
 
 
@@ -41,14 +44,19 @@ def build(s):
 
     # input pair and tail
     pair = dict(w=um(s["pair_w"]), l=um(s["pair_l"]), ng=s["pair_ng"])
-    sch.nmos("M1", "f1", "x", "ns", **pair, note="x side; wide for weak inversion, so gm1 costs little tail current and the tail keeps 0.1 V at ss_cold")
-    sch.nmos("M2", "f2", "vp", "ns", **pair, note="V+ side, same as M1")
+    degenerated = s["rd_l"] > 0
+    sch.nmos("M1", "f1", "x", "s1" if degenerated else "ns", **pair, note="x side; wide for weak inversion, so gm1 costs little tail current and the tail keeps 0.1 V at ss_cold")
+    sch.nmos("M2", "f2", "vp", "s2" if degenerated else "ns", **pair, note="V+ side, same as M1")
+    if degenerated:
+        rd = dict(w=um(s["rd_w"]), l=um(s["rd_l"]))
+        sch.rppd("RD1", "s1", "ns", **rd, note="about 150 ohm: lowers gm1 by about a fifth against the tail current, so Cc can shrink and the slew rise")
+        sch.rppd("RD2", "s2", "ns", **rd, note="same as RD1")
     sch.nmos("MT", "ns", "nbias", "vss", w=um(s["unit_w"] * s["tail"]), l="1u", ng=s["tail"],
              note=f"tail, {s['tail']} units")
 
     # folded cascode
     fold = dict(w=um(3 * s["fold"]), l="2u", ng=s["fold"], b="vdda")
-    sch.pmos("MP1", "f1", "pb1", "vdda", **fold, note=f"fold source, {s['fold']} units, 8 more than the tail so the mirror side keeps current in a falling step; L 2 um keeps its gm and noise low")
+    sch.pmos("MP1", "f1", "pb1", "vdda", **fold, note=f"fold source, {s['fold']} units, 4 more than the tail so the mirror side keeps current in a falling step; L 2 um keeps its gm and noise low")
     sch.pmos("MP2", "f2", "pb1", "vdda", **fold, note="fold source, same as MP1")
     casp = dict(w=um(5 * s["casp_ng"]), l="0.3u", ng=s["casp_ng"], b="vdda")
     sch.pmos("MP3", "d3", "pbc", "f1", **casp, note="PMOS cascode, short for a fast fold node")
@@ -56,19 +64,19 @@ def build(s):
     casn = dict(w=um(4.8 * s["casn_ng"]), l="0.3u", ng=s["casn_ng"])
     sch.nmos("MN5", "d3", "ncb", "s5", **casn, note="mirror cascode")
     sch.nmos("MN6", "g1", "ncb", "s6", **casn, note="mirror cascode; it carries the Cc current, so its gm sets the zero")
-    mirror = dict(w=um(4 * s["mirror_ng"]), l="1u", ng=s["mirror_ng"])
-    sch.nmos("MN3", "s5", "d3", "vss", **mirror, note="low-voltage cascode mirror")
+    mirror = dict(w=um(s["mirror_fw"] * s["mirror_ng"]), l=um(s["mirror_l"]), ng=s["mirror_ng"])
+    sch.nmos("MN3", "s5", "d3", "vss", **mirror, note="low-voltage cascode mirror; 3 by 0.7 um fingers put its pole above the hold crossover, a smaller gate adds 1/f noise")
     sch.nmos("MN4", "s6", "d3", "vss", **mirror, note="low-voltage cascode mirror")
     if s["rc_l"] > 0:
-        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 250 ohm: a lead zero with Cc near 0.8 GHz, worth 3 to 4 degrees in hold; more lets the loop gain flatten at gm1 R")
-    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.76 pF, sets the crossover with gm1 (88 to 94 MHz in transfer)")
+        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 400 ohm: a lead zero with Cc near 0.6 GHz; much more lets the loop gain flatten at gm1 R")
+    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.62 pF, sets the crossover with gm1 (about 93 MHz in transfer)")
 
     # class-AB output
     sch.pmos("MPO", "out", "g1", "vdda", w=um(5 * s["out_p_ng"]), l="0.3u", ng=s["out_p_ng"], b="vdda",
              note="L 0.3 um keeps Vsg above 0.4 V at ff_hot, so MP4 stays saturated")
     sch.nmos("MNO", "out", "gn", "vss", w=um(4.5 * s["out_n"]), l="0.3u", ng=s["out_n"],
-             note=f"{s['out_n']} fingers of MNB4, 640 uA; its gm sets the hold margin")
-    sch.cmim("CB", "g1", "gn", w=um(s["cb"]), l=um(s["cb"]), note="couples g1 into gn")
+             note=f"{s['out_n']} fingers of MNB4, about 720 uA; its gm sets the hold margin")
+    sch.cmim("CB", "g1", "gn", w=um(s["cb"]), l=um(s["cb"]), note="1 pF, couples g1 into gn, so MNO also pulls on fast edges")
     sch.rppd("RB", "gnb", "gn", w="0.5u", l="192u", note="100 kohm, DC level of gn")
 
     # bias branches
