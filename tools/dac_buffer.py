@@ -17,8 +17,9 @@ SIZES = dict(
     mirror_ng=10,     # MN3, MN4 fingers
     mirror_fw=3.0, mirror_l=0.7,
     out_n=36,         # MNO fingers of MNB4
-    out_p_ng=14,      # MPO 5 um fingers
-    cc=20.3,          # Cc side in um
+    out_p_ng=16,      # MPO 5 um fingers
+    out_p_l=0.2,
+    cc=19.6,          # Cc side in um
     cb=26.0,
     unit_w=4.0,       # width of the nbias finger, L 1 um
     rc_l=6.0,         # RC length in um, 0 for none
@@ -68,12 +69,12 @@ def build(s):
     sch.nmos("MN3", "s5", "d3", "vss", **mirror, note="low-voltage cascode mirror; 3 by 0.7 um fingers put its pole above the hold crossover, a smaller gate adds 1/f noise")
     sch.nmos("MN4", "s6", "d3", "vss", **mirror, note="low-voltage cascode mirror")
     if s["rc_l"] > 0:
-        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 400 ohm: a lead zero with Cc near 0.6 GHz; much more lets the loop gain flatten at gm1 R")
-    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.62 pF, sets the crossover with gm1 (about 93 MHz in transfer)")
+        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 400 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R")
+    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.59 pF, sets the crossover with gm1 (about 98 MHz in transfer)")
 
     # class-AB output
-    sch.pmos("MPO", "out", "g1", "vdda", w=um(5 * s["out_p_ng"]), l="0.3u", ng=s["out_p_ng"], b="vdda",
-             note="L 0.3 um keeps Vsg above 0.4 V at ff_hot, so MP4 stays saturated")
+    sch.pmos("MPO", "out", "g1", "vdda", w=um(5 * s["out_p_ng"]), l=um(s["out_p_l"]), ng=s["out_p_ng"], b="vdda",
+             note="L 0.2 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot")
     sch.nmos("MNO", "out", "gn", "vss", w=um(4.5 * s["out_n"]), l="0.3u", ng=s["out_n"],
              note=f"{s['out_n']} fingers of MNB4, about 720 uA; its gm sets the hold margin")
     sch.cmim("CB", "g1", "gn", w=um(s["cb"]), l=um(s["cb"]), note="1 pF, couples g1 into gn, so MNO also pulls on fast edges")

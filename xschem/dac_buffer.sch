@@ -95,17 +95,17 @@ T {low-voltage cascode mirror} 405 35 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 360 160 0 0 {name=RC w=4u l=6u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 0 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 190 0 0 {name=l50 sig_type=std_logic lab=cc}
-T {about 400 ohm: a lead zero with Cc near 0.6 GHz; much more lets the loop gain flatten at gm1 R} 405 195 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 360 320 0 0 {name=CC model=cap_cmim w=20.3u l=20.3u m=1 spiceprefix=X}
+T {about 400 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R} 405 195 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 360 320 0 0 {name=CC model=cap_cmim w=19.6u l=19.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 290 0 0 {name=l51 sig_type=std_logic lab=cc}
 C {lab_pin.sym} 360 350 0 0 {name=l52 sig_type=std_logic lab=s6}
-T {Cc 0.62 pF, sets the crossover with gm1 (about 93 MHz in transfer)} 405 355 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 480 0 0 {name=MPO l=0.3u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Cc 0.59 pF, sets the crossover with gm1 (about 98 MHz in transfer)} 405 355 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 480 0 0 {name=MPO l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 510 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 480 0 0 {name=l54 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 450 0 0 {name=l55 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 480 0 0 {name=l56 sig_type=std_logic lab=vdda}
-T {L 0.3 um keeps Vsg above 0.4 V at ff_hot, so MP4 stays saturated} 405 515 0 0 0.2 0.2 {layer=8}
+T {L 0.2 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot} 405 515 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 640 0 0 {name=MNO l=0.3u w=162u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 610 0 0 {name=l57 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 640 0 0 {name=l58 sig_type=std_logic lab=gn}
