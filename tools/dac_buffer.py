@@ -9,8 +9,8 @@ from schematic import Schematic  # noqa: E402
 
 # currents in units of the 10 uA that dac_bias copies into every 4 um by 1 um NMOS finger
 SIZES = dict(
-    tail=18,          # MT fingers
-    fold=22,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
+    tail=22,          # MT fingers
+    fold=24,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
     pair_w=48, pair_ng=12, pair_l=0.7,
     casp_ng=15,       # MP3, MP4 5 um fingers
     casn_ng=15,       # MN5, MN6 4.8 um fingers
@@ -18,8 +18,8 @@ SIZES = dict(
     mirror_fw=3.0, mirror_l=0.7,
     out_n=36,         # MNO fingers of MNB4
     out_p_ng=16,      # MPO 5 um fingers
-    out_p_l=0.2,
-    cc=19.6,          # Cc side in um
+    out_p_l=0.18,
+    cc=20.3,          # Cc side in um
     cb=26.0,
     unit_w=4.0,       # width of the nbias finger, L 1 um
     rc_l=6.0,         # RC length in um, 0 for none
@@ -57,7 +57,7 @@ def build(s):
 
     # folded cascode
     fold = dict(w=um(3 * s["fold"]), l="2u", ng=s["fold"], b="vdda")
-    sch.pmos("MP1", "f1", "pb1", "vdda", **fold, note=f"fold source, {s['fold']} units, 4 more than the tail so the mirror side keeps current in a falling step; L 2 um keeps its gm and noise low")
+    sch.pmos("MP1", "f1", "pb1", "vdda", **fold, note=f"fold source, {s['fold']} units, 2 more than the tail, so the mirror side keeps some current in a falling step; L 2 um keeps its gm and noise low")
     sch.pmos("MP2", "f2", "pb1", "vdda", **fold, note="fold source, same as MP1")
     casp = dict(w=um(5 * s["casp_ng"]), l="0.3u", ng=s["casp_ng"], b="vdda")
     sch.pmos("MP3", "d3", "pbc", "f1", **casp, note="PMOS cascode, short for a fast fold node")
@@ -70,11 +70,11 @@ def build(s):
     sch.nmos("MN4", "s6", "d3", "vss", **mirror, note="low-voltage cascode mirror")
     if s["rc_l"] > 0:
         sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 400 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R")
-    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.59 pF, sets the crossover with gm1 (about 98 MHz in transfer)")
+    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.62 pF, sets the crossover with gm1 (about 102 MHz in transfer)")
 
     # class-AB output
     sch.pmos("MPO", "out", "g1", "vdda", w=um(5 * s["out_p_ng"]), l=um(s["out_p_l"]), ng=s["out_p_ng"], b="vdda",
-             note="L 0.2 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot")
+             note="L 0.18 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot")
     sch.nmos("MNO", "out", "gn", "vss", w=um(4.5 * s["out_n"]), l="0.3u", ng=s["out_n"],
              note=f"{s['out_n']} fingers of MNB4, about 720 uA; its gm sets the hold margin")
     sch.cmim("CB", "g1", "gn", w=um(s["cb"]), l=um(s["cb"]), note="1 pF, couples g1 into gn, so MNO also pulls on fast edges")

@@ -2,7 +2,7 @@
 
 dac_buffer is a two-stage amplifier on vdda. The first stage is a source-degenerated NMOS pair with its common mode at 0.6 V, folded into PMOS cascodes and an NMOS low-voltage cascode mirror. The second stage is a PMOS common source (MPO) with a quasi-floating NMOS (MNO) below it, which makes the output class AB. Cc, in series with a small rppd (RC), goes from out to s6, the source of the NMOS cascode on the output side, so the compensation is indirect and g1 is never tied to out. The cell also holds the V+ sampler (Cs, Chold and their two switches), the auto-zero switch S_AZ with its dummy, and a second compensation capacitor (CCZ) that is switched in while gaz_b is low, which is exactly while auto-zero runs.
 
-dac_bias forces vref across an rppd with a small amplifier and mirrors that current into the diode whose gate is nbias. The unit is therefore vref over a resistance, which moves by about 10 % over the corners, instead of a constant-gm current, which fell to 0.6 of its tt value at ss_cold. The buffer now runs at nearly the same current at every corner, so the speed it needs at ss_cold no longer costs power at tt.
+dac_bias forces vref across an rppd with a small amplifier and mirrors that current into the diode whose gate is nbias. The unit is therefore vref over a resistance, which moves by about 10 % over the corners, instead of a constant-gm current, which fell to 0.6 of its tt value at ss_cold. Every current in the buffer is a copy of that unit, so the speed the buffer needs at ss_cold no longer costs power at tt.
 
 All figures below are from the schematic (kit models, junction areas from the model, the wire loads drawn in the cell), from `signoff sim signoff/verdigris.toml BENCH --corner CORNER --out build/signoff/RUN` at tt, ss_cold and ff_hot, unless a line says otherwise.
 
@@ -27,17 +27,17 @@ Every current is a whole number of the unit. Mirrors are drawn from equal finger
 
 | device | size (W/L, fingers) | current (units) | why |
 |---|---|---|---|
-| M1, M2 | 48/0.7 um, 12 | 9 each | wide for weak inversion: gm1 costs little tail current, and the tail keeps about 0.16 V at ss_cold |
+| M1, M2 | 48/0.7 um, 12 | 11 each | wide for weak inversion: gm1 costs little tail current, and the tail keeps about 0.14 V at ss_cold even while M2 carries all of it |
 | RD1, RD2 | rppd 4/2 um, about 150 ohm | | degeneration lowers gm1 by about a fifth against the tail current, so Cc can be smaller for the same crossover and the slew rises |
-| MT | 72/1 um, 18 | 18 | tail |
-| MP1, MP2 | 66/2 um, 22 | 22 | fold sources, 4 units above the tail so the mirror side keeps current in a falling step; L of 2 um keeps their gm and noise down |
+| MT | 88/1 um, 22 | 22 | tail |
+| MP1, MP2 | 72/2 um, 24 | 24 | fold sources, 2 units above the tail so the mirror side keeps some current in a falling step; L of 2 um keeps their gm and noise down |
 | MP3, MP4 | 75/0.3 um, 15 | 13 | PMOS cascodes, short for a fast fold node |
 | MN5, MN6 | 72/0.3 um, 15 | 13 | NMOS cascodes; MN6 carries the Cc current |
 | MN3, MN4 | 30/0.7 um, 10 | 13 | low-voltage cascode mirror; see below |
-| MPO | 80/0.2 um, 16 | 72 | L of 0.2 um puts less gate on g1 than 0.3 um, which raises the output pole and the slew; at 0.13 um MP4 left saturation at ff_hot |
+| MPO | 80/0.18 um, 16 | 72 | L of 0.18 um puts less gate on g1 than 0.3 um, which raises the output pole and the slew; at 0.13 um MP4 left saturation at ff_hot |
 | MNO | 162/0.3 um, 36 | 72 | 36 fingers of MNB4, which carries 2 units; its gm sets the hold margin |
-| Cc | 0.59 pF | | sets the crossover with gm1 |
-| RC | rppd 4/6 um, about 410 ohm | | a lead zero with Cc near 0.65 GHz |
+| Cc | 0.62 pF | | sets the crossover with gm1 |
+| RC | rppd 4/6 um, about 410 ohm | | a lead zero with Cc near 0.6 GHz |
 | Cb, RB | 1 pF, 98 kohm | | couple g1 into gn above about 1 MHz |
 | S_AZ, dummy | 4/0.13 um, 2/0.13 um | | as before, see below |
 | CCZ, SCZ | 2 pF, 4/0.13 um | | extra Cc in auto-zero, see below |
@@ -53,11 +53,11 @@ The hold loop (feedback factor near 0.93) crosses about 2.2 times higher than th
 - MN3 and MN4 were 40/1 um in fingers of 4 um. We estimate their gate at about 0.6 pF on d3, which puts the mirror's pole-zero pair near 400 MHz. Fingers of 3/0.7 um halve the gate area and raised the hold margin by 2 to 3 degrees. Fingers of 2/0.5 um gave another 1.5 degrees but raised vn_uv at ff_hot from 137 to 144 uV, mostly as 1/f noise of the mirror.
 - RC puts a zero at 1/(RC Cc). Above it Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. An rppd of 1/3.5 um (about 900 ohm) let the hold loop cross at 350 MHz with 23 degrees. Going from about 100 to 250 ohm added 2.6 degrees in hold, and from 250 to 400 ohm another 1.9.
 
-Cb of 1 pF rather than 0.5 pF gave half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing. MPO at L of 0.2 um rather than 0.3 um kept the hold margin near 62 degrees at ss_cold with a Cc 5 % smaller, which gave 5 % more slew.
+Cb of 1 pF rather than 0.5 pF gave half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing. MPO at L of 0.18 um rather than 0.3 um raised the hold margin, which was spent on a higher crossover. Last, the tail went from 18 to 22 units with the fold sources from 22 to 24. With the degeneration gm1 grows more slowly than the tail current, so the slew rose at the same hold margin, for 0.05 mW more at tt. Together the two took the slew at ss_cold from 135 and 132 V/us to 156 and 151 V/us.
 
 ### Compensation in auto-zero
 
-In calibration S_X is closed while az is high, so x carries the array's top plate (C_T, about 7.5 pF with parasitics) and S_AZ puts nearly all of it on out. With Cc alone the loop had 31 to 33 degrees in the first version of the buffer. A wider S_AZ does not fix this, because the trouble is the load on out and not the switch resistance: 12 and 48 um switches gave 37.8 and 41.9 degrees at tt. Instead CCZ, 2 pF from out to s6 beside Cc, is in for as long as gaz_b is low. Speed does not matter here, because a vote integrates over eight clocks after a whole clock of auto-zero. With the present first stage the auto-zero loop crosses at 49 to 54 MHz with S_X closed and keeps 68 to 74 degrees.
+In calibration S_X is closed while az is high, so x carries the array's top plate (C_T, about 7.5 pF with parasitics) and S_AZ puts nearly all of it on out. With Cc alone the loop had 31 to 33 degrees in the first version of the buffer. A wider S_AZ does not fix this, because the trouble is the load on out and not the switch resistance: 12 and 48 um switches gave 37.8 and 41.9 degrees at tt. Instead CCZ, 2 pF from out to s6 beside Cc, is in for as long as gaz_b is low. Speed does not matter here, because a vote integrates over eight clocks after a whole clock of auto-zero. With the present first stage the auto-zero loop crosses at 52 to 58 MHz with S_X closed and keeps 68 to 74 degrees.
 
 SCZ joins CCZ to s6, where the source sits near 0.15 V, so its gate only needs vdda. The gate (czen) is made from gaz_b by MPZ1 and MPZ2 against the 2 uA pull-down MNZ. gaz_b is boosted to about vref + vdds, so MPZ1's drain (zm) must not fall to 0 V while it is off. MPZ2 has its gate at vss and the 0.5 uA keeper MPZK holds zm at MPZ2's source level, so MPZ1 saw at most 1.47 V from gate to drain at ff_hot in an earlier buffer_step run with zm saved. This was not rerun with the present sizes. gaz_b is not boosted until the first auto-zero pulse, so in a run without calibration it sits near 1.07 V at tt. With L of 1 um, MPZ1 pulls czen up only once gaz_b is 0.62 V below vdda, so the unboosted level leaves czen low (czen is 0.04 to 0.08 V in transfer in stab). When az ends, SCZ releases its channel charge into s6 and kz, which we expect to act as a small offset step in the integration with the same sign in both polarities of a vote. It has not been simulated in a calibration run yet.
 
@@ -65,9 +65,9 @@ S_AZ is 4 um wide. Its half-size dummy cancels the channel charge: with out held
 
 ## Noise
 
-vn_uv is the larger of the transfer and hold .noise figures from 1 kHz to 10 MHz, with V+ tied to vref through its two switches so that it has a DC level. It is what the specification limits. At ff_hot, where it is highest (137 uV), a copy of the transfer run that prints each device's term gives as the largest MN3 and MN4 (about 52 uV each), MP1 and MP2 (about 48 uV each), the two V+ switches and the bench's S_X and feedback switch (about 44 uV each), and the pair (33 uV each). RD1 and RD2 give about 15 uV each.
+vn_uv is the larger of the transfer and hold .noise figures from 1 kHz to 10 MHz, with V+ tied to vref through its two switches so that it has a DC level. It is what the specification limits. At ff_hot, where it is highest (131 uV), a copy of the transfer run that prints each device's term gives as the largest terms MN3 and MN4 (about 47 uV each), MP1 and MP2 (about 45 uV each), the two V+ switches and the bench's S_X and feedback switch (about 44 uV each), and the pair (32 uV each). RD1 and RD2 give about 15 uV each.
 
-vn_sampled_uv estimates the noise that a held sample carries. When S_X opens, C_F keeps the charge that sets out - x, so we run .noise on v(out, x) in transfer from 1 kHz to 3 GHz, which covers the whole loop bandwidth. The terms of SS and SH are taken out of that sum, because V+ is held on Chold during transfer and its noise is counted as a sampled term instead. To this we add three kT/C terms at out, each at the corner's temperature: T sampled when S_T opens, sqrt(kT C_T)/C_F with C_T = 7.1 pF and C_F = 6.6 pF; the reset of C_F, sqrt(kT/C_F); and V+, whose variance on Chold settles at kT/C for Cs equal to Chold and reaches out with the transfer's noise gain 1 + C_T/C_F. The four add in power. The loop term (199 to 260 uV) and the V+ term (118 to 150 uV) dominate, which gives 233 to 303 uV.
+vn_sampled_uv estimates the noise that a held sample carries. When S_X opens, C_F keeps the charge that sets out - x, so we run .noise on v(out, x) in transfer from 1 kHz to 3 GHz, which covers the whole loop bandwidth. The terms of SS and SH are taken out of that sum, because V+ is held on Chold during transfer and its noise is counted as a sampled term instead. To this we add three kT/C terms at out, each at the corner's temperature: T sampled when S_T opens, sqrt(kT C_T)/C_F with C_T = 7.1 pF and C_F = 6.6 pF; the reset of C_F, sqrt(kT/C_F); and V+, whose variance on Chold settles at kT/C for Cs equal to Chold and reaches out with the transfer's noise gain 1 + C_T/C_F. The four add in power. The loop term (196 to 255 uV) and the V+ term (118 to 150 uV) dominate, which gives 231 to 299 uV.
 
 ## Figures
 
@@ -75,34 +75,35 @@ Power is the average supply current of the periods 100 to 200 ns in buffer_step 
 
 | figure | bench | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 61.1 | 61.7 | 62.2 | 60 or more |
-| margin in transfer (deg) | stab | 68.0 | 69.0 | 69.0 | 65 or more |
-| crossover in transfer (MHz) | stab | 100.6 | 97.9 | 97.8 | 80 or more at ss_cold |
-| margin in hold (deg) | stab | 61.1 | 61.7 | 62.2 | 60 or more |
-| crossover in hold (MHz) | stab | 219 | 227 | 212 | 150 or more at ss_cold |
-| margin in auto-zero, S_X open / closed (deg) | stab | 95.1 / 69.7 | 98.4 / 68.4 | 98.9 / 74.4 | 60 or more |
-| crossover in auto-zero, S_X closed (MHz) | stab | 53.7 | 49.1 | 54.1 | |
+| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 61.5 | 61.7 | 62.4 | 60 or more |
+| margin in transfer (deg) | stab | 68.8 | 70.0 | 69.7 | 65 or more |
+| crossover in transfer (MHz) | stab | 105.4 | 102.0 | 102.6 | 80 or more at ss_cold |
+| margin in hold (deg) | stab | 61.5 | 61.7 | 62.4 | 60 or more |
+| crossover in hold (MHz) | stab | 234 | 245 | 227 | 150 or more at ss_cold |
+| margin in auto-zero, S_X open / closed (deg) | stab | 95.7 / 68.8 | 99.1 / 67.6 | 100.1 / 73.9 | 60 or more |
+| crossover in auto-zero, S_X closed (MHz) | stab | 57.5 | 52.2 | 58.3 | |
 | czen in transfer / auto-zero (V) | stab | 0.057 / 1.165 | 0.042 / 1.050 | 0.075 / 1.281 | |
-| unity-gain frequency, hold load (MHz) | stab | 245 | 257 | 238 | |
-| open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.5 / 58.6 / 56.0 | 58.9 / 60.2 / 51.8 | 45.9 / 52.8 / 54.5 | 60 (budget) |
-| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 43.0 | 41.0 | 44.2 | 32 or more |
-| bias loop margin / crossover (deg / MHz) | stab | 74.1 / 16.6 | 72.4 / 18.7 | 75.4 / 14.3 | 60 or more |
-| t_transfer_ns, rising / falling (ns) | buffer_step | 14.1 / 15.2 | 10.3 / 16.3 | 11.8 / 11.7 | 17 or less |
-| slew, rising / falling (V/us) | buffer_step | 162 / 158 | 142 / 140 | 173 / 162 | 150 or more at ss_cold |
-| buffer power / bias power (mW) | buffer_step | 1.531 / 0.036 | 1.084 / 0.028 | 2.070 / 0.044 | 1.65 together at tt |
-| vn_uv, larger of transfer and hold (uV rms) | noise | 106.7 | 94.7 | 136.8 | 150 or less |
-| noise in hold (uV rms) | noise | 54.7 | 48.0 | 76.6 | |
-| vn_sampled_uv (uV rms) | noise | 265 | 233 | 303 | reported |
+| unity-gain frequency, hold load (MHz) | stab | 264 | 281 | 257 | |
+| open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.9 / 59.0 / 56.7 | 59.4 / 60.7 / 52.8 | 44.3 / 51.7 / 54.2 | 60 (budget) |
+| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 43.1 | 41.0 | 43.4 | 32 or more |
+| bias loop margin / crossover (deg / MHz) | stab | 74.2 / 16.6 | 72.5 / 18.7 | 75.5 / 14.2 | 60 or more |
+| t_transfer_ns, rising / falling (ns) | buffer_step | 14.0 / 14.9 | 10.2 / 16.1 | 11.6 / 11.3 | 17 or less |
+| slew, rising / falling (V/us) | buffer_step | 173.5 / 167.2 | 155.6 / 150.9 | 183.4 / 170.6 | 150 or more at ss_cold |
+| buffer power / bias power (mW) | buffer_step | 1.576 / 0.036 | 1.118 / 0.028 | 2.128 / 0.044 | 1.65 together at tt |
+| vn_uv, larger of transfer and hold (uV rms) | noise | 101.8 | 90.9 | 131.3 | 150 or less |
+| noise in hold (uV rms) | noise | 52.3 | 46.1 | 74.1 | |
+| vn_sampled_uv (uV rms) | noise | 262 | 231 | 299 | reported |
 | start_ratio | startup | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
 | unit current i_ref_ua (uA) | startup | 10.63 | 9.55 | 11.83 | within 1.3 over the corners |
 | force_ratio, v(r)/vref after the ramp | startup | 1.011 | 1.009 | 1.017 | |
 
 The power rises faster than the unit current from ss_cold to ff_hot (1.9 against 1.24). Most of the difference is vdda (1.08 against 1.32 V) and the output stage, whose quiescent current follows MNB4's copy into MNO with 0.6 V on MNO's drain.
 
+The slew at ss_cold meets 150 V/us with little to spare (150.9 V/us falling). The step is only partly slew-limited, so the middle-half slope follows the transfer crossover, which the hold margin caps. The tt power (1.612 mW) leaves 0.04 mW for more current.
+
 ### Limits not met
 
-- Slew at ss_cold is 142 V/us rising and 140 V/us falling against 150. At this current the step is only partly slew-limited, and the middle-half slope follows the transfer crossover. In an earlier variant, Cc of 0.52 pF gave 158 and 152 V/us with the transfer crossover at 104 MHz, but left 52 degrees in hold. A larger tail costs power at tt, where the cell is at 1.567 mW against 1.65. MPO at L of 0.15 um with Cc of 0.54 pF gave 151 V/us both ways but 59.7 degrees in hold at ss_cold, and a similar variant (L of 0.18 um, 0.55 pF) had 58.7 degrees at tt. The transfer time, which is what the slew is for, is 16.3 ns at ss_cold.
-- Open-loop gain is 46 to 60 dB. The second stage gives only gm(MPO) against the 5 kohm load. The gain is lowest with out at 0.3 V at ff_hot and at 0.9 V at ss_cold, where the output stage has the least headroom.
+- Open-loop gain is 44 to 61 dB. The second stage gives only gm(MPO) against the 5 kohm load. The gain is lowest with out at 0.3 V at ff_hot and at 0.9 V at ss_cold, where the output stage has the least headroom. The shorter MPO took the ff_hot figure at 0.3 V from 51 to 44 dB.
 
 ## Design failures met on the way
 
@@ -120,9 +121,10 @@ The power rises faster than the unit current from ss_cold to ff_hot (1.9 against
 | Hold margin of 55 to 58 degrees once the hold loop crossed above 150 MHz | the mirror's pole at d3 (4/1 um fingers, about 0.6 pF of gate) near 400 MHz, and the output pole | MN3 and MN4 of 3/0.7 um fingers, RC in series with Cc, Cb of 1 pF; more output current also helped but took tt power to 2.0 mW |
 | RC of about 900 ohm left 23 degrees in hold at a 350 MHz crossover | the loop gain flattens at gm1 RC above the zero | RC of about 400 ohm (4/6 um) |
 | Mirror of 2/0.5 um fingers raised vn_uv at ff_hot from 137 to 144 uV | 1/f noise of MN3 and MN4 grows as their gate area falls | 3/0.7 um fingers |
-| MPO at L of 0.13 um lost the operating point at ff_hot (gain 36 dB with out at 0.3 V, and buffer_step found out more than 20 mV from its level) | the low threshold of a short PMOS at ff_hot lifts g1 until MP4 leaves saturation | MPO at L of 0.2 um |
+| MPO at L of 0.13 um lost the operating point at ff_hot (gain 36 dB with out at 0.3 V, and buffer_step found out more than 20 mV from its level) | the low threshold of a short PMOS at ff_hot lifts g1 until MP4 leaves saturation | MPO at L of 0.18 um (44 dB there) |
 | A tail of 2/1 um fingers (the old unit) sat at 0.115 V during a rising step at ss_cold | M2 carries the whole tail then, and its Vgs leaves little for MT | unit finger of 4/1 um in both cells; it helped the slew little, since the output of the first stage and the crossover set it |
-| Middle-half slew did not follow the tail or Cc alone (115 V/us for tails of 18 units with Cc of 0.6 or 0.75 pF) | most of the step settles linearly, so the slope follows the closed-loop bandwidth | reported as is; the transfer time is the figure that counts |
+| Falling slew of 145 V/us with a tail of 24 units above a fold of 22 | in a falling step M1 takes more than MP1 supplies, so the mirror side starves | fold sources 2 units above the tail |
+| Middle-half slew did not follow the tail or Cc alone (115 V/us for tails of 18 units with Cc of 0.6 or 0.75 pF) | most of the step settles linearly, so the slope follows the closed-loop bandwidth | degeneration, a shorter MPO and a larger tail, each raising the slew faster than the crossover |
 
 ## Benches
 
