@@ -3,10 +3,14 @@ PDK ?= ihp-sg13g2
 export PDK
 PYTHON ?= python3
 
-CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap
+CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap \
+	dac_booster dac_plategate dac_plategate_ofs dac_latch
+DRIVER_LEAVES := dac_booster dac_plategate dac_plategate_ofs dac_latch
+DRIVER_FILES := xschem/dac_clockgen.sch xschem/dac_refdriver.sch \
+	$(DRIVER_LEAVES:%=xschem/%.sch) $(DRIVER_LEAVES:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
-XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
 .PHONY: all netlists stimuli sine test meas-test signoff clean
 
@@ -21,6 +25,12 @@ build/stimuli/%.inc: tools/stimuli.py
 
 xschem/dac_array.sch: tools/dac_array.py tools/schematic.py
 	$(PYTHON) tools/dac_array.py $@
+
+$(DRIVER_FILES) &: tools/drivers.py tools/schematic.py
+	$(PYTHON) tools/drivers.py
+
+# dac_refdriver places the leaf cells by symbol; the kit's xschemrc adds XSCHEM_USER_LIBRARY_PATH to the symbol path
+build/xschem/dac_refdriver.spice: $(DRIVER_LEAVES:%=xschem/%.sch) $(DRIVER_LEAVES:%=xschem/%.sym)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<
