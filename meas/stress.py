@@ -263,8 +263,10 @@ def _count(path, key, value):
 
 # stress
 
-def stress(devices, boosted, time, voltages):
-    """Every pair of terminals of every device with its largest |V(a) - V(b)|, split into ordinary and boosted gate pairs."""
+def stress(devices, boosted, time, voltages, junctions=None):
+    """Every pair of terminals of every device with its largest |V(a) - V(b)|, split into ordinary and boosted gate pairs.
+
+    Given a list as junctions, drain and source to body pairs go there instead, to be held to the junction breakdown."""
     if not devices:
         raise StressError(f"no MOSFET ({', '.join(MOS_MODELS)}) in the netlist")
     zero = np.zeros_like(time)
@@ -290,9 +292,36 @@ def stress(devices, boosted, time, voltages):
                 # the channel shields the body while the gate is boosted, and the gate is at vss otherwise
                 if other != "b":
                     gates.append(Pair(device.name, f"g-{other}", *cache[key]))
+            elif junctions is not None and second == "b" and first in ("d", "s"):
+                junctions.append(Pair(device.name, f"{first}-{second}", *cache[key]))
             else:
                 ordinary.append(Pair(device.name, f"{first}-{second}", *cache[key]))
     return ordinary, gates
+
+
+def node_range(nets, boosted, skip, rail, time, voltages):
+    """Lowest voltage and highest excess over the rail among the given nets, boosted nets and skipped ones left out."""
+    pattern = re.compile(skip) if skip else None
+    rail_wave = voltages.get(rail)
+    if rail_wave is None:
+        raise StressError(f"no saved voltage for the rail {rail}")
+    low, high = None, None
+    for net in sorted(nets):
+        if net in boosted or net == "0" or (pattern and pattern.search(net)):
+            continue
+        wave = voltages.get(net)
+        if wave is None:
+            raise StressError(f"no saved voltage for {net}")
+        index = int(np.argmin(wave))
+        if low is None or wave[index] < low[1]:
+            low = (net, float(wave[index]), float(time[index]))
+        excess = wave - rail_wave
+        index = int(np.argmax(excess))
+        if high is None or excess[index] > high[1]:
+            high = (net, float(excess[index]), float(time[index]))
+    if low is None:
+        raise StressError("no net to check inside the instance")
+    return low, high
 
 
 def worst(pairs, count):
@@ -333,6 +362,11 @@ def main(argv=None):
     parser.add_argument("--worst", type=int, default=1, help="worst pairs listed of each kind")
     parser.add_argument("--booster", default=BOOSTER, help="subcircuit that drives the boosted gates")
     parser.add_argument("--boosted-ports", default=",".join(BOOSTED_PORTS), help="its boosted outputs, comma separated")
+    parser.add_argument("--junctions", action="store_true",
+                        help="print drain and source to body pairs apart, as stress_junction_max_v")
+    parser.add_argument("--inside", help="judge only the devices under this instance (xdrv, say), and print its nets' range")
+    parser.add_argument("--skip", default=r"\.(top|bot)$", help="nets left out of the range (regular expression)")
+    parser.add_argument("--rail", default="vdds", help="the rail that no net inside may exceed")
     args = parser.parse_args(argv)
 
     try:
@@ -361,7 +395,16 @@ def main(argv=None):
             if np.count_nonzero(keep) < 2:
                 raise StressError(f"{args.record}: fewer than two time points after {start:g} s")
             time, voltages = time[keep], {net: wave[keep] for net, wave in voltages.items()}
-        ordinary, gates = stress(devices, boosted, time, voltages)
+        junctions = [] if args.junctions else None
+        span = None
+        if args.inside:
+            prefix = args.inside.lower() + "."
+            devices = [device for device in devices if device.name.startswith(prefix)]
+            if not devices:
+                raise StressError(f"no MOSFET under {args.inside}")
+            nets = {net for device in devices for net in device.nets.values() if net.startswith(prefix)}
+            span = node_range(nets, boosted, args.skip, args.rail.lower(), time, voltages)
+        ordinary, gates = stress(devices, boosted, time, voltages, junctions)
     except StressError as error:
         sys.exit(f"stress.py: {error}")
 
@@ -370,12 +413,23 @@ def main(argv=None):
         print(f"stress_max_v = {max(pair.value for pair in ordinary):.4f}")
     if gates:
         print(f"stress_boot_max_v = {max(pair.value for pair in gates):.4f}")
+    if junctions:
+        print(f"stress_junction_max_v = {max(pair.value for pair in junctions):.4f}")
+    if span:
+        (low_net, low, low_time), (high_net, high, high_time) = span
+        print(f"node_min_v = {low:.4f}")
+        print(f"node_over_rail_v = {high:.4f}")
+        print(f"lowest net: {low_net} {low:.4f} V at {low_time * 1e6:.4f} us")
+        print(f"highest net over {args.rail}: {high_net} {high:.4f} V at {high_time * 1e6:.4f} us")
     print(f"{len(devices)} MOSFETs, {switches} on boosted gates, {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us")
     if not boosted:
         print(f"no boosted gates: no instance of {args.booster} in the netlist")
     if limit is not None:
         print(f"limits {limit:.3f} V, boosted gates {limit + BOOST_HEADROOM:.3f} V")
-    for line in describe("worst", worst(ordinary, args.worst)) + describe("worst boosted", worst(gates, args.worst)):
+    lines = describe("worst", worst(ordinary, args.worst)) + describe("worst boosted", worst(gates, args.worst))
+    if junctions:
+        lines += describe("worst junction", worst(junctions, args.worst))
+    for line in lines:
         print(line)
 
 
