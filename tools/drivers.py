@@ -333,11 +333,12 @@ def refdriver():
     sch.inv("gaz_b", "gaz_b", "gaz_en", wn="0.5u", wp="1u", note="gaz_b is not boosted: it only drives the dummy of S_AZ and the compensation switch")
     sch.nand("gvs", "gvs_en", ["p1e_b", "caz_b"], note="gvs = p1e or cal and az")
     sch.nand("gvh", "gvh_en", ["p2_b", "caz_b"], note="gvh = p2 or cal and az")
-    sch.inv("az", "az_b", "az")
-    sch.nor("azp", "azp", ["az_b", "p1_b"], note="az and p1, when gx lets its booster recharge in calibration")
+    sch.nand("azp", "azp_b", ["az", "p1"], note="az and p1, when gx lets its booster recharge in calibration")
+    sch.nor("azc", "azc", ["cal_b", "azp_b"], note="cal and az and p1")
     sch.inv("p3a", "p3x", "p3_b", note="three stages from p3_b, as the clock generator's p3 inverter, the toggle's switch and inverter ahead of gfa and gfb")
-    sch.nor("p3n", "p3n", ["cal", "p3x"], wn="0.5u", wp="1.2u", note="held low in calibration, so no stack node below it floats while p3 toggles")
-    sch.aoi21("gx", "gx_en", "azp", "cal", "p3n", wn="0.5u", wp="1.2u", note="gx = p3, or in calibration not az and p1")
+    sch.nor("p3n", "p3n", ["cal", "p3x"], wn="0.75u", wp="2.4u", note="held low in calibration, so no stack node below it floats while p3 toggles")
+    sch.nor("gx", "gx_en", ["azc", "p3n"], wn="0.75u", wp="2.4u",
+            note="gx = p3, or in calibration not az and p1; the same gate as gfa and gfb at half their strength for half their load")
     sch.inv("gxb", "gx_b_en", "gx_en", wn="0.3u", wp="0.6u", note="gx_b = not gx")
     for gate, copies in BOOSTERS.items():
         sch.instance("dac_booster", f"xb_{gate}", {"en": f"{gate}_en", "g": gate, "vref": "vref", "vdds": "vdds", "vss": "vss"},

@@ -122,7 +122,7 @@ The first cut lifted the bottom plate with an NMOS and a PMOS from vref. Here th
 
 ### Hand-over at the start of p3
 
-The leaving feedback gate, gx and the joining gate switch from the same p3 edge through paths of the same depth: the clock generator's p3 inverter, the toggle's slave switch, an inverter and a NOR for gfa and gfb, and two inverters and an AOI22 for gx. The toggle's slave has both sides written, so r and its complement come out together. A rising boosted gate crosses 1.1 V only once its plate has been lifted, so the booster's fall must take as long to reach 1.1 V. MNB pulls the bottom plate down with g following it, and MNB and MNQ set how quickly.
+The leaving feedback gate, gx and the joining gate switch from the same p3 edge through paths of the same depth: the clock generator's p3 inverter, the toggle's slave switch, an inverter and a NOR for gfa and gfb, and an inverter and two NOR gates for gx. The last NOR of gx has half the strength of those of gfa and gfb, as it drives half the booster copies. The toggle's slave has both sides written, so r and its complement come out together. A rising boosted gate crosses 1.1 V only once its plate has been lifted, so the booster's fall must take as long to reach 1.1 V. MNB pulls the bottom plate down with g following it, and MNB and MNQ set how quickly.
 
 gx_b is the booster output of not gx. It has the same load per copy as gx (20 fF), so its rise mirrors the gx fall at the end of p3 and in calibration.
 
@@ -153,39 +153,39 @@ The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almo
 
 ### Figures
 
-From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd9_CORNER`, which also runs `meas/stress.py` on the record (the `post` line of the bench in signoff/verdigris.toml). tools/refdriver_bench.py writes the bench. dac_clockgen supplies the phases at 50 % clk duty. Every plate is loaded with the array's switches as the plan sizes them (for bit 9 a 77 um NMOS at L = 0.5 um on br, a 77 um PMOS at L = 0.25 um behind a local inverter, and a 16 um NMOS on bg, scaled by bit with 0.15 um at least) and with its capacitor (2^i units of 6.3 fF) to vss. vref comes through 50 ohm into 20 pF. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap). Hand-over times are the crossings of 1.1 V, with gx rising as the reference. A negative time means the feedback gate crossed first.
+From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd10_CORNER`, which also runs `meas/stress.py` on the record (the `post` line of the bench in signoff/verdigris.toml). tools/refdriver_bench.py writes the bench. dac_clockgen supplies the phases at 50 % clk duty. Every plate is loaded with the array's switches as the plan sizes them (for bit 9 a 77 um NMOS at L = 0.5 um on br, a 77 um PMOS at L = 0.25 um behind a local inverter, and a 16 um NMOS on bg, scaled by bit with 0.15 um at least) and with its capacitor (2^i units of 6.3 fF) to vss. vref comes through 50 ohm into 20 pF. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap). Hand-over times are the crossings of 1.1 V, with gx rising as the reference. A negative time means the feedback gate crossed first.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | level errors (br and bg against the expected level) | 0 | 0 | 0 |
 | gate errors (boosted gates against their logic) | 0 | 3 | 0 |
-| hand-over skew at 1.1 V, largest of the three pairs (ps) | 205 | 438 | 104 |
-| gfa after gx at 1.1 V, period 3 (ps) | -114 | 123 | -35 |
-| gfb after gx at 1.1 V, period 3 (ps) | 68 | -315 | 50 |
-| gfa after gx at 1.1 V, period 4 (ps) | 78 | -276 | 59 |
-| gfb after gx at 1.1 V, period 4 (ps) | -128 | 106 | -45 |
-| gx_b after gx at 1.1 V, end of p3 (ps) | 213 | 441 | 116 |
-| gx_b after gx at 1.1 V, az and p1 in calibration (ps) | 255 | 515 | 143 |
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 206 | 431 | 104 |
+| gfa after gx at 1.1 V, period 3 (ps) | -118 | 117 | -41 |
+| gfb after gx at 1.1 V, period 3 (ps) | 63 | -315 | 45 |
+| gfa after gx at 1.1 V, period 4 (ps) | 75 | -281 | 56 |
+| gfb after gx at 1.1 V, period 4 (ps) | -131 | 102 | -48 |
+| gx_b after gx at 1.1 V, end of p3 (ps) | 209 | 436 | 113 |
+| gx_b after gx at 1.1 V, az and p1 in calibration (ps) | 233 | 492 | 131 |
 | gx fall from 1.3 to 0.9 V, end of p3 (ps) | 91 | 168 | 64 |
 | gx_b rise from 0.9 to 1.3 V, end of p3 (ps) | 140 | 299 | 83 |
-| gx_b fall after gx rise at 1.1 V, start of p3 (ps) | -71 | -208 | -15 |
+| gx_b fall after gx rise at 1.1 V, start of p3 (ps) | -80 | -228 | -20 |
 | lowest boosted level (V) | 1.61 | 1.51 | 1.70 |
 | highest boosted level (V) | 1.68 | 1.58 | 1.78 |
 | droop of gx over p3 (mV) | -0.8 | -9.3 | -0.1 |
 | droop of gt over p1e (mV) | -0.7 | -1.7 | 0.3 |
-| largest plate error at the p3 start, against 0.6 V (%) | 1.92 | 4.13 | 1.15 |
+| largest plate error at the p3 start, against 0.6 V (%) | 1.92 | 4.14 | 1.15 |
 | bit 9's plate against vref at the p3 start (%) | 0.26 | 1.24 | 0.09 |
 | fastest plate-gate edge, 10 to 90 % (ns) | 1.18 | 1.18 | 1.15 |
-| slowest plate-gate edge (ns) | 1.57 | 1.85 | 1.66 |
-| smallest break-before-make gap at 0.3 V (ns) | 1.41 | 2.52 | 0.69 |
-| smallest break-before-make gap at 10 % of vdds (ns) | 0.71 | 1.65 | 0.18 |
-| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 3.53 | 5.13 | 2.72 |
-| vdds current of dac_refdriver (uA) | 86.8 | 69.8 | 111.6 |
+| slowest plate-gate edge (ns) | 1.57 | 1.84 | 1.66 |
+| smallest break-before-make gap at 0.3 V (ns) | 1.40 | 2.52 | 0.68 |
+| smallest break-before-make gap at 10 % of vdds (ns) | 0.71 | 1.65 | 0.17 |
+| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 3.52 | 5.13 | 2.71 |
+| vdds current of dac_refdriver (uA) | 87.0 | 70.0 | 111.8 |
 | vdds current of dac_clockgen in the same run (uA) | 113.9 | 104.8 | 137.5 |
-| largest voltage between two terminals, ordinary pairs (V) | 1.76 | 1.66 | 1.87 |
+| largest voltage between two terminals, ordinary pairs (V) | 1.76 | 1.67 | 1.85 |
 | largest gate to source or drain of a device on a boosted gate (V) | 1.28 | 1.17 | 1.45 |
-| largest drain or source to body (V) | 1.76 | 1.66 | 1.87 |
-| lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.49 |
+| largest drain or source to body (V) | 1.76 | 1.67 | 1.85 |
+| lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
 | highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
 The stress figures come from `meas/stress.py run.sp cells.spice --record stress.raw --from 54n --worst 3 --junctions --inside xdrv` on the same run, over the devices and nets of dac_refdriver alone. With `--junctions`, drain and source to body pairs are printed apart (the rule for them is the 12 V junction breakdown), and `--inside` prints the lowest net of the cell and its highest excess over vdds, with the boosted outputs and the bootstrap plates (`top`, `bot`) left out.
@@ -194,9 +194,9 @@ What passes at every corner: the logic of every plate and gate after the first p
 
 What misses:
 
-- The hand-over skew is 104 to 438 ps against 50 ps, and gx_b crosses 1.1 V 116 to 515 ps after gx falls. Within a corner the joining gate follows gx closely, because both rise through the same booster. The leaving gate falls through MNB and MNQ, whose timing does not follow the lift of a rising gate over the corners: at tt it crosses about 120 ps early, at ss_cold about 110 ps late, while gx itself rises late at ss_cold. A pull-down into the enable input left the fall 180 ps late at tt, and MNB of 3 um with MNQ of 1.5 um left it 190 ps early.
+- The hand-over skew is 104 to 431 ps against 50 ps, and gx_b crosses 1.1 V 113 to 492 ps after gx falls. The leaving gate falls through MNB and MNQ, whose gates see only vdds, while a rising gate is lifted through devices with boosted gates, so the two do not track over the corners: the fall crosses 1.1 V about 120 ps early at tt and 110 ps late at ss_cold. At ss_cold gx also rises about 300 ps after the joining gate, although both now come from the same NOR gate at the same strength for their load. A pull-down into the enable input left the fall 180 ps late at tt, and MNB of 3 um with MNQ of 1.5 um left it 190 ps early.
 - Bit 9's plate is 1.15 to 4.13 % short of 0.6 V when p3 starts. Against vref it is within 0.26 % at tt and 0.09 % at ff_hot, so most of the error is vref itself, which the bench feeds through 50 ohm into 20 pF and which has not recovered from the plate's charge. At ss_cold the plate is also 1.24 % short of vref, because the move starts 2.5 ns after p1e falls there (the break-before-make RC and the gates ahead of it) and the switches are slowest.
-- The pass gate of a booster falls to -0.5 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.66 to 1.87 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
+- The pass gate of a booster falls to -0.50 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.67 to 1.85 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
 - Stack nodes of a few complex gates (the latch enable NOR, gfa_en) float 0.16 to 0.22 V above vdds while an input moves.
 - At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (3 gate errors, all in period 1). From the second period on every gate is right.
 
