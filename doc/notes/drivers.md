@@ -58,7 +58,7 @@ dac_refdriver is drawn from four leaf cells, each drawn once and placed by its s
 
 | cell | MOSFETs | placed | copies (m) |
 |---|---|---|---|
-| dac_latch | 4 | once per code bit | as the bit's plate-gate driver |
+| dac_latch | 6 | once per code bit | as the bit's plate-gate driver |
 | dac_plategate | 8 | bits 0 to 5 and the dummy | 1 |
 | dac_plategate_ofs | 18 | bits 6 to 9 | 2, 4, 8, 16 |
 | dac_booster | 10 | ten boosted gates | 1 to 6 |
@@ -149,7 +149,7 @@ Counted with `python3 tools/mos_count.py dac_refdriver build/xschem/dac_refdrive
 | dac_refdriver | 416 | 1220 |
 | dac_clockgen | 74 | 74 |
 
-The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almost a factor of two. The ten boosters take 100 lines, the latches 40, the plate-gate drivers 128 and the control logic the rest. Each code bit costs 12 lines (bits 6 to 9: 22), and keeping the logic of every gate as it was (the ofs levels, swap and the calibration states) leaves no cheaper level logic that we found.
+The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almost a factor of two. The ten boosters take 100 lines, the latches 60, the plate-gate drivers 128 and the control logic the rest. Each code bit costs 14 lines (bits 6 to 9: 24), and keeping the logic of every gate as it was (the ofs levels, swap and the calibration states) leaves no cheaper level logic that we found.
 
 ### Figures
 
