@@ -22,11 +22,12 @@ The cells, their ports and the phase timing are in doc/cells.md. The design revi
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics (dac_array.sch, dac_plate_switch.sch and dac_trim_switch.sch with their symbols are written by tools/dac_array.py) |
+| xschem/ | the cells as xschem schematics, with the symbols of the leaf cells that other cells place; every one but dac_comparator and dac_decap is written by its generator in tools/ (dac_array.py, drivers.py, dac_buffer.py, dac_bias.py) |
 | spice/verdigris_dac.spice | the hand-written top level |
-| benches/ | ngspice testbenches, one per figure, and the common harness |
-| meas/ | measurement scripts (FFT, settling, endpoint line, device stress) |
-| tests/ | known-answer tests of the measurement scripts |
+| benches/ | ngspice testbenches and the common harness of the whole-circuit benches |
+| meas/ | measurement scripts (FFT, settling, held output, endpoint line, device stress) |
+| tests/ | known-answer tests of the measurement scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tools/ | schematic generators, stimuli, the crossed-corner runs and the CPU table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
 ## Results
@@ -63,6 +64,10 @@ Run the whole DAC on the 64-point sine at the typical corner and print its figur
 Build everything from source, run the measurement scripts' tests and the whole sign-off:
 
     make test
+
+Run the short block benches once at the crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, each process corner against the other passives, and sf and fs at 27 C), outside CI, into build/crossed/:
+
+    make crossed
 
 ## CPU time
 
