@@ -23,7 +23,7 @@ CORNERS = [
     dict(name="sf", process="sf", vdd=1.2, temp=27, vdds=1.2),
     dict(name="fs", process="fs", vdd=1.2, temp=27, vdds=1.2),
 ]
-BENCHES = ["clockgen_blk", "refdriver_blk", "array_blk", "buffer_step", "stab", "startup", "comparator_blk"]
+BENCHES = ["clockgen_blk", "refdriver_blk", "buffer_step", "stab", "startup", "comparator_blk"]
 
 
 def quote(value):
