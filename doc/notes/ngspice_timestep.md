@@ -53,8 +53,8 @@ Each line is a whole-circuit deck on a copy of a signoff run folder, rerun with 
 
 The feed is not the cause: the runs with the supply inductors at 1 pH and with a fully damped decoupling stop as well. In every stop we read back (a copy run up to just before the stop with every node saved), the last accepted point has an RC timer of dac_clockgen crossing the threshold of its detector inverter, and the rails have moved by under 1 mV. No node stands more than 80 mV below vss or far above its rail at that point. The stop needs both the array and dac_refdriver, and either the plate gates or the boosted gates switching, and it comes sooner the more of the circuit switches at once. A smaller step never cures it, because by 1e-15 s the capacitors' conductances make the matrix too ill-conditioned for Newton to meet the tolerance at all. We did not find a single device whose model fails.
 
-## Fix
+## Status
 
-The whole-circuit decks run at reltol 3e-4. The time step then stays small enough through the timer and driver edges that Newton converges there, and the rebuilt circuit ran through at ff_hot where it stopped at 65 ns before. It costs about twice the time points of reltol 1e-3 (565 against about 290 a period in the start-up periods at ff_hot). A tighter reltol can only bring the figures closer to the true solution. The numerical floor was measured at tt on the first circuit (doc/notes/numerical_floor.md: 67.49 dB at reltol 1e-3, 67.55 dB at 1e-4), and it has not been measured again at ss_cold or ff_hot.
+Tightening reltol to 3e-4 carried the rebuilt netlist past its first stop in a 300 ns copy, but a clean-clone run of every bench at reltol 3e-4 still stopped in every whole-circuit run but one (settle at ss_cold), between 71 ns and 845 ns. On the netlist with the rebuilt buffer and plate switches and the first drivers, reltol 3e-4 ran convert at tt to its end (1.44 LSB) at 36 CPU-s a period, about twice the cost at 1e-3, and still stopped at ff_hot (0.93 us). reltol 1e-4 ran the rebuilt netlist through 400 ns at ff_hot, at about three times the time points of 1e-3.
 
-Block benches keep the default tolerance, since none of them has stopped.
+Neither cost fits the CI time, so the whole-circuit decks stay at the default tolerances and the netlist keeps the first blocks (doc/notes/rebuilt_blocks.md). The rows that the stopped runs feed stand in signoff/pending with this note as their reason. The next step is to find the device that returns NaN: the stop of the rebuilt netlist at ff_hot comes after 65 ns and about 25 s, so a copy can be bisected device by device, for example by replacing the leaf cells of dac_refdriver one kind at a time with the first circuit's gates.

@@ -22,3 +22,7 @@ The memory of attempt 2 came from the order in which a leaving feedback capacito
 | 4 | a 10 um dummy on x, driven by a boosted complement of gx (gx_b) that rises as gx falls | 33.9 at tt; at ss_cold the first period never comes within 0.6 mV of where the hold ends | the clean-clone run of `.ci/run` (signoff run, both duties) |
 
 The dummy did not shorten the figure, so S_X's injection is not the whole story: at tt out still enters the final band only after p3 has ended. At ss_cold the buffer does not finish a full-scale step within p3 (the convert bench shows the same as 5.6 LSB of drift between the first and last period of a code). Three attempts are recorded, so the row stays in signoff/pending with its best figure until the rest of the specification is built.
+
+## Held output of a repeated code
+
+The settle bench also saves p1, p1e, p2 and p3 and runs meas/hold.py on the periods that repeat the code before them. It prints out's largest move over such a period (hold_move_mv, 5 mV at most by the settling timeline), its largest move after any phase edge outside p3 (edge_move_mv, 0.3 mV), S_X's step when p3 ends (sx_step_mv, 2 mV) and out's distance from its held level from 2.5 ns after that step until the next p3 (sx_recover_mv, 0.3 mV). These figures have no rows yet, because the drivers and the buffer that the timeline asks for are not in the netlist (doc/notes/rebuilt_blocks.md). The held sample sits 25 ns after the clk rise with the present drivers, where p3 still ends on the next clk rise.

@@ -1,0 +1,65 @@
+# Rebuilt blocks that are not in the netlist yet
+
+The review of the first circuit (D1 to D12) asked for a faster buffer on a reference current that holds over the corners, transmission-gate plate switches, and drivers timed from the rising clk edge with fewer devices. All three were built and brought through their block benches on the schematic. None of them is in the netlist that the benches simulate today, because the whole circuit stops with them (doc/notes/ngspice_timestep.md). They are kept in the history of the main branch, each as a merge followed by a revert, so that they can be brought back with `git revert` of the revert once the stop is cured:
+
+| block | merge | revert |
+|---|---|---|
+| dac_buffer and dac_bias, vref across an rppd | 459cff0 | 7d89708 |
+| dac_array with transmission-gate plate switches, array_blk, array_weights | ab0a93c and 36246d3 | de75fa8 and dfdb2a4 |
+| dac_clockgen and dac_refdriver timed from the clk rise, with leaf cells | 49ca691 | 60b8c41 |
+
+Each block's own note in those commits holds its sizes, reasons and failures. The figures below are from the block benches on the schematic, each run with `signoff sim signoff/verdigris.toml BENCH --corner CORNER` in the tree of that merge.
+
+## Buffer and bias
+
+dac_bias forces vref across a 65 kohm rppd with a small amplifier, so the unit current is 10.6 uA at tt, 9.6 uA at ss_cold and 11.8 uA at ff_hot (a spread of 1.24, against 1.3 allowed). The buffer keeps its topology with about twice the current, a degenerated input pair, a lead resistor in series with Cc and a 0.18 um output PMOS. Buffer and bias hold 43 MOSFETs.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_deg, every configuration and the bias loop (deg) | stab | 61.5 | 61.7 | 62.4 |
+| transfer crossover (MHz) / margin (deg) | stab | 105.4 / 68.8 | 102.0 / 70.0 | 102.6 / 69.7 |
+| hold crossover (MHz) / margin (deg) | stab | 234 / 61.5 | 245 / 61.7 | 227 / 62.4 |
+| t_transfer_ns, rise / fall | buffer_step | 14.0 / 14.9 | 10.2 / 16.1 | 11.6 / 11.3 |
+| slew, rise / fall (V/us) | buffer_step | 173.5 / 167.2 | 155.6 / 150.9 | 183.4 / 170.6 |
+| buffer and bias power (mW) | buffer_step | 1.612 | 1.146 | 2.173 |
+| vn_uv (.noise) / vn_sampled_uv (estimate) | noise | 101.8 / 262 | 90.9 / 231 | 131.3 / 299 |
+| open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.9 / 59.0 / 56.7 | 59.4 / 60.7 / 52.8 | 44.3 / 51.7 / 54.2 |
+| start_ratio | startup | 1.000 | 1.000 | 1.000 |
+
+The open-loop gain misses the plan's 60 dB at out = 0.3 V at ff_hot, and the sampled-noise estimate is above the plan's 190 uV. Every other figure of D1, D2 and D9 is met.
+
+## Array switches
+
+Each plate reaches vref through an NMOS at L = 0.5 um beside a PMOS at L = 0.25 um, 77 um each for bit 9, halved each bit down. A trim capacitor follows its plate through a 2 um NMOS at L = 0.5 um. The array holds 150 MOSFETs (the aim was 140).
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| plate_error_max_mv (limit 0.2) | array_blk | 0.0059 | 0.053 | 0.082 |
+| trim_margin_cu, smallest of ten samples (at least 1) | array_weights | 2.87 | 3.17 | 3.08 |
+| extra_weight_cu, largest of ten samples (0.3 at most) | array_weights | 0.072 | 0.076 | 0.074 |
+
+## Drivers
+
+Every phase is timed from the clk rise on rsil and MIM timers, and the booster, the plate-gate driver and the code latch are leaf cells placed by symbol. dac_refdriver holds 416 MOSFET instances (519 before, 220 aimed at) and dac_clockgen 74.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| p1 / p2 / p3 width (ns) | clockgen_blk | 16.56 / 5.14 / 19.23 | 17.63 / 5.51 / 19.73 | 16.22 / 5.19 / 19.27 |
+| smallest / largest gap (ns) | clockgen_blk | 0.50 / 0.52 | 0.83 / 0.97 | 0.32 / 0.34 |
+| p3 start after the clk rise (ns) | clockgen_blk | 23.10 | 25.52 | 22.35 |
+| hand-over skew (ps, limit 50) | refdriver_blk | 206 | 431 | 104 |
+| lowest inner node of the drivers (V) | refdriver_blk | -0.55 | -0.58 | -0.50 |
+| worst oxide pair (V) | refdriver_blk | 1.76 | 1.67 | 1.85 |
+
+The clock generator meets its timeline at both duties. The hand-over skew, the inner nodes (each booster's pass gate dips at turn-on) and the device count miss.
+
+## The whole circuit with them
+
+| netlist | convert at tt | convert at ff_hot |
+|---|---|---|
+| first blocks, plate switches rebuilt, reltol 1e-3 | runs to its end, max_error_lsb 0.459 | stops at 1.43 us |
+| the same and the rebuilt buffer, reltol 1e-3 | stops at 2.03 us | |
+| the same, reltol 3e-4 | runs to its end, max_error_lsb 1.44, 36 CPU-s a period | stops at 0.93 us |
+| every block rebuilt, reltol 3e-4 | stops at 0.14 us | stops within the first periods |
+
+With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt stopped in every whole-circuit run but one, so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist therefore keeps the first blocks.
