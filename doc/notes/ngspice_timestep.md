@@ -44,6 +44,20 @@ Each line is a whole-circuit deck on a copy of a signoff run folder, rerun with 
 | rebuilt, ff_hot, dac_refdriver removed (gates tied low) | runs through 300 ns |
 | rebuilt, ff_hot, array's boosted gates held static | stops at 116 ns |
 | rebuilt, ff_hot, array's plate gates held static | stops at 64.9 ns |
+| rebuilt, ff_hot, every gate of the array held static by sources, dac_refdriver left running unloaded | stops at 65.0 ns |
+| the same, the boosters of dac_refdriver taken out | stops at 71.4 ns |
+| the same, the plate-gate drivers taken out instead | stops at 65.7 ns |
+| the same, the code latches taken out instead | stops at 71.4 ns |
+| the same, boosters, plate-gate drivers and latches all taken out (128 MOSFETs of gate logic left) | stops at 171 ns |
+| the same as the first of these, the trim capacitors and their switches taken out | stops at 165 ns |
+| the same as the first of these, the estimated wire loads taken out | stops at 65.3 ns |
+| rebuilt, ff_hot, the first circuit's array in place of the present one | stops, solution NaN |
+| rebuilt, ff_hot, every m copy of a driver leaf written out as its own instance | stops at 65.0 ns |
+| rebuilt, ff_hot, the S_X and S_AZ dummies (drain on source) replaced by capacitors | stops at 65.7 ns |
+| rebuilt, ff_hot, 20 ohm in place of the 55 mohm inside every cap_cmim | stops at 65.3 ns |
+| rebuilt, ff_hot, pivrel = 0.1 | stops at 191 ns |
+| rebuilt, ff_hot, pivrel = 0.5 and pivtol = 1e-18 | stops, solution NaN |
+| rebuilt, ff_hot, KLU | stops at 65.4 ns |
 | rebuilt, ff_hot, vntol 1e-7 and abstol 1e-13 | stops at 272 ns |
 | rebuilt, ff_hot, maximum step 50 ps | runs through 300 ns, 1,076 points a period, 210 s |
 | rebuilt, ff_hot, trtol = 1 | runs through 300 ns, 4,415 points, 223 s |
@@ -51,7 +65,9 @@ Each line is a whole-circuit deck on a copy of a signoff run folder, rerun with 
 
 ## What we know of the cause
 
-The feed is not the cause: the runs with the supply inductors at 1 pH and with a fully damped decoupling stop as well. In every stop we read back (a copy run up to just before the stop with every node saved), the last accepted point has an RC timer of dac_clockgen crossing the threshold of its detector inverter, and the rails have moved by under 1 mV. No node stands more than 80 mV below vss or far above its rail at that point. The stop needs both the array and dac_refdriver, and either the plate gates or the boosted gates switching, and it comes sooner the more of the circuit switches at once. A smaller step never cures it, because by 1e-15 s the capacitors' conductances make the matrix too ill-conditioned for Newton to meet the tolerance at all. We did not find a single device whose model fails.
+With `set ngdebug` in the deck, ngspice reports at the stop that the solution is NaN ("non-convergence, node vdda_l is nan"), so a Newton iterate turns into NaN and every smaller step starts from it again. We read that as a device model returning NaN for one iterate, since the PSP and r3_cmc models of the kit carry no voltage limiting of their own.
+
+The feed is not the cause: the runs with the supply inductors at 1 pH and with a fully damped decoupling stop as well. In every stop we read back (a copy run up to just before the stop with every node saved), the last accepted point has an RC timer of dac_clockgen crossing the threshold of its detector inverter, and the rails have moved by under 1 mV. No node stands more than 80 mV below vss or far above its rail at that point. On the rebuilt netlist the stop needs both the array and dac_refdriver in the circuit, but not the gates that join them: with every gate of the array held by a source it still comes at 65 ns, and it still comes when only the gate logic of dac_refdriver is left. Without the array, or without dac_refdriver, the same copy runs through. It comes sooner the more of the circuit switches at once. We did not find the device whose model returns NaN.
 
 ## Status
 
