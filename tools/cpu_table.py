@@ -15,17 +15,16 @@ ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", r
 
 
 def seconds(folder):
-    """CPU seconds of one run, or a word for a run that gave none."""
+    """CPU seconds of one run and a word on how it ended, or only the word for a run that gave no time."""
     log = folder / "run.log"
     if not log.exists():
-        return "no log"
+        return None, "no log"
     text = log.read_text(errors="replace")
     times = [float(value) for value in ANALYSIS.findall(text)]
-    if "aborted" in text or "Timestep too small" in text:
-        return "stopped"
+    stopped = "aborted" in text or "Timestep too small" in text
     if not times:
-        return "no figure"
-    return sum(times)
+        return None, "stopped" if stopped else "no figure"
+    return sum(times), "stopped" if stopped else ""
 
 
 def runs(spec_folder):
@@ -37,23 +36,23 @@ def runs(spec_folder):
 def table(spec_folder):
     rows = ["| bench | corner | CPU-minutes |", "|---|---|---|"]
     total, longest, missing = 0.0, (0.0, ""), 0
-    for bench, where, value in runs(spec_folder):
-        if isinstance(value, str):
+    for bench, where, (value, word) in runs(spec_folder):
+        if value is None:
             missing += 1
-            rows.append(f"| {bench} | {where} | {value} |")
+            rows.append(f"| {bench} | {where} | {word} |")
             continue
         total += value
-        if value > longest[0]:
+        if value > longest[0] and not word:
             longest = (value, f"{bench} at {where}")
-        rows.append(f"| {bench} | {where} | {value / 60:.2f} |")
+        rows.append(f"| {bench} | {where} | {value / 60:.2f}{' (' + word + ')' if word else ''} |")
     if len(rows) == 2:
         raise ValueError(f"{spec_folder} holds no run folders")
     rows.append(f"| all | | {total / 60:.1f} |")
     rows.append("")
-    note = (f"ngspice's own analysis time, summed over the analyses of each run. The longest run was "
-            f"{longest[1]}, {longest[0] / 60:.1f} minutes.")
+    note = (f"ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts "
+            f"up to its stop. The longest finished run was {longest[1]}, {longest[0] / 60:.1f} minutes.")
     if missing:
-        note += f" {missing} runs gave no figure and are not in the sum."
+        note += f" {missing} runs print no analysis time and are not in the sum."
     rows.append(note)
     return "\n".join(rows)
 

@@ -32,7 +32,7 @@ The cells, their ports and the phase timing are in doc/cells.md. A faster buffer
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from one run of the project's benches through `signoff sim signoff/verdigris.toml convert psr sfdr settle stab noise startup --corner tt,ss_cold,ff_hot --samples 0`, with the decks and netlists that CI runs. The array has not been drawn yet, so no figure is from an extracted layout. Rows that wait for the real-number model, the calibration logic or the drawn array, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. Where ngspice stopped a run before its end, the cell says so (doc/notes/ngspice_timestep.md).
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from the `.ci/run` of a clean clone of main (`signoff run signoff/verdigris.toml`, SIGNOFF OPEN, 2,805 s on 8 cores). The array has not been drawn yet, so no figure is from an extracted layout. Rows that wait for the real-number model, the calibration logic or the drawn array, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. Where ngspice stopped a run before its end, the cell says so (doc/notes/ngspice_timestep.md).
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -42,16 +42,19 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8985 | 0.8942 | stopped |
 | (convert) | convert.hold_drift_lsb | | 0.79 | 5.60 | stopped |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 67.49 | not run to its end | stopped at 1.18 us |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 67.49 (66.67 to 68.24 over five mismatch samples) | 45.71 | stopped at 1.18 us |
 | power | sfdr.power_mw | 2.4 mW at most, tt | 0.98 | | |
 | psr | psr.spur_dbc | -46 dBc at most | -54.56 | -52.86 | -60.58 |
 | noise | noise.vn_uv (estimate for a clocked circuit) | 150 uV rms at most | 117.0 | 108.7 | 143.1 |
 | stability | stab.pm_deg | 60 deg at least | 66.7 | 69.8 | 69.2 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | 33.9 (CI run of a clean clone) | never settles within the step's period (CI run) | 37.0 (CI run) |
-| (stress) | sfdr.stress_max_v, sfdr.stress_boot_max_v | vdds, and vdds + 0.3 V | 1.94, 1.59 (missed) | | |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | 33.9 | never settles within the step's period | 37.0 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV by the settling timeline | 154, 6.9, 2.2, 7.1 | not printed (settle.py stops first) | 167, 5.4, 2.5, 6.1 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.94, 1.59, 1.94 | 1.73, 1.42, 1.73 | stopped |
+| comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
+| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.84 to 0.86 | 0.35 to 0.37 |
 
-"stopped" means that ngspice stopped the run with "timestep too small" at the time given. The sfdr run at ss_cold and the settle runs were ended by hand partway, to free cores for the others, so they gave no figure here. The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
+"stopped" means that ngspice stopped the run with "timestep too small" at the time given. The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
 ## Set-up
 
@@ -71,20 +74,53 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The times come from the run that made the results above. Up to 12 processes shared the 8 cores during its second half, so the psr runs at ss_cold and ff_hot read up to about 40 % longer than their CPU time. The plan's budget of 6 minutes for the longest run is missed by a factor of four to five (signoff/pending, cpu_budget).
+The times come from the run that made the results above, from the analysis time that each whole-circuit deck prints with `rusage time`. The block benches stab, noise and startup print none yet. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget).
 
-<!-- cpu: written by tools/cpu_table.py from build/signoff/pre/spec -->
+<!-- cpu: written by tools/cpu_table.py from build/signoff/verdigris/spec -->
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| convert | 16.7 | 17.4 | stopped |
-| noise | 0.0 | 0.1 | 0.0 |
-| psr | 24.7 | 30.0 | 30.0 |
-| settle |  |  |  |
-| sfdr | 25.4 |  | stopped |
-| stab | 0.1 | 0.2 | 0.1 |
-| startup | 0.1 | 0.2 | 0.1 |
+| bench | corner | CPU-minutes |
+|---|---|---|
+| clockgen_blk | ff_hot | 0.79 |
+| clockgen_blk | ss_cold | 0.80 |
+| clockgen_blk | tt | 0.73 |
+| comparator_offset | tt_sample_1 | 0.80 |
+| comparator_offset | tt_sample_10 | 0.81 |
+| comparator_offset | tt_sample_2 | 0.87 |
+| comparator_offset | tt_sample_3 | 0.75 |
+| comparator_offset | tt_sample_4 | 0.77 |
+| comparator_offset | tt_sample_5 | 0.79 |
+| comparator_offset | tt_sample_6 | 0.75 |
+| comparator_offset | tt_sample_7 | 0.90 |
+| comparator_offset | tt_sample_8 | 1.02 |
+| comparator_offset | tt_sample_9 | 0.85 |
+| convert | ff_hot | 18.02 (stopped) |
+| convert | ss_cold | 18.95 |
+| convert | tt | 18.41 |
+| noise | ff_hot | no figure |
+| noise | ss_cold | no figure |
+| noise | tt | no figure |
+| psr | ff_hot | 21.27 |
+| psr | ss_cold | 21.89 |
+| psr | tt | 20.77 |
+| settle | ff_hot | 8.84 |
+| settle | ss_cold | 9.32 |
+| settle | tt | 8.89 |
+| sfdr | ff_hot | 10.82 (stopped) |
+| sfdr | ss_cold | 25.61 |
+| sfdr | tt | 24.88 |
+| sfdr | tt_sample_1 | 25.23 |
+| sfdr | tt_sample_2 | 24.63 |
+| sfdr | tt_sample_3 | 22.43 |
+| sfdr | tt_sample_4 | 21.40 |
+| sfdr | tt_sample_5 | 21.47 |
+| stab | ff_hot | no figure |
+| stab | ss_cold | no figure |
+| stab | tt | no figure |
+| startup | ff_hot | no figure |
+| startup | ss_cold | no figure |
+| startup | tt | no figure |
+| all | | 333.5 |
 
-Minutes per run, one ngspice process each. The longest finished run was psr at ff_hot, 30.0 minutes. 'stopped' marks a run that ngspice aborted, and an empty cell a run that did not finish or was not made.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ss_cold, 25.6 minutes. 9 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->
