@@ -28,8 +28,8 @@ def parse_quantity(text):
     return value
 
 
-def read_wrdata(path):
-    """First time and value columns of a wrdata file."""
+def read_table(path):
+    """Every column of a wrdata file as a 2-D array, with time strictly increasing in column 0."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -55,17 +55,23 @@ def read_wrdata(path):
                 raise MeasureError(f"{path}:{number}: needs a time and a value column")
         elif len(values) != columns:
             raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
-        rows.append(values[:2])
+        rows.append(values)
 
     if not rows:
         raise MeasureError(f"{path}: no data")
     data = np.array(rows)
-    time, value = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    time = data[:, 0]
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not strictly increasing")
-    return time, value
+    return data
+
+
+def read_wrdata(path):
+    """First time and value columns of a wrdata file."""
+    data = read_table(path)
+    return data[:, 0], data[:, 1]
 
 
 def sample(time, value, t0, period, points):

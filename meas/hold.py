@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from fft import MeasureError, parse_quantity  # noqa: E402
+from fft import MeasureError, parse_quantity, read_table  # noqa: E402
 
 PHASES = ("p1", "p1e", "p2", "p3")
 # out is read this long before an edge, so that the edge's own step is not in the reference
@@ -36,35 +36,10 @@ class Figures:
 
 def read_columns(path, count):
     """Time and count value columns of a wrdata file, which writes a time column before every value."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if not rows and number == 1:
-                continue
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 2 * count:
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
-        rows.append(values)
-
-    if not rows:
-        raise MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite values")
+    data = read_table(path)
+    if data.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
     time = data[:, 0]
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not strictly increasing")
     if np.any(data[:, 0::2] != time[:, None]):
         raise MeasureError(f"{path}: the time columns differ")
     return time, [data[:, 2 * k + 1] for k in range(count)]
