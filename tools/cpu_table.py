@@ -49,8 +49,9 @@ def table(spec_folder):
         raise ValueError(f"{spec_folder} holds no run folders")
     rows.append(f"| all | | {total / 60:.1f} |")
     rows.append("")
-    note = (f"ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts "
-            f"up to its stop. The longest finished run was {longest[1]}, {longest[0] / 60:.1f} minutes.")
+    note = "ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop."
+    if longest[1]:
+        note += f" The longest finished run was {longest[1]}, {longest[0] / 60:.1f} minutes."
     if missing:
         note += f" {missing} runs print no analysis time and are not in the sum."
     rows.append(note)

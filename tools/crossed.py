@@ -24,12 +24,9 @@ CORNERS = [
     dict(name="fs", process="fs", vdd=1.2, temp=27, vdds=1.2),
 ]
 BENCHES = ["clockgen_blk", "refdriver_blk", "buffer_step", "stab", "startup", "comparator_blk"]
-# the two driver cells run on vdds alone, and signoff wants a row with that reason for such a bench
-ROWS = [
-    dict(name="gaps", figure="clockgen_blk.gap_min_ns", min=0.3, unit="ns"),
-    dict(name="gate_errors", figure="refdriver_blk.gate_errors", max=0),
-]
-ROW_REASON = "the cell has no vdda: its bench feeds vdds, which each corner sets with vdd"
+# signoff wants a row with a reason for a bench that feeds vdds alone; refdriver_blk has none of its own
+EXTRA_ROWS = [dict(name="gate_errors", figure="refdriver_blk.gate_errors", max=0,
+                   reason="dac_refdriver has no vdda: its bench feeds vdds, which each corner sets with vdd")]
 
 
 def quote(value):
@@ -55,10 +52,13 @@ def configuration(source):
         lines.append("[[bench]]")
         lines += [f"{key} = {quote(value)}" for key, value in bench.items()]
         lines.append("")
-    for row in ROWS:
+    # the configuration's own rows on these benches, judged at every crossed corner
+    rows = [{key: value for key, value in row.items() if key not in ("corners", "samples")}
+            for row in base.get("spec", []) if row["figure"].split(".")[0] in BENCHES]
+    for row in rows + EXTRA_ROWS:
         lines.append("[[spec]]")
         lines += [f"{key} = {quote(value)}" for key, value in row.items()]
-        lines += [f"reason = {quote(ROW_REASON)}", ""]
+        lines.append("")
     return "\n".join(lines)
 
 
