@@ -71,6 +71,6 @@ The feed is not the cause: the runs with the supply inductors at 1 pH and with a
 
 ## Status
 
-Tightening reltol to 3e-4 carried the rebuilt netlist past its first stop in a 300 ns copy, but a clean-clone run of every bench at reltol 3e-4 still stopped in every whole-circuit run but one (settle at ss_cold), between 71 ns and 845 ns. On the netlist with the rebuilt buffer and plate switches and the first drivers, reltol 3e-4 ran convert at tt to its end (1.44 LSB) at 36 CPU-s a period, about twice the cost at 1e-3, and still stopped at ff_hot (0.93 us). reltol 1e-4 ran the rebuilt netlist through 400 ns at ff_hot, at about three times the time points of 1e-3.
+Tightening reltol to 3e-4 carried the rebuilt netlist past its first stop in a 300 ns copy, but in a clean-clone run of every bench at reltol 3e-4, ended by hand after 20 minutes, every whole-circuit run that had ended had stopped, between 71 ns and 845 ns, except settle at ss_cold; convert and psr at ff_hot were still running. On the netlist with the rebuilt buffer and plate switches and the first drivers, reltol 3e-4 ran convert at tt to its end (1.44 LSB) at 36 CPU-s a period, about twice the cost at 1e-3, and still stopped at ff_hot (0.93 us). reltol 1e-4 ran the rebuilt netlist through 400 ns at ff_hot, at about three times the time points of 1e-3.
 
 Neither cost fits the CI time, so the whole-circuit decks stay at the default tolerances and the netlist keeps the first blocks (doc/notes/rebuilt_blocks.md). The rows that the stopped runs feed stand in signoff/pending with this note as their reason. The next step is to find the device that returns NaN: the stop of the rebuilt netlist at ff_hot comes after 65 ns and about 25 s, so a copy can be bisected device by device, for example by replacing the leaf cells of dac_refdriver one kind at a time with the first circuit's gates.

@@ -60,6 +60,6 @@ The clock generator meets its timeline at both duties. The hand-over skew, the i
 | first blocks, plate switches rebuilt, reltol 1e-3 | runs to its end, max_error_lsb 0.459 | stops at 1.43 us |
 | the same and the rebuilt buffer, reltol 1e-3 | stops at 2.03 us | |
 | the same, reltol 3e-4 | runs to its end, max_error_lsb 1.44, 36 CPU-s a period | stops at 0.93 us |
-| every block rebuilt, reltol 3e-4 | stops at 0.14 us | stops within the first periods |
+| every block rebuilt, reltol 3e-4 | stops at 0.14 us | still running when the run was ended by hand (sfdr there stopped at 0.37 us) |
 
-With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt stopped in every whole-circuit run but one, so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist therefore keeps the first blocks.
+With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt, ended by hand after 20 minutes, had stopped in every whole-circuit run that had ended but one (settle at ss_cold), so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist therefore keeps the first blocks.
