@@ -22,6 +22,7 @@ build/stimuli/%.inc: tools/stimuli.py
 xschem/dac_array.sch: tools/dac_array.py tools/schematic.py
 	$(PYTHON) tools/dac_array.py $@
 
+
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }

@@ -4,7 +4,8 @@
 .include ../build/stimuli/sfdr.inc
 .include ../spice/verdigris_dac.spice
 
-.option method=gear
+* with reltol at 1e-3 Newton fails at a timer or driver edge in the first periods, and the step collapses
+.option method=gear reltol=3e-4
 .tran 1n {(stimulus_periods+1)*period} uic
 
 .control

@@ -23,7 +23,7 @@ CORNERS = [
     dict(name="sf", process="sf", vdd=1.2, temp=27, vdds=1.2),
     dict(name="fs", process="fs", vdd=1.2, temp=27, vdds=1.2),
 ]
-BENCHES = ["clockgen_blk", "refdriver_blk", "buffer_step", "stab", "startup", "comparator_blk"]
+BENCHES = ["clockgen_blk", "refdriver_blk", "array_blk", "buffer_step", "stab", "startup", "comparator_blk"]
 # signoff wants a row with a reason for a bench that feeds vdds alone; refdriver_blk has none of its own
 EXTRA_ROWS = [dict(name="gate_errors", figure="refdriver_blk.gate_errors", max=0,
                    reason="dac_refdriver has no vdda: its bench feeds vdds, which each corner sets with vdd")]
