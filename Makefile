@@ -22,6 +22,11 @@ build/stimuli/%.inc: tools/stimuli.py
 xschem/dac_array.sch: tools/dac_array.py tools/schematic.py
 	$(PYTHON) tools/dac_array.py $@
 
+xschem/dac_buffer.sch: tools/dac_buffer.py tools/schematic.py
+	$(PYTHON) tools/dac_buffer.py $@
+
+xschem/dac_bias.sch: tools/dac_bias.py tools/schematic.py
+	$(PYTHON) tools/dac_bias.py $@
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<

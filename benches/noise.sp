@@ -1,7 +1,8 @@
 * verdigris-dac: output noise of dac_buffer in transfer and hold
 
-* .noise linearises the circuit with every switch frozen in one phase, so these figures are an
-* estimate for a clocked circuit. The sampled kT/C noise of T, C_F and V+ is not in them.
+* .noise linearises the circuit with every switch frozen in one phase, so vn_uv is an estimate for
+* a clocked circuit. vn_sampled_uv adds what S_X freezes on C_F and the kT/C terms of T, the
+* feedback reset and the V+ sampler.
 
 * supply, reference and bias
 vsupply vdda_src 0 {vdd}
@@ -11,7 +12,7 @@ vref_src vref_src 0 dc 0.6 ac 1
 rref vref_src vref 50
 vboost boost_src 0 {0.6+vdds}
 rboost boost_src boost 100
-xbias nbias vdda 0 dac_bias
+xbias nbias vref vdda 0 dac_bias
 
 * switch gates, each through 100 ohm
 vgate_f gate_f_src 0 {0.6+vdds}
@@ -39,6 +40,10 @@ xctp t 0 cap_cmim w=18.2u l=18.2u
 * DC path from out to x, open above a few kHz
 lhold out x 1e6
 
+* corner temperature as a node voltage, for the kT/C terms
+btemp temp_node 0 v = temper
+rtemp temp_node 0 1k
+
 * a lone rppd (4.9 kohm nominal) to show that the kit's resistors are noisy in .noise
 vcheck check_src 0 dc 0.3 ac 1
 xrcheck check_src check 0 rppd w=1u l=19u b=0
@@ -51,6 +56,7 @@ xccheck check 0 cap_cmim w=10u l=10u
 .control
 op
 let vout_op_v = v(out)
+let kelvin = v(temp_node) + 273.15
 echo "vout_op_v = $&vout_op_v"
 set op_ok = 1
 if abs(vout_op_v - 0.6) > 0.05
@@ -72,6 +78,33 @@ let vn_transfer = onoise_total*1e6
 echo "vn_transfer_uv = $&vn_transfer"
 set vn_transfer = "$&vn_transfer"
 
+* charge that S_X freezes on C_F: out - x over the whole loop bandwidth, without the V+ switches,
+* whose noise is counted below as the sampled kT/C of Chold
+noise v(out,x) vref_src dec 20 1e3 3e9 1
+setplot noise6
+let vplus_switches = onoise_total_n.xbuffer.xss.nsg13_lv_nmos_idid^2 + onoise_total_n.xbuffer.xsh.nsg13_lv_nmos_idid^2
+let vplus_switches = vplus_switches + onoise_total_n.xbuffer.xss.nsg13_lv_nmos_flicker^2 + onoise_total_n.xbuffer.xsh.nsg13_lv_nmos_flicker^2
+let vplus_switches = vplus_switches + onoise_total_n.xbuffer.xss.nsg13_lv_nmos_ididedge^2 + onoise_total_n.xbuffer.xsh.nsg13_lv_nmos_ididedge^2
+let vn_frozen = sqrt(onoise_total^2 - vplus_switches)*1e6
+let vn_vplus_switches = sqrt(vplus_switches)*1e6
+echo "vn_frozen_uv = $&vn_frozen"
+echo "vn_vplus_switches_uv = $&vn_vplus_switches"
+
+* kT/C terms at out: T (C_T 7.1 pF with its parasitic) through C_F (6.6 pF), the reset of C_F,
+* and V+ held on Chold (1 pF, equal to Cs) with the transfer's noise gain 1 + C_T/C_F
+let kt = 1.380649e-23*op1.kelvin
+let c_t = 7.1e-12
+let c_f = 6.6e-12
+let c_hold = 1e-12
+let vn_t = sqrt(kt*c_t)/c_f*1e6
+let vn_reset = sqrt(kt/c_f)*1e6
+let vn_vplus = (1 + c_t/c_f)*sqrt(kt/c_hold)*1e6
+let vn_sampled = sqrt(vn_frozen^2 + vn_t^2 + vn_reset^2 + vn_vplus^2)
+echo "vn_kt_c_t_uv = $&vn_t"
+echo "vn_kt_c_reset_uv = $&vn_reset"
+echo "vn_kt_c_vplus_uv = $&vn_vplus"
+echo "vn_sampled_uv = $&vn_sampled"
+
 * hold
 alter vgate_x dc = 0
 op
@@ -79,7 +112,7 @@ if abs(v(out) - 0.6) > 0.05
   set op_ok = 0
 end
 noise v(out) vref_src dec 20 1e3 1e7 1
-setplot noise6
+setplot noise8
 let vn_hold = onoise_total*1e6
 echo "vn_hold_uv = $&vn_hold"
 set vn_hold = "$&vn_hold"

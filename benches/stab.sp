@@ -4,11 +4,11 @@
 vsupply vdda_src 0 dc {vdd} ac 0
 rsupply vdda_src vdda_l 0.5
 lsupply vdda_l vdda 1n
-vref_src vref_src 0 0.6
+vref_src vref_src 0 dc 0.6 ac 0
 rref vref_src vref 50
 vboost boost_src 0 {0.6+vdds}
 rboost boost_src boost 100
-xbias nbias vdda 0 dac_bias
+xbias nbias vref vdda 0 dac_bias
 
 * switch gates, each through 100 ohm
 vgate_f gate_f_src 0 {0.6+vdds}
@@ -76,6 +76,7 @@ if abs(vx_op - vout_op_v) > 0.001
 end
 
 * a configuration whose analysis fails keeps this value and fails the row
+set pm_bias = -999
 set pm_transfer = -999
 set pm_hold = -999
 set pm_az_open = -999
@@ -262,6 +263,24 @@ let psr_hold = -db(v(out))
 echo "psr_hold_db = $&psr_hold"
 alter vsupply acmag = 0
 
+* forcing loop of dac_bias: the pair compares vref with r, so v(r)/v(vref) = T/(1 + T)
+alter vref_src acmag = 1
+ac dec 40 1e3 3e9
+let bias_h = v(xbias.r)/v(vref)
+let bias_loop = bias_h/(1 - bias_h)
+let bias_db = db(bias_loop)
+let bias_ph = 180/pi*cph(bias_loop)
+meas ac fc_bias when bias_db = 0 fall = 1
+meas ac phase_bias find bias_ph when bias_db = 0 fall = 1
+let pm_bias = 180 + phase_bias
+let fc_bias_mhz = fc_bias/1e6
+let bias_dc_db = bias_db[0]
+echo "pm_bias_deg = $&pm_bias"
+echo "fc_bias_mhz = $&fc_bias_mhz"
+echo "bias_loop_dc_db = $&bias_dc_db"
+set pm_bias = $&pm_bias
+alter vref_src acmag = 0
+
 let pm_min = $pm_transfer
 if $pm_hold < pm_min
   let pm_min = $pm_hold
@@ -272,6 +291,9 @@ end
 * auto-zero runs with S_X closed for most of each az clock, so it counts too
 if $pm_az_closed < pm_min
   let pm_min = $pm_az_closed
+end
+if $pm_bias < pm_min
+  let pm_min = $pm_bias
 end
 if $op_ok = 1
   echo "pm_deg = $&pm_min"

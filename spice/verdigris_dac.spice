@@ -22,7 +22,7 @@ xarray x out gst gsx gsx_b gfa gfa_r gfb gfb_r
 
 * buffer, bias, comparator
 xbuffer x out gaz gaz_b gvs gvh vref nbias vdda vss dac_buffer
-xbias nbias vdda vss dac_bias
+xbias nbias vref vdda vss dac_bias
 xcomparator out vref strobe cmp vdda vss dac_comparator
 
 * decoupling

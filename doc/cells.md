@@ -73,7 +73,7 @@ gx_b rises as gx falls. With 20 fF on gx_b and 60 fF on gx, the two edges must c
 | out | out | held output |
 | gaz gaz_b gvs gvh | in | boosted gates of S_AZ, its dummy (gaz_b also switches in the auto-zero compensation), and the V+ sampler |
 | vref | in | reference, sampled onto V+ |
-| nbias | in | gate voltage of the 10 uA unit of dac_bias (an NMOS of 2 um by 1 um); the buffer copies it with fingers of the same size |
+| nbias | in | gate voltage of the 10 uA unit of dac_bias (an NMOS of 4 um by 1 um); the buffer copies it with fingers of the same size |
 | vdda vss | supply | |
 
 V+ takes vref on Cs while gvs is high and shares it onto Chold while gvh is high. With gvs and gvh high together, V+ is tied to vref. S_AZ joins x to out while gaz is high, and its dummy on x should be driven by gaz_b, the complement, with the same edges.
@@ -84,10 +84,11 @@ While gaz_b is low, a second compensation capacitor of 2 pF is added beside Cc, 
 
 | port | dir | description |
 |---|---|---|
-| nbias | out | gate voltage of a diode-connected 2 um by 1 um NMOS carrying the 10 uA unit at tt (about 6 uA at ss_cold and 16 uA at ff_hot) |
+| nbias | out | gate voltage of a diode-connected 4 um by 1 um NMOS carrying the unit current, vref across an rppd of about 60 kohm (10.6 uA at tt, 9.6 uA at ss_cold, 11.8 uA at ff_hot) |
+| vref | in | reference, drives one gate of the forcing amplifier and draws no DC current |
 | vdda vss | supply | |
 
-nbias drives gates only. A cell that takes a current from it copies the 2 um by 1 um NMOS finger.
+nbias drives gates only. A cell that takes a current from it copies the 4 um by 1 um NMOS finger.
 
 ## dac_comparator
 
