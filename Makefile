@@ -6,6 +6,8 @@ PYTHON ?= python3
 CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
+# leaf cells placed by symbol are found through the kit's user library path
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
 .PHONY: all netlists stimuli sine test meas-test signoff crossed clean
@@ -27,6 +29,8 @@ xschem/dac_buffer.sch: tools/dac_buffer.py tools/schematic.py
 
 xschem/dac_bias.sch: tools/dac_bias.py tools/schematic.py
 	$(PYTHON) tools/dac_bias.py $@
+
+build/xschem/dac_array.spice: xschem/dac_plate_switch.sch xschem/dac_trim_switch.sch
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<

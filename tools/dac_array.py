@@ -4,16 +4,20 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schematic import Schematic  # noqa: E402
+from schematic import Schematic, write_symbol  # noqa: E402
 
 UNIT = dict(w="2u", l="2u")
 # 1.14 x 1.714 um gives half of a 2 x 2 um unit once the perimeter term is counted
 HALF = dict(w="1.14u", l="1.714u")
 TRIM_BITS = (6, 7, 8, 9)
 SHORT = 4
+FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "xschem")
 
-# bottom-plate switch widths in um: vref side (pmos), vss side (nmos)
-REF_WIDTH = {9: 64, 8: 32, 7: 16, 6: 8, 5: 4, 4: 2, 3: 1, 2: 0.5, 1: 0.3, 0: 0.3, "x": 0.3}
+PLATE_PINS = ["plate", "br", "bg", "vref", "vdds", "vss"]
+TRIM_PINS = ["trim", "plate", "cap", "vdds", "vss"]
+
+# 77 um of each device gives 300 ohm at ss_cold for bit 9, and 1 um keeps the small plates near 1 ns
+REF_WIDTH = {9: 77, 8: 38.5, 7: 19.25, 6: 9.6, 5: 4.8, 4: 2.4, 3: 1.2, 2: 1, 1: 1, 0: 1, "x": 1}
 GND_WIDTH = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.3, 2: 0.3, 1: 0.3, 0: 0.3, "x": 0.3}
 
 
@@ -21,24 +25,49 @@ def units(bit):
     return 2 ** bit - (SHORT if bit in TRIM_BITS else 0)
 
 
+def fingers(width):
+    return max(1, int(-(-width // 5)))
+
+
+def plate_switch():
+    sch = Schematic("dac_plate_switch", "dac_plate_switch: bottom-plate switches of one bit")
+    for pin in PLATE_PINS:
+        sch.port(pin)
+    sch.text("Widths are set per bit by the instance (wr, ngr, wg, ngg, wi).")
+    sch.nmos("MRN", "plate", "br", "vref", w="'wr'", l="0.5u", ng="'ngr'",
+             note="to vref, L = 0.5 um: 45 kohm um at ss_cold where L = 0.13 um is off")
+    sch.pmos("MRP", "plate", "br_n", "vref", b="vdds", w="'wr'", l="0.25u", ng="'ngr'",
+             note="to vref, L = 0.25 um: 47 kohm um at ss_cold, the best PMOS length")
+    sch.nmos("MG", "plate", "bg", "vss", w="'wg'", ng="'ngg'", note="to vss, full vdds of overdrive")
+    sch.pmos("MIP", "br_n", "br", "vdds", b="vdds", w="'2*wi'", ng=1,
+             note="local inverter: turns the PMOS off before bg rises")
+    sch.nmos("MIN", "br_n", "br", "vss", w="'wi'", ng=1)
+    return sch
+
+
+def trim_switch():
+    sch = Schematic("dac_trim_switch", "dac_trim_switch: one trim capacitor, on its bit's plate or on vss")
+    for pin in TRIM_PINS:
+        sch.port(pin)
+    sch.pmos("MIP", "trim_n", "trim", "vdds", b="vdds", w="0.3u", note="static inverter")
+    sch.nmos("MIN", "trim_n", "trim", "vss", w="0.15u")
+    sch.nmos("MP", "cap", "trim", "plate", w="2u", l="0.5u",
+             note="follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units, where L = 0.13 um passes no vref")
+    sch.nmos("MK", "cap", "trim_n", "vss", w="0.3u", note="parks an unused trim on vss")
+    return sch
+
+
 def bottom_switches(sch, key, plate):
-    ref_w, gnd_w = REF_WIDTH[key], GND_WIDTH[key]
-    sch.pmos(f"MR{key}", plate, f"br{key}_n", "vref", b="vref", w=f"{ref_w}u",
-             note=f"to vref: about 300 ohm per 3.2 pF at ss_cold, scaled with the bit")
-    sch.nmos(f"MG{key}", plate, f"bg{key}", "vss", w=f"{gnd_w}u", note="to vss, scaled with the bit")
-    inverter_w = max(0.15, ref_w / 64)
-    sch.pmos(f"MRI{key}p", f"br{key}_n", f"br{key}", "vdds", b="vdds", w=f"{2 * inverter_w:g}u",
-             note="local inverter: about 1 ns into the switch gate")
-    sch.nmos(f"MRI{key}n", f"br{key}_n", f"br{key}", "vss", w=f"{inverter_w:g}u")
+    ref, gnd = REF_WIDTH[key], GND_WIDTH[key]
+    inverter = max(0.15, round(1.5 * ref / 77, 2))
+    nets = dict(zip(PLATE_PINS, [plate, f"br{key}", f"bg{key}", "vref", "vdds", "vss"]))
+    sch.instance("dac_plate_switch", f"XP{key}", nets, note=f"{ref:g} um to vref, {gnd:g} um to vss",
+                 wr=f"{ref:g}u", ngr=fingers(ref), wg=f"{gnd:g}u", ngg=fingers(gnd), wi=f"{inverter:g}u")
 
 
 def trim_switches(sch, bit, index, plate):
-    word = f"trim{bit}_{index}"
-    sch.pmos(f"MTI{bit}_{index}p", f"{word}_n", word, "vdds", b="vdds", w="0.3u")
-    sch.nmos(f"MTI{bit}_{index}n", f"{word}_n", word, "vss", w="0.15u")
-    sch.nmos(f"MTN{bit}_{index}", plate, word, f"b{bit}", w="0.5u", note="static transmission gate")
-    sch.pmos(f"MTP{bit}_{index}", plate, f"{word}_n", f"b{bit}", b="vdds", w="1u")
-    sch.nmos(f"MTG{bit}_{index}", plate, f"{word}_n", "vss", w="0.3u", note="parks an unused trim on vss")
+    sch.instance("dac_trim_switch", f"XT{bit}_{index}",
+                 dict(zip(TRIM_PINS, [f"trim{bit}_{index}", plate, f"tb{bit}_{index}", "vdds", "vss"])))
 
 
 def build():
@@ -73,7 +102,7 @@ def build():
             for unit in range(count):
                 sch.cmim(f"CT{bit}_{index}_{unit}", "t", f"tb{bit}_{index}", **UNIT)
         for index in range(5):
-            trim_switches(sch, bit, index, f"tb{bit}_{index}")
+            trim_switches(sch, bit, index, f"b{bit}")
 
     # feedback capacitors, plate a toward x, plate b toward out
     for name in ("a", "b"):
@@ -104,4 +133,9 @@ def build():
 
 
 if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else "xschem/dac_array.sch")
+    write_symbol(os.path.join(FOLDER, "dac_plate_switch.sym"), "dac_plate_switch", PLATE_PINS,
+                 dict(wr="1u", ngr=1, wg="0.3u", ngg=1, wi="0.15u"))
+    write_symbol(os.path.join(FOLDER, "dac_trim_switch.sym"), "dac_trim_switch", TRIM_PINS)
+    plate_switch().write(os.path.join(FOLDER, "dac_plate_switch.sch"))
+    trim_switch().write(os.path.join(FOLDER, "dac_trim_switch.sch"))
+    build().write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(FOLDER, "dac_array.sch"))

@@ -9,6 +9,7 @@ import re
 
 KIT_SYMBOLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/xschem")
 XSCHEM_DEVICES = "/usr/local/share/xschem/xschem_library/devices"
+PROJECT_SYMBOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "xschem")
 
 PITCH_X = 360
 PITCH_Y = 160
@@ -16,7 +17,7 @@ ROWS = 12
 
 
 def symbol_pins(symbol):
-    for root in (KIT_SYMBOLS, XSCHEM_DEVICES):
+    for root in (PROJECT_SYMBOLS, KIT_SYMBOLS, XSCHEM_DEVICES):
         path = os.path.join(root, symbol)
         if os.path.exists(path):
             break
@@ -43,8 +44,12 @@ def _microns(text):
 
 
 def _fingers(w, ng):
-    """Split wide devices: the kit's PSP cards lose most of a PMOS's current above 10 um a finger."""
-    if ng == 1 and _microns(w) > MAX_FINGER_UM:
+    """Split wide devices: the kit's PSP cards lose most of a PMOS's current above 10 um a finger.
+
+    A width given as a parameter ('wr') keeps the ng it comes with, which the instance must set."""
+    if ng != 1 or str(w).startswith("'"):
+        return ng
+    if _microns(w) > MAX_FINGER_UM:
         return -(-_microns(w) // MAX_FINGER_UM)
     return ng
 
@@ -70,12 +75,14 @@ class Schematic:
 
     # kit devices
     def nmos(self, name, d, g, s, b="vss", w="1u", l="0.13u", ng=1, m=1, note=""):
-        ng = int(_fingers(w, ng))
+        ng = _fingers(w, ng)
+        ng = ng if isinstance(ng, str) else int(ng)
         self.device("sg13g2_pr/sg13_lv_nmos.sym", name, {"D": d, "G": g, "S": s, "B": b}, note,
                     l=l, w=w, ng=ng, m=m, model="sg13_lv_nmos", spiceprefix="X")
 
     def pmos(self, name, d, g, s, b="vdd", w="1u", l="0.13u", ng=1, m=1, note=""):
-        ng = int(_fingers(w, ng))
+        ng = _fingers(w, ng)
+        ng = ng if isinstance(ng, str) else int(ng)
         self.device("sg13g2_pr/sg13_lv_pmos.sym", name, {"D": d, "G": g, "S": s, "B": b}, note,
                     l=l, w=w, ng=ng, m=m, model="sg13_lv_pmos", spiceprefix="X")
 
@@ -90,6 +97,10 @@ class Schematic:
     def wire_load(self, name, net, ground="vss", c="10f", note="estimated wire load"):
         self.device("sg13g2_pr/cap_cpara.sym", name, {"c0": net, "c1": ground}, note,
                     model="cparasitic", C=c, spiceprefix="X")
+
+    def instance(self, cell, name, nets, note="", **params):
+        """Place a leaf cell of this folder by its symbol."""
+        self.device(f"{cell}.sym", name, nets, note, **params)
 
     def text(self, line):
         self.lines.append(line)
@@ -123,3 +134,25 @@ class Schematic:
     def write(self, path):
         with open(path, "w") as handle:
             handle.write(self.render())
+
+
+def write_symbol(path, name, pins, params=None):
+    """Write a boxed subcircuit symbol with its pins down the left side, in port order."""
+    params = params or {}
+    height = 20 * len(pins) + 20
+    out = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}"]
+    arguments = "".join(f" {key}=@{key}" for key in params)
+    defaults = "".join(f" {key}={value}" for key, value in params.items())
+    out.append(f'K {{type=subcircuit\nformat="@name @pinlist @symname{arguments}"\n'
+               f'template="name=x1{defaults}"\n}}')
+    out += ["V {}", "S {}", "E {}"]
+    out.append(f"P 4 5 -60 -10 60 -10 60 {height} -60 {height} -60 -10 {{}}")
+    for index, pin in enumerate(pins):
+        y = 10 + 20 * index
+        out.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={pin} dir=inout}}")
+        out.append(f"L 4 -80 {y} -60 {y} {{}}")
+        out.append(f"T {{{pin}}} -55 {y - 5} 0 0 0.15 0.15 {{}}")
+    out.append(f"T {{{name}}} -55 {height + 5} 0 0 0.2 0.2 {{}}")
+    out.append("T {@name} -55 -30 0 0 0.2 0.2 {}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")

@@ -65,6 +65,22 @@ gx_b rises as gx falls. With 20 fF on gx_b and 60 fF on gx, the two edges must c
 | trim6_0 to trim6_4, ..., trim9_0 to trim9_4 | in | static trim words, LSB first in each group |
 | vref vdds vss | supply | |
 
+dac_array places two leaf cells of its own by symbol. dac_plate_switch is one bottom plate's switches, with its widths set per bit by instance parameters (wr, ngr, wg, ngg, wi), and dac_trim_switch is one trim capacitor's switch.
+
+| dac_plate_switch port | dir | description |
+|---|---|---|
+| plate | inout | bottom plate |
+| br | in | closes the transmission gate to vref (NMOS on br, PMOS on a local inverter of br) |
+| bg | in | closes the NMOS to vss |
+| vref vdds vss | supply | |
+
+| dac_trim_switch port | dir | description |
+|---|---|---|
+| trim | in | trim bit, high to join the capacitor to its bit |
+| plate | inout | the bit's bottom plate |
+| cap | inout | the trim capacitor's bottom plate, on vss while trim is low |
+| vdds vss | supply | |
+
 ## dac_buffer
 
 | port | dir | description |
