@@ -3,7 +3,11 @@ PDK ?= ihp-sg13g2
 export PDK
 PYTHON ?= python3
 
-CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap
+CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap \
+	dac_booster dac_plategate dac_plategate_ofs dac_latch
+DRIVER_LEAVES := dac_booster dac_plategate dac_plategate_ofs dac_latch
+DRIVER_FILES := xschem/dac_clockgen.sch xschem/dac_refdriver.sch \
+	$(DRIVER_LEAVES:%=xschem/%.sch) $(DRIVER_LEAVES:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
 # leaf cells placed by symbol are found through the kit's user library path
@@ -31,6 +35,12 @@ xschem/dac_bias.sch: tools/dac_bias.py tools/schematic.py
 	$(PYTHON) tools/dac_bias.py $@
 
 build/xschem/dac_array.spice: xschem/dac_plate_switch.sch xschem/dac_trim_switch.sch
+
+$(DRIVER_FILES) &: tools/drivers.py tools/schematic.py
+	$(PYTHON) tools/drivers.py
+
+# dac_refdriver places the leaf cells by symbol; the kit's xschemrc adds XSCHEM_USER_LIBRARY_PATH to the symbol path
+build/xschem/dac_refdriver.spice: $(DRIVER_LEAVES:%=xschem/%.sch) $(DRIVER_LEAVES:%=xschem/%.sym)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$<

@@ -306,6 +306,31 @@ def stress(devices, boosted, time, voltages):
     return ordinary, gates, junctions
 
 
+def node_range(nets, boosted, skip, rail, time, voltages):
+    """Lowest voltage and highest excess over the rail among the given nets, boosted nets and skipped ones left out."""
+    pattern = re.compile(skip) if skip else None
+    rail_wave = voltages.get(rail)
+    if rail_wave is None:
+        raise StressError(f"no saved voltage for the rail {rail}")
+    low, high = None, None
+    for net in sorted(nets):
+        if net in boosted or net == "0" or (pattern and pattern.search(net)):
+            continue
+        wave = voltages.get(net)
+        if wave is None:
+            raise StressError(f"no saved voltage for {net}")
+        index = int(np.argmin(wave))
+        if low is None or wave[index] < low[1]:
+            low = (net, float(wave[index]), float(time[index]))
+        excess = wave - rail_wave
+        index = int(np.argmax(excess))
+        if high is None or excess[index] > high[1]:
+            high = (net, float(excess[index]), float(time[index]))
+    if low is None:
+        raise StressError("no net to check inside the instance")
+    return low, high
+
+
 def worst(pairs, count):
     return sorted(pairs, key=lambda pair: -pair.value)[:count]
 
@@ -344,6 +369,9 @@ def main(argv=None):
     parser.add_argument("--worst", type=int, default=1, help="worst pairs listed of each kind")
     parser.add_argument("--booster", default=BOOSTER, help="subcircuit that drives the boosted gates")
     parser.add_argument("--boosted-ports", default=",".join(BOOSTED_PORTS), help="its boosted outputs, comma separated")
+    parser.add_argument("--inside", help="judge only the devices under this instance (xdrv, say), and print its nets' range")
+    parser.add_argument("--skip", default=r"\.(top|bot)$", help="nets left out of the range (regular expression)")
+    parser.add_argument("--rail", default="vdds", help="the rail that no net inside may exceed")
     args = parser.parse_args(argv)
 
     try:
@@ -372,6 +400,14 @@ def main(argv=None):
             if np.count_nonzero(keep) < 2:
                 raise StressError(f"{args.record}: fewer than two time points after {start:g} s")
             time, voltages = time[keep], {net: wave[keep] for net, wave in voltages.items()}
+        span = None
+        if args.inside:
+            prefix = args.inside.lower() + "."
+            devices = [device for device in devices if device.name.startswith(prefix)]
+            if not devices:
+                raise StressError(f"no MOSFET under {args.inside}")
+            nets = {net for device in devices for net in device.nets.values() if net.startswith(prefix)}
+            span = node_range(nets, boosted, args.skip, args.rail.lower(), time, voltages)
         ordinary, gates, junctions = stress(devices, boosted, time, voltages)
     except StressError as error:
         sys.exit(f"stress.py: {error}")
@@ -382,6 +418,12 @@ def main(argv=None):
     if gates:
         print(f"stress_boot_max_v = {max(pair.value for pair in gates):.4f}")
     print(f"stress_junction_max_v = {max(pair.value for pair in junctions):.4f}")
+    if span:
+        (low_net, low, low_time), (high_net, high, high_time) = span
+        print(f"node_min_v = {low:.4f}")
+        print(f"node_over_rail_v = {high:.4f}")
+        print(f"lowest net: {low_net} {low:.4f} V at {low_time * 1e6:.4f} us")
+        print(f"highest net over {args.rail}: {high_net} {high:.4f} V at {high_time * 1e6:.4f} us")
     print(f"{len(devices)} MOSFETs, {switches} on boosted gates, {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us")
     if not boosted:
         print(f"no boosted gates: no instance of {args.booster} in the netlist")

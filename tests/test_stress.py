@@ -152,6 +152,31 @@ def test_boosted_gates_are_counted_apart(tmp_path, capsys):
     assert figures["stress_max_v"] < 1.7 - 0.05
 
 
+def test_junctions_are_counted_apart(tmp_path, capsys):
+    time, voltages = baseline()
+    # the cascode xmk has its drain on ga, 1.7 V over its grounded body and only 0.5 V over its gate
+    voltages["xdut.ga"][80] = 1.7
+    voltages["vdd"][80] = 1.2
+    voltages["xdut.xpump.k"][80] = 1.1
+    figures, notes = run(capsys, write_raw(tmp_path / "r.raw", time, voltages))
+    assert figures["stress_junction_max_v"] == pytest.approx(1.7, abs=1e-4)
+    assert worst_note(notes, "worst junction") == ["xdut.xpump.xmk", "d-b"]
+    assert figures["stress_max_v"] < 1.7 - 1e-3
+
+
+def test_range_of_the_nets_inside_an_instance(tmp_path, capsys):
+    time, voltages = baseline()
+    # the inverter's stack node dips below vss and the pump's k rises over vdd; top is a bootstrap plate
+    voltages["xdut.xcore.xinv.n1"][40] = -0.3
+    voltages["xdut.xpump.k"][60] = 0.25 + 0.2 + voltages["vdd"][60]
+    voltages["xdut.xpump.top"][70] = 5.0
+    figures, notes = run(capsys, write_raw(tmp_path / "r.raw", time, voltages), "--inside", "xdut", "--rail", "vdd")
+    assert figures["node_min_v"] == pytest.approx(-0.3, abs=1e-4)
+    assert figures["node_over_rail_v"] == pytest.approx(0.45, abs=1e-4)
+    assert any(note.startswith("lowest net: xdut.xcore.xinv.n1") for note in notes)
+    assert any(note.startswith("highest net over vdd: xdut.xpump.k") for note in notes)
+
+
 def test_gate_to_body_of_a_switch_is_left_out(tmp_path, capsys):
     time, voltages = baseline()
     # gb is 1.5 V over xsw2's grounded body, and only 1.0 V over its drain

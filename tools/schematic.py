@@ -94,12 +94,16 @@ class Schematic:
         self.device("sg13g2_pr/rppd.sym", name, {"P": plus, "M": minus}, note,
                     w=w, l=l, model="rppd", body=body, b=b, m=m, spiceprefix="X")
 
+    def rsil(self, name, plus, minus, w="0.5u", l="5u", b=0, m=1, body="vss", note=""):
+        self.device("sg13g2_pr/rsil.sym", name, {"P": plus, "M": minus}, note,
+                    w=w, l=l, model="rsil", body=body, b=b, m=m, spiceprefix="X")
+
     def wire_load(self, name, net, ground="vss", c="10f", note="estimated wire load"):
         self.device("sg13g2_pr/cap_cpara.sym", name, {"c0": net, "c1": ground}, note,
                     model="cparasitic", C=c, spiceprefix="X")
 
     def instance(self, cell, name, nets, note="", **params):
-        """Place a leaf cell of this folder by its symbol."""
+        """Place a leaf cell of this folder by its symbol; m copies share the instance."""
         self.device(f"{cell}.sym", name, nets, note, **params)
 
     def text(self, line):
@@ -118,12 +122,23 @@ class Schematic:
             out.append(f"T {{{line}}} 0 {_num(y0 + 40 * index)} 0 0 0.3 0.3 {{}}")
         for index, (net, symbol) in enumerate(self.ports):
             out.append(f"C {{{symbol}}} -200 {_num(index * 40)} 0 0 {{name=p{index + 1} lab={net}}}")
-        for index, (symbol, name, nets, note, params) in enumerate(self.devices):
-            x = (index // ROWS) * PITCH_X
-            y = (index % ROWS) * PITCH_Y
+        cell_y = 0
+        primitives = 0
+        for symbol, name, nets, note, params in self.devices:
+            pins = symbol_pins(symbol)
+            if os.path.exists(os.path.join(PROJECT_SYMBOLS, symbol)):
+                # own cells go in a column of their own, spaced by their height, so no two pins meet
+                ys = [py for _, _, py in pins]
+                x = -1200
+                y = cell_y - min(ys) + 40
+                cell_y = y + max(ys) + 120
+            else:
+                x = (primitives // ROWS) * PITCH_X
+                y = (primitives % ROWS) * PITCH_Y
+                primitives += 1
             body = " ".join(f"{key}={value}" for key, value in [("name", name)] + list(params.items()))
             out.append(f"C {{{symbol}}} {_num(x)} {_num(y)} 0 0 {{{body}}}")
-            for pin, px, py in symbol_pins(symbol):
+            for pin, px, py in pins:
                 if pin not in nets:
                     raise KeyError(f"{name}: pin {pin} of {symbol} has no net")
                 out.append(self._label(x + px, y + py, nets[pin]))
@@ -134,6 +149,40 @@ class Schematic:
     def write(self, path):
         with open(path, "w") as handle:
             handle.write(self.render())
+
+    def write_symbol(self, path):
+        """A box symbol with inputs on the left, outputs on the right and the rest below."""
+        left = [net for net, symbol in self.ports if symbol == "ipin.sym"]
+        right = [net for net, symbol in self.ports if symbol == "opin.sym"]
+        bottom = [net for net, symbol in self.ports if symbol == "iopin.sym"]
+        height = 20 * max(len(left), len(right), 1) + 20
+        width = max(160, 40 * len(bottom) + 40)
+        direction = {"ipin.sym": "in", "opin.sym": "out", "iopin.sym": "inout"}
+        place = {}
+        for index, net in enumerate(left):
+            place[net] = (-width / 2 - 20, -height / 2 + 20 * (index + 1))
+        for index, net in enumerate(right):
+            place[net] = (width / 2 + 20, -height / 2 + 20 * (index + 1))
+        for index, net in enumerate(bottom):
+            place[net] = (-width / 2 + 40 * (index + 1), height / 2 + 20)
+        out = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}",
+               'K {type=subcircuit\nformat="@name @pinlist @symname m=@m"\ntemplate="name=x1 m=1"\n}',
+               "V {}", "S {}", "E {}"]
+        out.append(f"B 4 {_num(-width / 2)} {_num(-height / 2)} {_num(width / 2)} {_num(height / 2)} {{fill=false}}")
+        for net, symbol in self.ports:
+            x, y = place[net]
+            edge = -width / 2 if net in left else width / 2
+            if net in bottom:
+                out.append(f"L 4 {_num(x)} {_num(height / 2)} {_num(x)} {_num(y)} {{}}")
+            else:
+                out.append(f"L 4 {_num(edge)} {_num(y)} {_num(x)} {_num(y)} {{}}")
+            out.append(f"B 5 {_num(x - 2.5)} {_num(y - 2.5)} {_num(x + 2.5)} {_num(y + 2.5)} "
+                       f"{{name={net} dir={direction[symbol]}}}")
+            out.append(f"T {{{net}}} {_num(x)} {_num(y - 14)} 0 0 0.15 0.15 {{}}")
+        out.append(f"T {{@symname}} {_num(-width / 2 + 5)} {_num(-height / 2 - 20)} 0 0 0.2 0.2 {{}}")
+        out.append(f"T {{@name}} {_num(-width / 2 + 5)} {_num(-height / 2 - 36)} 0 0 0.2 0.2 {{}}")
+        with open(path, "w") as handle:
+            handle.write("\n".join(out) + "\n")
 
 
 def write_symbol(path, name, pins, params=None):

@@ -4,33 +4,33 @@ Every cell is a subcircuit whose ports appear in the order of the tables below. 
 
 ## Clock phases
 
-All phases come from dac_clockgen and are full-swing vdds signals, each with its complement (suffix `_b`). Times are taken from the rising clk edge of a 50 ns period at 50 % duty.
+All phases come from dac_clockgen and are full-swing vdds signals, each with its complement (suffix `_b`). Every time is taken from the rising clk edge of a 50 ns period, and none depends on the clk duty (48 to 52 %) or on the clk fall.
 
 | phase | high from | high until | use |
 |---|---|---|---|
-| p1 | 0.5 ns | clk fall + 0.6 ns | code latch transparent, bottom plates at their phase-1 levels, idle feedback capacitor reset |
-| p1e | with p1 | clk fall + 0.2 ns | S_T closed, V+ sampling capacitor on vref |
-| p2 | p1 fall + 0.3 to 1 ns | 2 to 3 ns later | bottom plates move to their phase-3 levels, T floats |
-| p3 | p2 fall + 0.3 to 1 ns | next clk rise + 0.1 ns | S_X closed, the new feedback capacitor joins X |
+| p1 | 0.3 to 0.6 ns | the p1 timer, about 16 ns, plus 0.2 to 0.5 ns | code latch transparent, idle feedback capacitor reset |
+| p1e | with p1 | the p1 timer, about 16 ns | S_T closed, V+ sampling capacitor on vref, bottom plates at their phase-1 levels |
+| p2 | p1 fall + 0.3 to 1 ns | about 5 ns later | T floats, the bottom plates settle at their phase-3 levels, V+ shared onto its hold capacitor |
+| p3 | p2 fall + 0.3 to 1 ns | 19 ns later, about 41 ns | S_X closed, the joining feedback capacitor on X |
 
-The gaps between p3 and p1, p1 and p2, and p2 and p3 are 0.3 to 1 ns at every corner.
+After p3 every phase is low until the next clk rise. The bottom plates leave their phase-1 levels as p1e falls and must be within 1 % of their step when p3 starts.
 
 ## dac_clockgen
 
 | port | dir | description |
 |---|---|---|
-| clk | in | 20 MHz clock |
+| clk | in | 20 MHz clock; only its rising edge is used |
 | p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | out | phases and complements |
 | vdds vss | supply | |
 
-The gaps and widths are taken at vdds/2. A phase only rises once the previous one has fallen, so the order holds whatever the load. The p2 width comes from an rppd and MIM timer started by the clk fall.
+The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timers, and p2 and p3 are held by latches past the clk fall. A phase only rises once the one before it has ended, so the order holds whatever the load.
 
 ## dac_refdriver
 
 | port | dir | description |
 |---|---|---|
 | p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | in | phases |
-| d0 to d9 | in | code, latched while p1 is high (transparent throughout when cal is high) |
+| d0 to d9 | in | code, latched while p1 is high (transparent throughout when cal is high); valid from 2 ns after the clk rise to the end of p1 |
 | dx | in | phase-1 level of the dummy unit |
 | ofs6 to ofs9 | in | phase-3 levels of bits 6 to 9 (bits 0 to 5 and the dummy use 0) |
 | swap | in | exchanges the phase-1 and phase-3 level of every bit |
@@ -40,19 +40,19 @@ The gaps and widths are taken at vdds/2. A phase only rises once the previous on
 | bg0 to bg9, bgx | out | gate of the same bottom plate's switch to vss, high to close; never high together with br |
 | gt | out | boosted gate of S_T: p1e, off in calibration |
 | gx | out | boosted gate of S_X: p3; in calibration on, except while az and p1 are both high so that its booster recharges |
-| gfa gfb | out | boosted gates that join C_FA (C_FB) to X and out; they swap at the start of p3 and the leaving one opens first |
+| gfa gfb | out | boosted gates that join C_FA (C_FB) to X and out; they swap at the start of p3, together with gx |
 | gfa_r gfb_r | out | boosted gates that reset both plates of the idle C_FA (C_FB) to vref during p1; both high in calibration |
-| gaz gaz_b | out | boosted gate of S_AZ and of its dummy: cal and az |
+| gaz gaz_b | out | gate of S_AZ (boosted) and of its dummy (vdds swing): cal and az, and its complement |
 | gvs | out | boosted gate of the V+ sampling capacitor's switch to vref: p1e, and cal and az |
 | gvh | out | boosted gate of the V+ sharing switch: p2, and cal and az |
 | gx_b | out | boosted gate of the charge-injection dummy of S_X: the complement of gx, in normal operation and in calibration |
 | vref vdds vss | supply | |
 
-Bottom plates take their phase-1 level while p1 is high and their phase-3 level otherwise. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
+Bottom plates take their phase-1 level while p1e is high and their phase-3 level otherwise. They reach the phase-1 level 2.5 ns after p1e rises, once the code is valid, and leave it as p1e falls. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
 
-br and bg are never above 0.3 V together. The turn-on edge of either gate is about three times slower than its turn-off edge, and every edge is 1 ns or slower (10 to 90 %). A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on. The bootstrap capacitor Cb is ten times the gate load it was sized for (gt and gx 60 fF, gfa and gfb 120 fF, gfa_r and gfb_r 60 fF, gx_b 20 fF, the others 10 fF) and at least 200 fF. For gx_b it is 300 fF. gaz_b is only boosted after its first low period, so it sits unboosted from power-up until the first az pulse in calibration. gx_b likewise sits unboosted from power-up until the first p3. The toggle that picks the active feedback capacitor starts in either state.
+br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
 
-gx_b rises as gx falls. With 20 fF on gx_b and 60 fF on gx, the two edges must cross 1.1 V within about 0.1 ns of each other at every corner, and the 0.9 to 1.3 V rise time of gx_b must be close to the 1.3 to 0.9 V fall time of gx.
+At the start of p3 the leaving feedback gate falls, gx rises and the joining gate rises, and the three cross 1.1 V within 50 ps of each other. gx_b rises as gx falls, at the end of p3 and in calibration, with the same load per booster copy as gx (20 fF), and the two edges cross 1.1 V together.
 
 ## dac_array
 

@@ -1,153 +1,205 @@
 # Clock generator, reference driver and comparator
 
-These three cells run on the digital side of the macro. dac_clockgen makes the three phases from clk, dac_refdriver turns the code and the phases into bottom-plate gates and bootstrapped switch gates, and dac_comparator gives the calibration logic its decision. All of them are xschem schematics built from kit devices, rppd and cap_cmim only. Every figure below is from a schematic run of the block bench named with each table (kit models, junction areas computed by the model, and the estimated wire loads drawn in the schematics).
+These three cells run on the digital side of the macro. dac_clockgen makes the phases from the rising clk edge, dac_refdriver turns the code and the phases into bottom-plate gates and bootstrapped switch gates, and dac_comparator gives the calibration logic its decision. All of them are xschem schematics built from kit devices, rppd, rsil and cap_cmim only. tools/drivers.py writes the schematics of dac_clockgen, dac_refdriver and the leaf cells of dac_refdriver, with the reason for each size beside the device. Every figure below is from a schematic run of the block bench named with each table (kit models, junction areas computed by the model, and the estimated wire loads drawn in the benches).
 
 ## Clock generator
 
-Each phase is the AND of a clock level and the delayed complement of the phase before it, so a phase can only rise once the previous one has fallen:
+Every phase is timed from the rising clk edge, so neither the clk duty nor the corner moves the transfer. The clk fall is not used at all.
 
-- p1 is the delayed clock (`ckd`) gated by p3 delayed, and p1e is p1 gated by the undelayed clock, so p1e falls 0.26 to 0.57 ns before p1.
-- p2 starts once p1 has fallen and a gap delay has passed, and it ends when the p2 timer fires.
-- p3 starts once the timer has fired and p2 has fallen and a gap delay has passed, and it ends on the next clk rise.
+| phase | starts | ends |
+|---|---|---|
+| p1, p1e | 0.3 to 0.6 ns after the clk rise | p1e when the p1 timer fires (about 16 ns), p1 0.3 to 0.5 ns later |
+| p2 | when a gap RC after the p1 timer runs out | on the p2 timer, about 5 ns |
+| p3 | when a gap RC after the p2 timer runs out | on the p3 timer, 19 ns |
 
-Every gap delay is a stiff inverter (1/2 um) driving an rppd of 0.5 by 2 to 4 um into a 4 or 5 um square MIM, followed by an inverter. We first built these as small inverters into larger RCs, and the gate delays dominated. That gave a spread of 2.6 between ff_hot and ss_cold, which the 0.3 to 1 ns window (a spread of 3.3) cannot hold once the three gaps differ. The present delays keep the spread near 2.4 and the three gaps within 0.03 ns of each other.
+After p3 every phase stays low until the next clk rise. p2 and p3 are each held by a NOR latch, set when the timer of the phase before fires and reset by the next p1e (p2) or p1 (p3). The p1 timer is reset by the clk fall, which comes after it has fired at every duty, while p2 and p3 run on past the clk fall. p1 is also gated by p3 low, so the order of the phases holds even if a timer ran long.
 
-The p2 width comes from a timer made of a 0.5 by 20 um rppd (about 10 kohm) and a 12 um square MIM (about 220 fF). Two choices keep it inside 2 to 3 ns although R and C each move by 10 % over the corners:
+### Timers
 
-- The timer starts on the clk fall and not on the p1 fall. The gate delays ahead of the p2 rise (the p1 tail and the p1 to p2 gap) then come off the p2 width, and they grow at ss_cold just as the RC does.
-- The timer node falls into a detector with a 2 um NMOS and a 0.3/0.5 um PMOS, whose threshold sits near the NMOS threshold. That threshold is a larger fraction of vdds at ss_cold, which shortens the time to reach it.
+A timer is a node precharged to vdds by a 4 um PMOS while its start signal is low, and discharged through an rsil into a MIM once the start rises. A detector inverter (1 um NMOS, 0.8 um PMOS) sees only one small inverter, and a second inverter gives the timer its fired output.
 
-With the timer started on the p1 fall and a 1/0.3 um detector, the width was 2.4 ns at ff_hot and 4.0 ns at ss_cold.
+We first built the timers from rppd and MIM, as the gap delays were. The product of an rppd and a MIM moves by about a fifth each way over the corners (up at ss_cold, down at ff_hot), and no detector threshold made up for that. A detector near the NMOS threshold made ss_cold slower still, because its weak PMOS needed the node to fall far below the threshold before the output moved. The silicided poly resistor (rsil) rises with temperature while the MIM falls, so their product holds within a few percent over the three corners. These spreads come from short trial decks of the kit's resistor and MIM models at the three corners, which were not kept. The price is length: the p1 timer is a 710 um rsil (0.5 um wide) into a 36.5 um square MIM (2 pF).
+
+The detector then sets the rest of the spread. In a trial deck of the p1 timer alone, an inverter with a 0.5 um NMOS and a 1.2 um PMOS fired early at ff_hot and late at ss_cold, and a 2 um NMOS with a 0.3 um PMOS did the reverse. 1 um and 0.8 um lie between, and the timers then moved by 3 % at most over the corners in the clockgen_blk runs below (the p3 width). The detector's output must drive nothing but one small inverter: the timer node crosses the threshold slowly, and a detector that also drove the p1e lead RC fired 3.8 ns after the node crossed vdds/2 in a clockgen_blk run at tt.
+
+| timer | rsil (0.5 um wide) | MIM | discharge NMOS |
+|---|---|---|---|
+| p1 | 710 um | 36.5 um square (2 pF) | 8 um |
+| p2 | 495 um | 25.8 um square (1 pF) | 8 um |
+| p3 | 900 um | 36.5 um square (2 pF) | 8 um |
+
+### Gaps and the p1e lead
+
+The p1e lead is an rppd (0.5 by 6 um) into an 8 um square MIM between the p1 timer and the p1 gate, so it is mostly RC. The two gaps come from the latch that starts the next phase, a small RC and one inverter. Each latch gate that drives a gap or a timer is strong (1 um NMOS, 2.4 um PMOS), because a weak one made the gap track gate delays, 1.1 ns at ss_cold against 0.4 ns at ff_hot.
 
 ### Figures
 
-From `signoff sim signoff/verdigris.toml clockgen_blk --corner CORNER`. The bench runs two clock generators, one at 48 % and one at 52 % clk duty, each phase loaded with 20 fF, and measures the third period at vdds/2. Gaps and widths are the worse of the two duties.
+From `signoff sim signoff/verdigris.toml clockgen_blk --corner CORNER --out build/signoff/cg10_CORNER`. The bench runs two clock generators, one at 48 % and one at 52 % clk duty, each phase loaded with 20 fF, and measures the fourth period at vdds/2 from the clk rise. Every figure came out the same at both duties (the largest difference of the p3 start and end between them is printed as duty_shift_ns, 0.000 ns at every corner).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| smallest gap (ns) | 0.50 | 0.84 | 0.35 |
-| largest gap (ns) | 0.52 | 0.86 | 0.37 |
-| p2 width (ns) | 2.35 | 2.63 | 2.45 |
-| p3 width, 52 % duty (ns) | 20.23 | 19.03 | 20.54 |
-| p1 width, 48 % duty (ns) | 23.89 | 23.78 | 23.93 |
-| p1e falls ahead of p1 (ns) | 0.36 | 0.57 | 0.26 |
-| vdds current (uA) | 18.6 | 17.4 | 20.5 |
+| p1 rise after the clk rise (ns) | 0.37 | 0.58 | 0.28 |
+| p1 width (ns) | 16.56 | 17.63 | 16.22 |
+| p1e falls ahead of p1 (ns) | 0.36 | 0.47 | 0.28 |
+| p1 to p2 gap (ns) | 0.52 | 0.97 | 0.32 |
+| p2 width (ns) | 5.14 | 5.51 | 5.19 |
+| p2 to p3 gap (ns) | 0.50 | 0.83 | 0.34 |
+| p3 width (ns) | 19.23 | 19.73 | 19.27 |
+| p3 start after the clk rise (ns) | 23.10 | 25.52 | 22.35 |
+| p3 end after the clk rise (ns) | 42.33 | 45.25 | 41.61 |
+| hold, p3 end to the next clk rise (ns) | 7.67 | 4.75 | 8.39 |
+| vdds current (uA) | 116.9 | 107.6 | 140.5 |
 
-p3 at 52 % duty misses the 20 ns budget at ss_cold by about 1 ns. The low half of clk is 24 ns there, and the p1 tail, the two gaps and p2 take 5.0 ns of it. With the gap window and the p2 width fixed, only a shorter p1 tail is left to win back time.
+The ss_cold column is the longest because the gate delays ahead of each timer and in the gaps grow there, while the timers themselves stay within 3 %. p3 starts 22.35 ns or more after the clk rise, so the sample taken about 21 ns after the clk rise always falls in the hold. Most of the current charges the 5 pF of timer MIMs once a period.
 
 ## Reference and switch driver
 
+dac_refdriver is drawn from four leaf cells, each drawn once and placed by its symbol. Copies of a cell for a larger load are one instance with a multiplier (m), so ngspice evaluates each device once whatever the copies.
+
+| cell | MOSFETs | placed | copies (m) |
+|---|---|---|---|
+| dac_latch | 6 | once per code bit | as the bit's plate-gate driver |
+| dac_plategate | 8 | bits 0 to 5 and the dummy | 1 |
+| dac_plategate_ofs | 18 | bits 6 to 9 | 2, 4, 8, 16 |
+| dac_booster | 10 | ten boosted gates | 1 to 6 |
+
 ### Code and levels
 
-The ten code bits are held in latches that are transparent while p1 or cal is high (a transmission gate into a node with a weak keeper). The dummy level dx, ofs6 to ofs9 and swap are static controls and are not latched.
+The ten code bits are held in latches that are transparent while p1 or cal is high: a transmission gate into an inverter and a second inverter, so that both polarities are driven. d does not change while a latch holds, so the stored node keeps its level without a keeper. The dummy level dx, ofs6 to ofs9 and swap are static controls and are not latched.
 
-A single signal `ph` says which level the plates take. It is p1 in normal operation, and the stretched az (`azs`) in calibration, exclusive-ORed with swap. A bit whose phase-3 level is 0 (bits 0 to 5 and the dummy) takes `ph AND d`, and bits 6 to 9 take `ph ? d : ofs`. The az stretch is an rppd of 0.5 by 30 um into a 12 um square MIM, so the first plate gate starts to move 4.2 to 6.5 ns after gaz falls, well after S_AZ has opened.
+A single signal `ph` says which level the plates take. It is p1e in normal operation and the stretched az (`azs`) in calibration, exchanged by swap. From ph and a late copy of it we form two states that every plate-gate driver shares:
 
-Note that d changes 1 ns after the clk rise while the latch opens with p1 at about 0.5 ns, so the plates first return to the old code for half a nanosecond. T is held by S_T during p1, so this costs reference charge but no error.
+- A, the p1 state, is high while ph and its late copy are both high.
+- C, the p3 state, is high while both are low.
 
-### Bottom-plate drivers
+The late copy comes from an RC with two resistors, so it follows a ph rise after 2.5 ns and a ph fall after about 1.2 ns. C therefore ends as soon as ph rises and A starts 2.5 ns later, once the code has settled (it is valid 2 ns after the clk rise). A ends as ph falls and C starts about 1.2 ns later. Between the two states both gates of every moving plate are low, so a plate never has both switches on.
 
-Each bit has a pair of cross-coupled NOR gates. br is `NOR(level_b, bg)` and bg is `NOR(level, br)`. The devices that carry the edge are long (rise 0.8 um per unit of strength at L = 3.3 um, fall 0.15 um per unit at L = 1.3 um, 0.12 um on the large gates) and the feedback devices are short. One unit of strength drives 10 fF. A strong feedback NMOS (1.2 um per unit) holds a gate low until the other gate has fallen below about an NMOS threshold.
+| plate | in the p1 state (A) | in the p3 state (C) | between |
+|---|---|---|---|
+| br of bits 0 to 5 and the dummy | d | 0 | 0 |
+| bg of bits 0 to 5 and the dummy | not d | 1 | not d |
+| br of bits 6 to 9 | d | o | d and o |
+| bg of bits 6 to 9 | not d | not o | not d and not o |
 
-Break-before-make at 10 % of vdds needs more than the feedback alone. The gate that turns off spends the last part of its fall below the feedback threshold, and the gate that turns on starts rising right away. We therefore make the turn-on edge about three times slower than the turn-off edge.
+dac_plategate makes br as NOR(not d, not A) and bg as NAND(d, not C). dac_plategate_ofs makes them with two AOI22 gates, br = not (not o and not A, or not d and not C) and bg the same for the complements, with an inverter for not o in every copy. In calibration the stretched az (an rppd of 0.5 by 30 um into a 12 um square MIM) delays the move until well after S_AZ has opened.
 
-Every gate is padded with a MIM to at least 10 fF, and the driver strength is scaled to the padded load plus the feedback devices of the other gate. Without that last term bg8 and bg9, with small loads of their own, fell slowly under the large feedback devices of br8 and br9, and the gap went negative.
+Note that the level logic no longer follows the code during p1. The plates take the p1-state levels 2.5 ns after p1e rises, so the half-nanosecond return to the old code that the first cut showed is gone.
+
+### Bottom-plate gates
+
+Each output is a complex gate followed by an rppd, so the edge is set mostly by the resistor and moves less over the corners than a gate does. One copy of a driver is sized for bit 5's switch gates (about 4.8 um of NMOS at L = 0.5 um and its local inverter on br, 1 um of NMOS on bg). Bits 6 to 9 take 2 to 16 copies, and bits 0 to 4 and the dummy, whose switches are smaller, get a MIM on br to bit 5's load, so that no edge is faster than 1 ns.
+
+| device | size | reason |
+|---|---|---|
+| br rppd | 0.5 by 70 um (80 um in dac_plategate_ofs) | br edge near 1.3 ns at tt into bit 5's load; the complex gate is stronger, so its resistor is longer |
+| bg rppd | 0.5 by 50 um | bg edge near 1.3 ns |
+| bg MIM | 3.5 um square | bg's own load is a 1 um switch, so the pad sets its edge |
+| gate NMOS, PMOS | 1 um, 2 um | a few kohm, small against the resistor |
+| br pads, bits 0 to 4 and dummy | 2 to 2.6 um square | bit 5's load |
+
+The stacked devices are ordered so that A and C sit next to the rail. The node between two PMOS of the NOR then cannot float while d moves, which is what pulled stack nodes below vss and above vdds in the first cut.
 
 ### Bootstrapped gates
 
-All eleven boosted gates use the same booster, gx_b with the changes described below. With the gate off, the bottom plate of the bootstrap capacitor is at vss and the top plate is charged to vdds through a PMOS whose gate is the boosted gate itself. To turn on, a PMOS joins the top plate to the gate and the bottom plate is lifted to vref. The gate then settles at (vref + vdds) Cb/(Cb + Cload).
+Nine of the eleven gates are bootstrapped. gaz_b is a plain inverter output on vdds. It drives only the dummy of S_AZ and the switch of the auto-zero compensation capacitor, which needs gaz_b low (more than 0.6 V below vdda) to add the capacitor and high to leave it out. Both switches on x and T stay off at 0 V, that is -0.6 V from their terminals, so no gate lost its hold-off.
 
-| device | connection | reason |
-|---|---|---|
-| bootstrap MIM | top to bottom | 10 times the gate load, at least 200 fF |
-| recharge PMOS | vdds to top, gate on the boosted gate, body on top | off while boosted, on while the gate is at 0 V |
-| pass PMOS | top to gate, body on top | its gate is pulled to the bottom plate, so it sees vdds at most |
-| bottom NMOS | bottom plate to vss | on while the gate is off |
-| lift NMOS and PMOS | vref to bottom plate | the NMOS does the first 0.4 V, the PMOS (body on vref, gate at 0 V) finishes |
-| cascode NMOS | gate to pull-down, gate on vdds | keeps the pull-down within vdds |
-| pull-down NMOS | to vss | off level is 0 V |
+Every boosted gate uses the same booster cell, sized for 20 fF of switch gate with a 200 fF bootstrap capacitor. Larger gates take copies: gt, gx, gfa_r and gfb_r three (60 fF), gfa and gfb six (120 fF), gaz, gvs, gvh and gx_b one. Because a copy carries its share of the load, every boosted edge has the same shape, which is what the hand-over needs.
 
-We did not use an NMOS with its gate on the boosted node to lift the bottom plate (the usual arrangement), because its gate would sit at vref + vdds above its body. x is never touched, and vref only delivers the lift charge, which is the same every period.
+| device | connection | size | reason |
+|---|---|---|---|
+| Cb | top to bottom plate | 11.5 um square, 200 fF | ten times the gate |
+| inverter | en to not en | 0.5 um, 1 um | drives MNB and MNQ |
+| MPG | vdds to the pass gate, gate on en | 0.67 um | holds the pass device off while en is low |
+| MNG | pass gate to the bottom plate, gate on en | 0.34 um | turns the pass device on; its gate never sees more than vdds above the plate |
+| MNB | bottom plate to vss, gate on not en | 0.8 um | g falls with the plate, so this width sets much of the fall |
+| MNL | vref to the bottom plate, gate on g | 0.67 um | lifts the plate once g has passed vdds; g stays within vdds of the plate |
+| MPP | top plate to g, gate on the pass gate, body on top | 1 um | the pass device |
+| MPR | vdds to the top plate, gate on g, body on top | 0.17 um | recharges the top plate while g is low |
+| MNP | g to the pull-down, gate on vdds | 1.5 um | cascode, so the pull-down sees vdds at most once g has settled |
+| MNQ | pull-down to vss, gate on not en | 0.35 um | with MNB, sets the fall so that a falling gate crosses 1.1 V near a rising one at tt |
 
-Note that the drain junction of the cascode NMOS sits at the boosted level (up to 1.73 V at ff_hot) against vss. No sg13_lv NMOS can avoid this, because its body must be on vss. A stress check that counts drain to body of that device against vdds will flag it.
+The first cut lifted the bottom plate with an NMOS and a PMOS from vref. Here the lift NMOS has its gate on g: g reaches about vdds through the pass device and the top plate's charge before the lift starts, and from then on g stays within vdds of the plate. The cascode's drain junction sits at the boosted level against the body on vss, which the junction rule allows.
 
-### Gate logic
+### Hand-over at the start of p3
+
+The leaving feedback gate, gx and the joining gate switch from the same p3 edge through paths of the same depth: the clock generator's p3 inverter, the toggle's slave switch, an inverter and a NOR for gfa and gfb, and an inverter and two NOR gates for gx. The last NOR of gx has half the strength of those of gfa and gfb, as it drives half the booster copies. The toggle's slave has both sides written, so r and its complement come out together. A rising boosted gate crosses 1.1 V only once its plate has been lifted, so the booster's fall must take as long to reach 1.1 V. MNB pulls the bottom plate down with g following it, and MNB and MNQ set how quickly.
+
+gx_b is the booster output of not gx. It has the same load per copy as gx (20 fF), so its rise mirrors the gx fall at the end of p3 and in calibration.
 
 | gate | on while |
 |---|---|
 | gt | p1e and not cal |
 | gx | p3 in normal operation, and in calibration always except while az and p1 are both high |
-| gfa, gfb | the toggle names this capacitor active (the leaving one falls when p2 falls, the joining one rises with p3) |
+| gfa, gfb | the toggle names this capacitor active; the leaving one falls and the joining one rises as p3 starts |
 | gfa_r, gfb_r | p1 while this capacitor is idle, and always in calibration |
 | gaz | cal and az |
-| gaz_b | not (cal and az) |
+| gaz_b | not (cal and az), not boosted |
 | gvs | p1e, or cal and az |
 | gvh | p2, or cal and az |
 | gx_b | not gx, in normal operation and in calibration |
 
-The toggle is a master latch open during p2, fed from the inverse of the slave, and a slave latch open during p3. The slave flips at the p3 rise. gfa is `R AND (Q OR p2)` and gfb the mirror, so the leaving gate drops as p2 falls and the joining one rises when R flips.
+The toggle is a master latch open during p2, fed from the slave's complement, and a slave latch open during p3, both with weak keepers. gaz_b is now at vdds from power-up, and gx_b, like every booster output, is boosted from its first high period.
 
-gaz_b is high all through normal operation. Its booster only charges while its gate is off, so after power-up gaz_b sits below its boosted level until the first az pulse of a calibration. From then on it is boosted again. In normal operation S_AZ is off and its dummy does nothing, so the level does not matter.
+### Size and cost
 
-In calibration az changes about 1 ns after the clk rise, while p1 rises at 0.5 ns. gx is therefore cut for about half a nanosecond at the start of the first vote clock. Its bootstrap capacitor loses part of its charge in that time, and gx then runs at 1.42 V instead of 1.58 V (tt) for the whole vote. S_X stays closed.
+Counted with `python3 tools/mos_count.py dac_refdriver build/xschem/dac_refdriver.spice`, which follows every child cell. A device line under an instance with copies (m) is one device for ngspice.
 
-### Dummy gate gx_b
+| cell | MOSFET lines, children included | devices with copies |
+|---|---|---|
+| dac_refdriver | 416 | 1220 |
+| dac_clockgen | 74 | 74 |
 
-When S_X opens at the end of p3, half of its channel charge lands on x, and the held output steps by 3 to 4 mV. The array cancels this with a dummy of half the width on x, whose gate gx_b rises as gx falls. The cancellation only works if the two edges overlap, so we compare them at 1.1 V, which is about vref plus the threshold of S_X. That is where S_X opens and the dummy closes.
-
-gx_b uses the booster of the other gates with a 300 fF bootstrap capacitor for its 20 fF load, and with three changes:
-
-- Its booster control is driven by a NAND gate that copies gx_en, not by an inverter after it. The gx_b booster therefore starts one stage ahead of the gx pull-down, which makes up for the longer path of a rising boosted edge.
-- The NMOS that pulls the pass PMOS gate to the bottom plate is six times the default width. With the default size the bottom plate was lifted in time, but its source rides up with the plate and the pass gate followed 0.3 ns later at ss_cold.
-- The lift devices, the pass PMOS and the second control inverter are three times the size a 20 fF gate would get.
-
-We chose these sizes with the same bench stopped at 310 ns, and the gx_b rows of the failure table come from those runs.
-
-gx_b is high through p1, p2 and the gaps, about 30 ns of every period, and its booster recharges in p3. In calibration it is high only while az and p1 are both high, and it is recharged for the rest of the vote. Like gaz_b, it sits unboosted from power-up until the first p3, because its booster has not been charged before then.
-
-The edge that matters is the gx fall. The other edge (gx_b falling as gx rises at the start of p3) is not matched. gx_b crosses 1.1 V 0.17 to 0.69 ns before gx there, so the dummy releases its charge before S_X closes. The buffer settles through p3, so this has no effect on the held output.
+The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almost a factor of two. The ten boosters take 100 lines, the latches 60, the plate-gate drivers 128 and the control logic the rest. Each code bit costs 14 lines (bits 6 to 9: 24), and keeping the logic of every gate as it was (the ofs levels, swap and the calibration states) leaves no cheaper level logic that we found.
 
 ### Figures
 
-From `refdriver_blk`, run directly with ngspice on the corner models with the header that signoff writes. dac_clockgen supplies the phases, and gx_b carries 20 fF for the gate of its dummy. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap).
+From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd10_CORNER`, which also runs `meas/stress.py` on the record (the `post` line of the bench in signoff/verdigris.toml). tools/refdriver_bench.py writes the bench. dac_clockgen supplies the phases at 50 % clk duty. Every plate is loaded with the array's switches as the plan sizes them (for bit 9 a 77 um NMOS at L = 0.5 um on br, a 77 um PMOS at L = 0.25 um behind a local inverter, and a 16 um NMOS on bg, scaled by bit with 0.15 um at least) and with its capacitor (2^i units of 6.3 fF) to vss. vref comes through 50 ohm into 20 pF. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap). Hand-over times are the crossings of 1.1 V, with gx rising as the reference. A negative time means the feedback gate crossed first.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level errors (br against the expected level at mid-p1 and mid-p3) | 0 | 0 | 0 |
-| gate errors (boosted gates against their logic) | 0 | 0 | 0 |
-| lowest boosted level (V) | 1.58 | 1.48 | 1.67 |
-| highest boosted level (V) | 1.61 | 1.52 | 1.69 |
-| droop of gx over p3 (mV) | 0.1 | -1.6 | 0.4 |
-| droop of the active feedback gate over a period (mV) | 0.0 | 0.0 | 0.7 |
-| droop of gx over two vote clocks (mV) | -2.6 | -0.5 | -0.1 |
-| feedback hand-over, leaving gate below 0.6 V to joining gate above it (ns) | 0.74 | 1.30 | 0.49 |
-| joining gate after gx, at 0.6 V (ns) | 0.17 | 0.43 | 0.11 |
-| fastest bottom-plate edge, 10 to 90 % (ns) | 1.07 | 1.06 | 1.25 |
-| slowest bottom-plate edge (ns) | 3.63 | 3.60 | 3.85 |
-| smallest break-before-make gap at 10 % of vdds (ns) | 0.39 | 1.12 | -0.28 |
-| smallest break-before-make gap at 0.3 V (ns) | 1.19 | 1.93 | 0.52 |
-| br9 at 50 % after the p1 fall (ns) | 5.03 | 6.17 | 4.58 |
-| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 4.84 | 6.52 | 4.16 |
-| largest voltage between two terminals of a booster device, steady state (V) | 1.20 | 1.08 | 1.32 |
-| the same, peak while switching (V) | 1.61 | 1.45 | 1.72 |
-| highest boosted net, a drain junction of the cascode (V) | 1.65 | 1.57 | 1.73 |
-| vdds current of dac_refdriver (uA) | 48.2 | 41.7 | 61.3 |
-| vdds current of dac_clockgen in the same run (uA) | 15.4 | 14.5 | 17.0 |
-| gx_b level after the gx fall (V) | 1.62 | 1.52 | 1.71 |
-| droop of gx_b from 3 ns after the gx fall to the p3 rise (mV) | -2.5 | -6.4 | -0.8 |
-| gx_b after gx at 1.1 V, end of p3 (ns) | 0.031 | 0.123 | -0.004 |
-| gx_b after gx at 1.1 V, az and p1 in calibration (ns) | 0.053 | 0.127 | 0.013 |
-| gx fall from 1.3 to 0.9 V, end of p3 (ns) | 0.065 | 0.098 | 0.050 |
-| gx_b rise from 0.9 to 1.3 V, end of p3 (ns) | 0.046 | 0.147 | 0.027 |
-| gx fall from 1.3 to 0.9 V, calibration (ns) | 0.065 | 0.097 | 0.048 |
-| gx_b rise from 0.9 to 1.3 V, calibration (ns) | 0.046 | 0.147 | 0.026 |
-| gx_b after gx at 1.1 V, start of p3 (ns) | -0.32 | -0.69 | -0.17 |
+| level errors (br and bg against the expected level) | 0 | 0 | 0 |
+| gate errors (boosted gates against their logic) | 0 | 3 | 0 |
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 206 | 431 | 104 |
+| gfa after gx at 1.1 V, period 3 (ps) | -118 | 117 | -41 |
+| gfb after gx at 1.1 V, period 3 (ps) | 63 | -315 | 45 |
+| gfa after gx at 1.1 V, period 4 (ps) | 75 | -281 | 56 |
+| gfb after gx at 1.1 V, period 4 (ps) | -131 | 102 | -48 |
+| gx_b after gx at 1.1 V, end of p3 (ps) | 209 | 436 | 113 |
+| gx_b after gx at 1.1 V, az and p1 in calibration (ps) | 233 | 492 | 131 |
+| gx fall from 1.3 to 0.9 V, end of p3 (ps) | 91 | 168 | 64 |
+| gx_b rise from 0.9 to 1.3 V, end of p3 (ps) | 140 | 299 | 83 |
+| gx_b fall after gx rise at 1.1 V, start of p3 (ps) | -80 | -228 | -20 |
+| lowest boosted level (V) | 1.61 | 1.51 | 1.70 |
+| highest boosted level (V) | 1.68 | 1.58 | 1.78 |
+| droop of gx over p3 (mV) | -0.8 | -9.3 | -0.1 |
+| droop of gt over p1e (mV) | -0.7 | -1.7 | 0.3 |
+| largest plate error at the p3 start, against 0.6 V (%) | 1.92 | 4.14 | 1.15 |
+| bit 9's plate against vref at the p3 start (%) | 0.26 | 1.24 | 0.09 |
+| fastest plate-gate edge, 10 to 90 % (ns) | 1.18 | 1.18 | 1.15 |
+| slowest plate-gate edge (ns) | 1.57 | 1.84 | 1.66 |
+| smallest break-before-make gap at 0.3 V (ns) | 1.40 | 2.52 | 0.68 |
+| smallest break-before-make gap at 10 % of vdds (ns) | 0.71 | 1.65 | 0.17 |
+| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 3.52 | 5.13 | 2.71 |
+| vdds current of dac_refdriver (uA) | 87.0 | 70.0 | 111.8 |
+| vdds current of dac_clockgen in the same run (uA) | 113.9 | 104.8 | 137.5 |
+| largest voltage between two terminals, ordinary pairs (V) | 1.76 | 1.67 | 1.85 |
+| largest gate to source or drain of a device on a boosted gate (V) | 1.28 | 1.17 | 1.45 |
+| largest drain or source to body (V) | 1.76 | 1.67 | 1.85 |
+| lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
+| highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
-A negative droop means the level was still rising when it was first sampled. gx_b keeps rising slowly for the whole high time at every corner, so it shows no droop at all. The stress figure counts gate to source, drain and body, and drain to source, for every booster device, sampled at mid-p1 and mid-p3 and in a vote. The peak includes the switching transients.
+The stress figures come from `meas/stress.py run.sp cells.spice --record stress.raw --from 54n --worst 3 --inside xdrv` on the same run, over the devices and nets of dac_refdriver alone. Drain and source to body pairs are printed apart (the rule for them is the 12 V junction breakdown), and `--inside` prints the lowest net of the cell and its highest excess over vdds, with the boosted outputs and the bootstrap plates (`top`, `bot`) left out.
 
-The break-before-make gap at 10 % of vdds is negative at ff_hot. There the gate turning off spends about a nanosecond in its tail below the feedback threshold, while the other gate starts to rise. At 0.3 V the gap is positive everywhere. That level is below the threshold of the bottom-plate switches in the present dac_array netlist at every corner (a 0.13 um NMOS to vss, and an inverter ahead of the PMOS to vref). A clean fix is to derive each driver's on and off conditions from an early and a late copy of `ph`, so that the turn-on waits for a fixed delay. That costs about 140 devices, and the cell already has 519 MOSFETs against a budget of 700 for the whole macro, so it is left for the next cut.
+What passes at every corner: the logic of every plate and gate after the first period, edges of 1.15 ns or slower, break-before-make at 0.3 V and at 10 % of vdds, boosted levels of 1.51 to 1.78 V with gate to source and drain within 1.45 V, and bit 9's plate within 0.3 % of vref at tt and ff_hot.
 
-gx_b meets gx within 0.06 ns at tt and ff_hot. At ss_cold it is 0.12 to 0.13 ns late, which is a little outside the 0.1 ns aim, and its rise takes 0.15 ns against 0.10 ns for the gx fall. Neither a wider pass-gate pull-down nor a smaller bootstrap capacitor helped there (see the failure table).
+What misses:
+
+- The hand-over skew is 104 to 431 ps against 50 ps, and gx_b crosses 1.1 V 113 to 492 ps after gx falls. The leaving gate falls through MNB and MNQ, whose gates see only vdds, while a rising gate is lifted through devices with boosted gates, so the two do not track over the corners: the fall crosses 1.1 V about 120 ps early at tt and 110 ps late at ss_cold. At ss_cold gx also rises about 300 ps after the joining gate, although both now come from the same NOR gate at the same strength for their load. A pull-down into the enable input left the fall 180 ps late at tt, and MNB of 3 um with MNQ of 1.5 um left it 190 ps early.
+- Bit 9's plate is 1.15 to 4.13 % short of 0.6 V when p3 starts. Against vref it is within 0.26 % at tt and 0.09 % at ff_hot, so most of the error is vref itself, which the bench feeds through 50 ohm into 20 pF and which has not recovered from the plate's charge. At ss_cold the plate is also 1.24 % short of vref, because the move starts 2.5 ns after p1e falls there (the break-before-make RC and the gates ahead of it) and the switches are slowest.
+- The pass gate of a booster falls to -0.50 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.67 to 1.85 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
+- Stack nodes of a few complex gates (the latch enable NOR, gfa_en) float 0.16 to 0.22 V above vdds while an input moves.
+- At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (3 gate errors, all in period 1). From the second period on every gate is right.
+
 
 ## Comparator
 
@@ -167,6 +219,8 @@ From `comparator_blk`, run directly with ngspice on the corner models (the tt fi
 
 ## Design failures met
 
+The rows down to the comparator's are from the first cut, in which p3 ended on the clk rise and every bottom-plate gate was drawn flat. The rows after it are from the rework that timed every phase from the clk rise and drew the driver from leaf cells.
+
 | symptom | cause | fix |
 |---|---|---|
 | clock gaps 1.2 to 1.4 ns at ss_cold | gap delays made of small gates driving the MIM, so they scaled like gate delays | stiff delay drivers and smaller RCs, one gate less in each path |
@@ -175,11 +229,20 @@ From `comparator_blk`, run directly with ngspice on the corner models (the tt fi
 | gfa never rose, gfb stayed high | the slave latch of the toggle read the master's storage node, held only by a weak keeper, so the two keepers fought | each latch now reads a driven inverter output |
 | gvs failed to boost at ss_cold, booster stress 1.5 V | booster devices for the 10 fF gates came out narrower than 0.15 um | widths clamped to 0.15 um, bootstrap at least 200 fF |
 | bottom-plate edges of 8 to 11 ns | first cut with L = 2 um throughout and large feedback PMOS devices loading the other gate | short feedback devices, edge devices sized per output |
-| negative break-before-make gaps of -0.15 to -0.59 ns | with equal edges the gate turning on reaches 10 % of vdds before the gate turning off gets there | turn-on edge about three times slower than turn-off, drivers scaled with the feedback load of the other gate, which leaves -0.28 ns at ff_hot only |
-| edges of 9 ns and gaps of -1.8 ns after an RC delay (10.7 kohm, 55 fF) was put in the feedback path | the slow drivers saw the filter capacitor as load | filter removed (a 50 kohm version without the capacitor also made ff_hot worse) |
+| negative break-before-make gaps of -0.15 to -0.59 ns | with equal edges the gate turning on reaches 10 % of vdds before the gate turning off gets there | turn-on edge about three times slower than turn-off |
+| edges of 9 ns and gaps of -1.8 ns after an RC delay (10.7 kohm, 55 fF) was put in the feedback path | the slow drivers saw the filter capacitor as load | filter removed |
 | comparator decided 0 at +1 mV | kickback of the input pair's channel charge onto the 2 pF on out | weak tail, so the decision integrates past the kick |
-| gx_b crossed 1.1 V 0.14 ns after gx at tt and 0.4 ns after it at ss_cold | the NMOS that pulls the pass PMOS gate to the bottom plate was default size and lost its drive as the plate rose, so the pass gate turned on late | that NMOS six times wider |
-| gx_b 0.25 ns after gx at tt with lift devices five times the 20 fF size | the larger lift devices slowed the booster control | lift devices three times the 20 fF size |
-| gx_b 0.15 ns after gx at ss_cold with the pass-gate pull-down twelve times wider, against 0.12 ns at six times | the wider device loads the control inverter as much as it helps | six times |
-| gx_b 0.15 ns after gx at ss_cold, with a 0.24 ns rise, on a 200 fF bootstrap capacitor | less charge sharing at the pass turn-on, so more of the rise waits for the lift | 300 fF |
-| refdriver_blk took about 25 minutes | reltol of 1e-4 and a 20 ps time step on 600 devices | reltol 1e-3 and a 0.1 ns step for this bench (about 5 minutes) |
+| gx_b crossed 1.1 V 0.14 ns after gx at tt and 0.4 ns after it at ss_cold | the NMOS that pulls the pass PMOS gate to the bottom plate was default size and lost its drive as the plate rose | that NMOS six times wider |
+| refdriver_blk took about 25 minutes | reltol of 1e-4 and a 20 ps time step on 600 devices | reltol 1e-3 and a 0.1 ns step for this bench |
+| p1 timer 23.5 ns at tt and past the clk fall at ss_cold | rppd and MIM timers with a detector whose PMOS was 0.3 by 0.5 um: it moved only once the node had fallen far below the NMOS threshold, most of all at ss_cold | detector of 1 um and 0.8 um |
+| p1 from 9.9 ns (ff_hot) to 17.4 ns (ss_cold) with rppd timers | the rppd and MIM product moves by +20 % and -18 % over the corners, and no detector threshold offsets that | rsil timers: the rsil rises with temperature as the MIM falls, and their product holds within 3 % |
+| p1 timer fired 3.8 ns after its node crossed vdds/2 | the detector also drove the p1e lead RC, and the node crosses the threshold at only 0.06 V/ns | the detector drives one small inverter |
+| p3 never rose in the first period at ss_cold | the p2 timer was started from the p1 timer's output, which the clk fall resets, so p2 was cut short | p2 and p3 held by latches, set as the timer before them fires |
+| p1 to p2 and p2 to p3 gaps of 1.1 ns at ss_cold against 0.4 ns at ff_hot | the latches' gates were minimum size and drove the timers, so the gaps followed gate delays | strong latch gates and one inverter after each gap RC |
+| vref 10 mV low in steady state, 190 uA from vref | the booster's bottom-plate pull-down had its gate on the pass gate, which sits at vref while the gate is on, so it conducted into the lift device | the pull-down takes not en from an inverter in the booster |
+| ofs9 complement at -0.39 V and qb9 0.29 V above vdds | a minimum inverter drove the 16 copies of bit 9's plate-gate driver, whose gate edges coupled back | the latch is copied with its driver, and each copy of dac_plategate_ofs has its own ofs inverter |
+| en_b of the latches at -0.39 V as the code changed | the code edges coupled through 36 latch switches into a minimum NOR | en_b and en driven by 1.5 um gates |
+| stack node of the dummy's NOR 0.22 V above vdds | the node between the two PMOS floated while d moved | the A input next to vdds |
+| leaving feedback gate crossed 1.1 V 180 ps after gx rose, and gx fell 0.3 ns from 1.3 to 0.9 V | g was pulled down into the enable input, whose minimum gate could not sink the charge, and the enable rose to 1.43 V | a cascoded pull-down to vss in the booster; its width sets the fall, which is now 120 ps early at tt and 110 ps late at ss_cold (open) |
+| the pass gate of a booster at -0.43 to -0.58 V | at turn-on the pass device opens while the pull-down is still on, so the top plate falls and pushes the bottom plate below vss | open: a precharge of g from en removed it, but then the gates with three and six copies did not boost, because their enable gates could not drive the precharge |
+| refdriver_blk ran its transient twice | in batch mode ngspice runs the circuit again after a control block that has run it | the control block ends with quit |

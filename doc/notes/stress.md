@@ -43,6 +43,8 @@ worst boosted: xsfb_o g-d 1.5056 V at 0.2003 us
 | `--from T` | ignore the record before T (SPICE suffixes allowed) |
 | `--worst N` | list the N worst pairs of each kind (1 by default) |
 | `--booster`, `--boosted-ports` | another driver cell and its boosted outputs |
+| `--inside INSTANCE` | judge only the devices under one instance, and print the lowest of its nets (node_min_v) and their largest excess over the rail (node_over_rail_v), boosted nets and bootstrap plates left out |
+| `--rail NET`, `--skip REGEX` | the rail for node_over_rail_v (vdds by default) and the nets left out of the range (`.top` and `.bot` by default) |
 
 The script stops with a message on a missing, empty or garbled netlist or record, on a terminal net with no saved voltage, and when the netlist has no MOSFET. tests/test_stress.py holds the known-answer tests on a small two-level netlist (tests/cases/stress_run.sp and stress_cells.spice) and a test that runs ngspice on a deck of resistors to check the raw reader and the save list against ngspice's own output.
 
