@@ -4,9 +4,10 @@
 .include ../build/stimuli/convert.inc
 .include ../spice/verdigris_dac.spice
 
-* with reltol at 1e-3 Newton fails at a timer or driver edge in the first periods, and the step collapses
-.option method=gear reltol=3e-4
-.tran 1n {(stimulus_periods+1)*period} uic
+* steps are held to 50 ps: a longer step that takes a whole self-timed edge sends Newton far off,
+* and the kit's OSDI models, which have no limiting, return NaN there (doc/notes/ngspice_timestep.md)
+.option method=gear
+.tran 1n {(stimulus_periods+1)*period} 0 0.05n uic
 
 .control
 save v(out)

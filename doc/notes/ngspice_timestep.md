@@ -63,14 +63,31 @@ Each line is a whole-circuit deck on a copy of a signoff run folder, rerun with 
 | rebuilt, ff_hot, trtol = 1 | runs through 300 ns, 4,415 points, 223 s |
 | rebuilt, ff_hot, reltol 3e-4 | runs through 300 ns, 565 points a period, 194 s |
 
-## What we know of the cause
+## Cause
 
-With `set ngdebug` in the deck, ngspice reports at the stop that the solution is NaN ("non-convergence, node vdda_l is nan"), so a Newton iterate turns into NaN and every smaller step starts from it again. We read that as a device model returning NaN for one iterate, since the PSP and r3_cmc models of the kit carry no voltage limiting of their own.
+A copy of the kit's PSP model, compiled from the kit's own Verilog-A source with one added statement that prints an instance's terminal voltages whenever one of them passes 3 V or a result is not finite, showed what happens (the copy served only for this reading and is not part of the project). In the ff_hot reproducer, Newton iterates visit 7 to 130 V at many time points and come back. At the stop, one iterate of a step of about 0.6 ns, taken across a self-timed edge of dac_clockgen, sends the buffer's and the array's nodes to kilovolts within a few iterations and then to 1e10 V, where the junction current of a trim switch overflows and the model returns NaN.
 
-The feed is not the cause: the runs with the supply inductors at 1 pH and with a fully damped decoupling stop as well. In every stop we read back (a copy run up to just before the stop with every node saved), the last accepted point has an RC timer of dac_clockgen crossing the threshold of its detector inverter, and the rails have moved by under 1 mV. No node stands more than 80 mV below vss or far above its rail at that point. On the rebuilt netlist the stop needs both the array and dac_refdriver in the circuit, but not the gates that join them: with every gate of the array held by a source it still comes at 65 ns, and it still comes when only the gate logic of dac_refdriver is left. Without the array, or without dac_refdriver, the same copy runs through. It comes sooner the more of the circuit switches at once. We did not find the device whose model returns NaN.
+Two things turn that divergence into a stop. The kit's PSP and r3_cmc models have no `$limit`, so ngspice's OSDI interface limits nothing and evaluates a device at whatever voltages the iterate holds. And when Newton fails, ngspice cuts the step by eight but starts the next attempt from the last iterate, not from the last accepted point (the OSDI devices take their terminal voltages from that iterate, where the kit's built-in models would predict theirs from their own states). Once that iterate holds a NaN, every shorter step starts from NaN too, until the step reaches its floor. The node in the message is only the first free node of the deck.
 
-## Status
+The default step limit of a `.tran 1n` deck is 1 ns, and in the hold before a clk edge the step grows to that limit. The step that ends on the far side of a timer's detector switches a whole chain of gates and boosted gates at once, which is where Newton leaves. Everything that made the stop come sooner (a larger netlist, more gates switching together, the new drivers' self-timed edges) or later (reltol 3e-4, trtol 1) only changed how often such a step came.
 
-Tightening reltol to 3e-4 carried the rebuilt netlist past its first stop in a 300 ns copy, but in a clean-clone run of every bench at reltol 3e-4, ended by hand after 20 minutes, every whole-circuit run that had ended had stopped, between 71 ns and 845 ns, except settle at ss_cold; convert and psr at ff_hot were still running. On the netlist with the rebuilt buffer and plate switches and the first drivers, reltol 3e-4 ran convert at tt to its end (1.44 LSB) at 36 CPU-s a period, about twice the cost at 1e-3, and still stopped at ff_hot (0.93 us). reltol 1e-4 ran the rebuilt netlist through 400 ns at ff_hot, at about three times the time points of 1e-3.
+## Cure
 
-Neither cost fits the CI time, so the whole-circuit decks stay at the default tolerances and the netlist keeps the first blocks (doc/notes/rebuilt_blocks.md). The rows that the stopped runs feed stand in signoff/pending with this note as their reason. The next step is to find the device that returns NaN: the stop of the rebuilt netlist at ff_hot comes after 65 ns and about 25 s, so a copy can be bisected device by device, for example by replacing the leaf cells of dac_refdriver one kind at a time with the first circuit's gates.
+The whole-circuit decks limit the step to 50 ps (`.tran 1n ... 0 0.05n uic`). On the ff_hot reproducer, 600 ns long, the step limits gave:
+
+| maximum step | result | accepted points a period | Newton iterations a period |
+|---|---|---|---|
+| 1 ns (default) | stops at 65.3 ns | 270 | 4,860 |
+| 0.5 ns | stops at 321 ns | 373 | 5,130 |
+| 0.3 ns | stops at 441 ns | 398 | 4,770 |
+| 0.2 ns | runs to its end | 444 | 2,276 |
+| 0.1 ns | runs to its end | 634 | 2,570 |
+| 1 ns, reltol 3e-4 | runs to its end | 603 | 3,415 |
+
+A 600 ns copy is not proof enough. With 0.2 ns in the decks, the convert runs stopped at 621 ns (tt), 626 ns (ss_cold) and 922 ns (ff_hot), each at a p3 start or a p2 end, and settle stopped at tt at 672 ns (`signoff sim signoff/verdigris.toml convert --corner CORNER` and the same for settle). With 0.1 ns the three convert runs ran to their ends, taking 1,484 to 1,545 s of analysis for 48 periods on a machine shared with twelve other runs, but settle at ss_cold stopped at 269 ns. A copy of that settle run, 450 ns long, ran to its end with 50 ps (9,350 accepted points and 207 rejected, 31,499 Newton iterations), with 0.1 ns and trtol 1 (7,960 and 2,227, 35,367) and with 0.1 ns and reltol 3e-4 (6,645 and 1,456, 29,431). We took 50 ps, which rejects the fewest steps and so leaves Newton the fewest chances to leave, at about the same count of iterations. The 0.1 ns limit takes fewer Newton iterations a period than reltol 3e-4 and fewer than the default limit spent before its stop, most of which went into failed attempts, so its cost over the default is mostly the extra accepted points. The iteration counts above compare, the seconds do not, because every run shared the machine.
+
+Note that a shorter step only makes a divergent Newton step rarer; it does not make one impossible. A run that stops still fails its rows, as it should.
+
+## What did not help
+
+Newton's iteration limit did not move anything: itl4 of 5 and of 30 gave the same stop and the same iteration count as the default, which fits the floor of 100 iterations that ngspice's Newton loop puts on every limit. A diverging attempt therefore always has 100 iterations in which to reach NaN. cshunt of 1 fF on every node left the stop where it was, and 10 fF moved it to 316 ns at no extra cost a nanosecond, but it also loads every inner node of the MIM units and so changes the array's weights, so it was not kept.

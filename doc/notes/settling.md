@@ -25,4 +25,17 @@ The dummy did not shorten the figure, so S_X's injection is not the whole story:
 
 ## Held output of a repeated code
 
-The settle bench also saves p1, p1e, p2 and p3 and runs meas/hold.py on the periods that repeat the code before them. It prints out's largest move over such a period (hold_move_mv, 5 mV at most by the settling timeline), its largest move after any phase edge outside p3 (edge_move_mv, 0.3 mV), S_X's step when p3 ends (sx_step_mv, 2 mV) and out's distance from its held level from 2.5 ns after that step until the next p3 (sx_recover_mv, 0.3 mV). These figures have no rows yet, because the drivers and the buffer that the timeline asks for are not in the netlist (doc/notes/rebuilt_blocks.md). The held sample sits 25 ns after the clk rise with the present drivers, where p3 still ends on the next clk rise.
+The settle bench also saves p1, p1e, p2 and p3 and runs meas/hold.py on the periods that repeat the code before them. It prints out's largest move over such a period (hold_move_mv, 5 mV at most by the settling timeline), its largest move after any phase edge outside p3 (edge_move_mv, 0.3 mV), S_X's step when p3 ends (sx_step_mv, 2 mV) and out's distance from its held level from 2.5 ns after that step until the next p3 (sx_recover_mv, 0.3 mV).
+
+### The hand-over moves out
+
+With the drivers timed from the clk rise, the leaving gate, gx and the joining gate cross 1.1 V within 46 ps of each other at ff_hot in the whole circuit, and still a repeated code moves out by about 150 mV at the start of every p3. The cause is in the charge balance, not in the skew. The joining capacitor arrives empty, and at the end of the transfer it must hold C_F (out - V+), about 2 pC for code 0 with C_F at 1024 units. The array delivers that charge to its x-side plate, but the equal and opposite charge on its out-side plate can only come from out. Until the buffer answers, out shares charge with C_F and moves toward x by roughly C_F / (C_F + C_L) of (out - V+), about three quarters with the 2 pF load, which is 0.2 V at code 0. To hold out within 5 mV the buffer would have to deliver those 2 pC within the 0.1 ns of the switch edges, some 20 mA, from a 1.6 mW buffer. The row therefore cannot be met by this architecture, whatever the timing of its switches.
+
+| attempt | change | largest move of out in a repeated period (mV) | run |
+|---|---|---|---|
+| 1 | drivers timed from the clk rise, out-side feedback switches behind 10 kohm | 149.6 (hold_move_mv) | `signoff sim signoff/verdigris.toml settle --corner ff_hot`, step limit 0.2 ns |
+| 2 | out-side feedback switches on the x-side gate, no delay | 147 | a 250 ns copy of that run folder, ngspice alone, read from out |
+| 3 | the joining capacitor's out side closed ahead of p3 (its gate the complement of its reset gate, from a behavioural source in the copy only), so only its x side moves at the hand-over | 145 | the same copy |
+| 1 again | as built, in the same copy | 102 | the same copy |
+
+Attempts 2 and 3 were not kept, because they do not reduce the move. Attempt 2 also takes away the delay that removed the memory in attempt 3 of the settling table; its memory was not measured here. The row stays in signoff/pending with its best figure. The same charge sets the start of every transfer, so it also sets how long a step takes to come back into the band.
