@@ -23,7 +23,7 @@ BOOSTERS = {"gt": 3, "gx": 3, "gfa": 6, "gfb": 6, "gfa_r": 3, "gfb_r": 3, "gaz":
 
 # pull-down and pull-up (two in series) of the hand-over final stages, per booster copy. The leaving gate falls
 # behind a slave input that rises through a PMOS, so its pull-down is the stronger of the two.
-FALL = "2.2u"
+FALL = "2.4u"
 RISE = "6u"
 
 
@@ -231,7 +231,7 @@ def plategate_ofs():
     sch.tgate("ta", "bgn", "db", "a", "ab", wn="1u", wp="2u", note="p1 state: bg = not d")
     sch.tgate("tc", "bgn", "ob", "c", "cb", wn="1u", wp="2u", note="p3 state: bg = not o")
     sch.nmos("MNZ", "bgn", "z", "vss", w="3u", note="bg low between the states, quickly, as it is the gate turning off")
-    sch.cmim("Cbgn", "bgn", "vss", w="3u", l="3u", note="keeps the edges of br off bg while no switch holds it")
+    sch.cmim("Cbgn", "bgn", "vss", w="4u", l="4u", note="keeps the edges of br off bg while no switch holds it")
     sch.rppd("Rbg", "bgn", "bg", l="50u", note="as in dac_plategate")
     sch.cmim("Cbg", "bg", "vss", w="3.5u", l="3.5u", note="bg pad, as in dac_plategate")
     sch.pmos("MPE", "brn", "bgn", "e", b="vdds", w="2u", note="br from the rail e, which rises after bg has settled")
@@ -289,6 +289,7 @@ def refdriver():
     # ph: p1e (gt's enable, which is low in calibration) or the delayed az
     sch.nor("ph", "ph_b", ["azd", "gt_en"], wn="4u", wp="16u", note="ph = p1e and not cal, or az; strong, as it drives the fast side of the A delay")
     sch.inv("ph", "ph", "ph_b", wn="4u", wp="8u", note="strong, as it drives the fast side of the C delay")
+    sch.cmim("Cph", "ph", "vss", w="4u", l="4u", note="keeps the gate edge of the C bypass off ph")
 
     # A and C: a slow RC edge one way and a bypass the other
     sch.rppd("RnA", "ph_b", "na", l="26u", note="A starts 2.5 ns after ph rises, once the code has settled, rppd 0.5 by 26u")
@@ -298,9 +299,9 @@ def refdriver():
     sch.rppd("RnC", "ph", "nc", l="21u", note="C starts about 1.5 ns after ph falls, the break before make, rppd 0.5 by 21u")
     sch.cmim("CnC", "nc", "vss", w="10u", l="10u", note="C delay, MIM 10u square")
     sch.pmos("MPnC", "nc", "ph_b", "ph", b="vdds", w="4u", note="bypass: C ends as soon as ph rises")
-    sch.inv("A", "a", "na", wn="4u", wp="16u", note="A rail of the plate gates; a high threshold, so A leads e at both edges")
+    sch.inv("A", "a", "na", wn="6u", wp="24u", note="A rail of the plate gates; a high threshold, so A leads e at both edges")
     sch.inv("Ab", "ab", "a", wn="8u", wp="16u", note="strong: the p1-state switches of 30 copies couple into it")
-    sch.inv("C", "c", "nc", wn="4u", wp="16u", note="C, gates the p3-state switches of 30 copies")
+    sch.inv("C", "c", "nc", wn="8u", wp="32u", note="C, gates the p3-state switches of 30 copies")
     sch.inv("Cb", "cb", "c", wn="4u", wp="8u")
     sch.nand("e", "e", ["cb", "na"], wn="12u", wp="16u",
              note="e = A or C, the rail of the plate gates; its low threshold on na makes it rise after A and fall before it")
@@ -328,10 +329,12 @@ def refdriver():
     sch.cmim("Cm", "m", "vss", w="4u", l="4u", note="holds the master for 45 ns of leakage at ff_hot")
     sch.inv("mb", "mb", "m", wn="6u", wp="12u", note="drives the final stages through the slave")
     sch.inv("mbb", "mbb", "mb", wn="6u", wp="12u")
-    sch.tgate("sa", "xa", "mbb", "p3", "p3_b", wn="3u", wp="20u", note="toggle slave, open in p3; xa high while C_FA is idle")
-    sch.tgate("sb", "xb", "mb", "p3", "p3_b", wn="3u", wp="20u")
+    sch.tgate("sa", "xa", "mbb", "p3", "p3_b", wn="3.7u", wp="20u", note="toggle slave, open in p3; xa high while C_FA is idle")
+    sch.tgate("sb", "xb", "mb", "p3", "p3_b", wn="3.7u", wp="20u")
     for node in ("xa", "xb"):
-        sch.cmim(f"C{node}", node, "vss", w="10u", l="10u", note="holds the slave against the edges of the gates it drives and of its own switch")
+        sch.cmim(f"C{node}", node, "vss", w="10u", l="10u", note="holds the slave against the edges of the gates it drives")
+        sch.cmim(f"Ck{node}", node, "p3", w="1.5u", l="1.5u",
+                 note="as p3 ends, takes back the charge that the wider PMOS of the slave switch leaves on the node")
 
     # booster enables, each the bottom plate of its boosters
     sch.nor("gt", "gt_en", ["p1e_b", "cal"], wn=scaled("1u", 3), wp=scaled("4u", 3), note="gt = p1e and not cal")
@@ -349,7 +352,7 @@ def refdriver():
     sch.cmim("Cgx", "gx_en_nc", "vss", w="3u", l="3u", note="the stack node floats while az is low; this keeps the p1 edges off it")
     sch.pmos("MPgx_a", "gx_en_p", "p3_b", "vdds", b="vdds", w=gx_p)
     sch.pmos("MPgx_b", "gx_en_p", "cal_b", "vdds", b="vdds", w="2u", note="calibration only, small, so its edges stay off cal_b")
-    sch.pmos("MPgx_c", "gx_en", "p1", "gx_en_p", b="vdds", w="10u", note="narrower than the NOR stages, so gx does not lead")
+    sch.pmos("MPgx_c", "gx_en", "p1", "gx_en_p", b="vdds", w="7u", note="narrower than the NOR stages, so gx does not lead")
     sch.pmos("MPgx_d", "gx_en", "az", "gx_en_p", b="vdds", w="2u", note="calibration only")
     sch.inv("gxb", "gx_b_en", "gx_en", wn="2u", wp="4u", note="gx_b = not gx")
     sch.nor("gfa", "gfa_en", ["xa", "cal"], wn=scaled(FALL, 6), wp=scaled(RISE, 6), note="gfa = C_FA active and not cal")
@@ -359,7 +362,7 @@ def refdriver():
     sch.oai21("gfbr", "gfb_r_en", "xa", "p1_b", "cal_b", wn="1u", wp="2u")
     # stack nodes that float while a series device is off, held against the edges that couple in
     for node, side in (("gfa_r_en_p", "5u"), ("gfb_r_en_p", "5u"), ("gfa_r_en_n", "4u"), ("gfb_r_en_n", "4u"),
-                       ("gfa_en_p0", "8u"), ("gfb_en_p0", "8u"), ("gt_en_p0", "4u")):
+                       ("gfa_en_p0", "8u"), ("gfb_en_p0", "8u"), ("gt_en_p0", "8u")):
         sch.cmim(f"C{node}", node, "vss", w=side, l=side, note=f"stack node, MIM {side} square")
     for gate, copies in BOOSTERS.items():
         sch.instance("dac_booster", f"xb_{gate}", {"en": f"{gate}_en", "g": gate, "vref": "vref", "vdds": "vdds", "vss": "vss"},

@@ -69,7 +69,7 @@ C {lab_pin.sym} -20 1280 0 0 {name=l34 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1310 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1280 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {bg low between the states, quickly, as it is the gate turning off} 45 1315 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=Cbgn model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=Cbgn model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1410 0 0 {name=l37 sig_type=std_logic lab=bgn}
 C {lab_pin.sym} 0 1470 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {keeps the edges of br off bg while no switch holds it} 45 1475 0 0 0.2 0.2 {layer=8}
