@@ -326,14 +326,14 @@ def refdriver():
 
     # feedback toggle: master open in p2, slave open in p3 with both sides written
     sch.tgate("tm", "m", "gfa_en", "p2", "p2_b", note="toggle master, open in p2")
-    sch.cmim("Cm", "m", "vss", w="4u", l="4u", note="holds the master for 45 ns of leakage at ff_hot")
+    sch.cmim("Cm", "m", "vss", w="7u", l="7u", note="holds the master for 45 ns of leakage at ff_hot and against the inverter it drives")
     sch.inv("mb", "mb", "m", wn="6u", wp="12u", note="drives the final stages through the slave")
     sch.inv("mbb", "mbb", "mb", wn="6u", wp="12u")
     sch.tgate("sa", "xa", "mbb", "p3", "p3_b", wn="3.7u", wp="20u", note="toggle slave, open in p3; xa high while C_FA is idle")
     sch.tgate("sb", "xb", "mb", "p3", "p3_b", wn="3.7u", wp="20u")
     for node in ("xa", "xb"):
         sch.cmim(f"C{node}", node, "vss", w="10u", l="10u", note="holds the slave against the edges of the gates it drives")
-        sch.cmim(f"Ck{node}", node, "p3", w="1.5u", l="1.5u",
+        sch.cmim(f"Ck{node}", node, "p3", w="1.8u", l="1.8u",
                  note="as p3 ends, takes back the charge that the wider PMOS of the slave switch leaves on the node")
 
     # booster enables, each the bottom plate of its boosters
@@ -349,7 +349,7 @@ def refdriver():
     sch.nmos("MNgx_b", "gx_en_na", "cal_b", "vss", w=gx_n, note="cal_b next to vss, so the stack node is tied while p3 toggles")
     sch.nmos("MNgx_c", "gx_en", "p1", "gx_en_nc", w="1u", note="az and p1 only matter in calibration, small")
     sch.nmos("MNgx_d", "gx_en_nc", "az", "vss", w="1u")
-    sch.cmim("Cgx", "gx_en_nc", "vss", w="3u", l="3u", note="the stack node floats while az is low; this keeps the p1 edges off it")
+    sch.cmim("Cgx", "gx_en_nc", "vss", w="5u", l="5u", note="the stack node floats while az is low; this keeps the p1 edges off it")
     sch.pmos("MPgx_a", "gx_en_p", "p3_b", "vdds", b="vdds", w=gx_p)
     sch.pmos("MPgx_b", "gx_en_p", "cal_b", "vdds", b="vdds", w="2u", note="calibration only, small, so its edges stay off cal_b")
     sch.pmos("MPgx_c", "gx_en", "p1", "gx_en_p", b="vdds", w="7u", note="narrower than the NOR stages, so gx does not lead")
