@@ -189,6 +189,7 @@ What misses:
 - vdds current is 255 uA at tt against 87 uA before. Each enable now charges its bootstrap capacitors from vdds (about 90 uA at tt), and the inverters that detect the slow A and C nodes conduct through their edges. The plan's 0.25 mW for the clock generator and drivers is missed (0.45 mW at tt); the power row of the macro (2.4 mW) keeps its margin.
 - bit 9's plate is 1.34 to 2.64 % short of 0.6 V when p3 starts, most of it vref itself (the bench feeds it through 50 ohm into 20 pF); against vref it is within 0.82 % at every corner (the old driver: 1.24 % at ss_cold).
 - gx_b lags gx by 121 to 219 ps at the end of p3 and by 249 to 590 ps in calibration, because its enable is an inverter on gx's and the az and p1 branch of gx's stage is small. No row holds these.
+- d must hold until the A state ends, 0.9 ns (tt) to 1.4 ns (ss_cold) after p1e falls and up to 0.9 ns past the end of p1, where the old latches needed it only until p1 ended. A starts its end from gt's enable, which trails p1e by 0.2 to 0.45 ns; a bypass of 12 um cut the end to 0.64 ns at tt, but raised the supply droop and the slave-node excess, so it was left out.
 - The macro holds 509 MOSFETs (219 here, 150 in dac_array, 74 in dac_clockgen, 43 in the buffer and bias, 23 in the comparator), 9 over the 500 of the plan.
 
 
