@@ -1,6 +1,6 @@
-# Rebuilt blocks that are not in the netlist yet
+# Rebuilt blocks
 
-The review of the first circuit (D1 to D12) asked for a faster buffer on a reference current that holds over the corners, transmission-gate plate switches, and drivers timed from the rising clk edge with fewer devices. All three were built and brought through their block benches on the schematic. None of them is in the netlist that the benches simulate today, because the whole circuit stops with them (doc/notes/ngspice_timestep.md). They are kept in the history of the main branch, each as a merge followed by a revert, so that they can be brought back with `git revert` of the revert once the stop is cured:
+The review of the first circuit (D1 to D12) asked for a faster buffer on a reference current that holds over the corners, transmission-gate plate switches, and drivers timed from the rising clk edge with fewer devices. All three were built and brought through their block benches on the schematic, and all three are now in the netlist. For a while they were not, because the whole circuit stopped with them; that stop is a Newton divergence that the whole-circuit decks now avoid by holding the step to 50 ps (doc/notes/ngspice_timestep.md). In between, the main branch carried each block as a merge followed by a revert, and the reverts were reverted when the blocks came back:
 
 | block | merge | revert |
 |---|---|---|
@@ -8,7 +8,7 @@ The review of the first circuit (D1 to D12) asked for a faster buffer on a refer
 | dac_array with transmission-gate plate switches, array_blk, array_weights | ab0a93c and 36246d3 | de75fa8 and dfdb2a4 |
 | dac_clockgen and dac_refdriver timed from the clk rise, with leaf cells | 49ca691 | 60b8c41 |
 
-Each block's own note in those commits holds its sizes, reasons and failures. The figures below are from the block benches on the schematic, each run with `signoff sim signoff/verdigris.toml BENCH --corner CORNER` in the tree of that merge.
+Each block's own note holds its sizes, reasons and failures. The figures below are from the block benches on the schematic, each run with `signoff sim signoff/verdigris.toml BENCH --corner CORNER` in the tree of that merge; the README's results come from the CI run of the whole netlist.
 
 ## Buffer and bias
 
