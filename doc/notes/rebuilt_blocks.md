@@ -40,18 +40,18 @@ Each plate reaches vref through an NMOS at L = 0.5 um beside a PMOS at L = 0.25 
 
 ## Drivers
 
-Every phase is timed from the clk rise on rsil and MIM timers, and the booster, the plate-gate driver and the code latch are leaf cells placed by symbol. dac_refdriver holds 416 MOSFET instances (519 before, 220 aimed at) and dac_clockgen 74.
+Every phase is timed from the clk rise on rsil and MIM timers. The first cut of the drivers held 416 MOSFETs in dac_refdriver (519 before, 220 aimed at), with a hand-over skew of 104 to 431 ps. The second cut, now in the netlist, holds 219: the booster is three devices and its bootstrap capacitor, the plate gates are switches from shared rails, and the code latches are gone, so d must now hold until about 1 ns after p1 ends (doc/cells.md). dac_clockgen is unchanged at 74. doc/notes/drivers.md has the full tables.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | p1 / p2 / p3 width (ns) | clockgen_blk | 16.56 / 5.14 / 19.23 | 17.63 / 5.51 / 19.73 | 16.22 / 5.19 / 19.27 |
 | smallest / largest gap (ns) | clockgen_blk | 0.50 / 0.52 | 0.83 / 0.97 | 0.32 / 0.34 |
 | p3 start after the clk rise (ns) | clockgen_blk | 23.10 | 25.52 | 22.35 |
-| hand-over skew (ps, limit 50) | refdriver_blk | 206 | 431 | 104 |
-| lowest inner node of the drivers (V) | refdriver_blk | -0.55 | -0.58 | -0.50 |
-| worst oxide pair (V) | refdriver_blk | 1.76 | 1.67 | 1.85 |
+| hand-over skew (ps, limit 50), first / second cut | refdriver_blk | 206 / 26 | 431 / 39 | 104 / 12 |
+| lowest inner node of the drivers (V), first / second cut | refdriver_blk | -0.55 / -0.046 | -0.58 / -0.051 | -0.50 / -0.051 |
+| worst ordinary pair (V), first / second cut | refdriver_blk | 1.76 / 1.28 | 1.67 / 1.15 | 1.85 / 1.40 |
 
-The clock generator meets its timeline at both duties. The hand-over skew, the inner nodes (each booster's pass gate dips at turn-on) and the device count miss.
+The clock generator meets its timeline at both duties, and the second cut meets the hand-over. The inner nodes still pass their rails by a few tens of millivolts, and the macro holds 509 MOSFETs against 500.
 
 ## The whole circuit with them
 
@@ -62,4 +62,4 @@ The clock generator meets its timeline at both duties. The hand-over skew, the i
 | the same, reltol 3e-4 | runs to its end, max_error_lsb 1.44, 36 CPU-s a period | stops at 0.93 us |
 | every block rebuilt, reltol 3e-4 | stops at 0.14 us | still running when the run was ended by hand (sfdr there stopped at 0.37 us) |
 
-With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt, ended by hand after 20 minutes, had stopped in every whole-circuit run that had ended but one (settle at ss_cold), so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist therefore keeps the first blocks.
+With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt, ended by hand after 20 minutes, had stopped in every whole-circuit run that had ended but one (settle at ss_cold), so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist kept the first blocks until the stop was understood. With the step held to 50 ps and the second cut of the drivers, a whole-circuit period costs about 32 CPU-s at tt (a 300 ns copy of the convert run, ngspice alone; the first cut of the drivers took 41.5 CPU-s).
