@@ -14,7 +14,7 @@ STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlists stimuli sine test meas-test signoff crossed clean
+.PHONY: all netlists stimuli layout sine test meas-test signoff signoff-array crossed clean
 
 all: netlists stimuli
 
@@ -48,6 +48,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 
 build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
+
+# dac_array drawn by Magic in batch; the folder is emptied first because Magic would load an old dac_array.mag
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && printf 'if {[catch {source $(CURDIR)/layout/dac_array.tcl} problem]} { puts "Error: $$problem"; exit 1 }\nquit -noprompt\n' > run.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
+signoff-array: all layout
+	signoff run signoff/dac_array.toml
 
 sine: all
 	signoff sim signoff/verdigris.toml sfdr --corner tt

@@ -11,6 +11,9 @@ UNIT = dict(w="2u", l="2u")
 HALF = dict(w="1.14u", l="1.714u")
 TRIM_BITS = (6, 7, 8, 9)
 SHORT = 4
+# dummy units that layout/dac_array.tcl draws on live top plates (the ring columns are shorted)
+DUMMY_T = 78
+DUMMY_F = 32
 FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "xschem")
 
 PLATE_PINS = ["plate", "br", "bg", "vref", "vdds", "vss"]
@@ -87,7 +90,6 @@ def build():
         for unit in range(units(bit)):
             sch.cmim(f"CB{bit}_{unit}", "t", f"b{bit}", **UNIT, note="unit 2 x 2 um, 6.3 fF" if unit == 0 else "")
         bottom_switches(sch, bit, f"b{bit}")
-        sch.wire_load(f"CWB{bit}", f"b{bit}", c=f"{5 + 0.2 * units(bit):.1f}f", note="bottom net, estimated")
     sch.cmim("CDUM", "t", "bx", **UNIT, note="dummy unit, an extra LSB for calibration")
     bottom_switches(sch, "x", "bx")
 
@@ -122,13 +124,11 @@ def build():
     sch.nmos("MSX", "t", "gx", "x", w="20u", note="S_X: 55 ohm at 0.6 V, ss_cold, boosted gate")
     sch.nmos("MSXD", "x", "gx_b", "x", w="10u", note="S_X dummy: takes back the half of its channel charge that lands on x")
 
-    # estimated wire loads
-    sch.wire_load("CWT", "t", c="250f", note="T strips over the array, estimated")
-    sch.wire_load("CWX", "x", c="50f", note="x route to the buffer, estimated")
-    sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
-    for name in ("a", "b"):
-        sch.wire_load(f"CWF{name}x", f"f{name}x", c="60f", note="feedback plate route, estimated")
-        sch.wire_load(f"CWF{name}o", f"f{name}o", c="60f", note="feedback plate route, estimated")
+    # dummy units of the drawn array: the ends of every T and feedback column and the spare places
+    # among the bits carry their column's top plate over a bottom plate on vss
+    for name, net, count in (("CDT", "t", DUMMY_T), ("CDA", "fax", DUMMY_F), ("CDB", "fbx", DUMMY_F)):
+        for unit in range(count):
+            sch.cmim(f"{name}_{unit}", net, "vss", **UNIT, note="dummy unit of the drawn array" if unit == 0 else "")
     return sch
 
 
