@@ -57,7 +57,7 @@ layout: build/layout/dac_array.gds
 build/layout/dac_array.gds: layout/dac_array.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && printf 'if {[catch {source $(CURDIR)/layout/dac_array.tcl} problem]} { puts "Error: $$problem"; exit 1 }\nquit -noprompt\n' > run.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
 
 signoff-array: all layout

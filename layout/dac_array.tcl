@@ -12,6 +12,7 @@ set columns 51
 set rows 66
 set strip 1.64
 set tracks {-1.125 -0.675 -0.225 0.225 0.675 1.125}
+set centre_tracks {-1.23 -0.82 -0.41 0.0 0.41 0.82 1.23}
 set channel_top -12.0
 set bus_pitch 0.5
 set slot_pitch 0.5
@@ -81,14 +82,16 @@ proc tm1_to_m3 {x y} {
 
 # --- the array ---
 
-# column kinds: ring, then A B T mirrored about the centre T column
+# column kinds: ring, then pairs of A and of B columns, each pair between two T columns, mirrored
+# about the centre T column. No A column touches a B column: in the weight measurement C_FB floats,
+# and a plate of C_FA beside one of C_FB would couple the step of out into x through it.
 proc column_kind {j} {
     global columns
     set centre [expr {($columns - 1) / 2}]
     if {$j == 0 || $j == $columns - 1} { return ring }
     if {$j == $centre} { return T }
     set k [expr {abs($j - $centre) - 1}]
-    return [lindex {A B T} [expr {$k % 3}]]
+    return [lindex {A A T B B T} [expr {$k % 6}]]
 }
 
 proc xc {j} { global pitch; return [expr {$j * $pitch}] }
@@ -128,13 +131,16 @@ set extras {
     4 {tb7_4 tb7_4 tb7_3}
     5 {tm7 tb6_2}
     6 {tb6_4 tb6_4 tb6_3}
-    7 {b1 tm6}
+    7 {tm6}
 }
 # the centre column, lower half; the upper half mirrors it
-set centre_half {b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5 spare b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5 b0}
+# The centre column holds bits 0 to 5 and the dummy, all 64 of their units, between two columns of
+# C_FA, so that they see the same neighbours as the units of C_FA. b0 sits at the bottom: the
+# weights are measured against the step of its plate, which its 1 um switches settle only on a short wire.
+set centre_half {b0 b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5 b1 b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5}
 
 # big bits of the left half, dealt so that each is spread over every row and column
-set wanted {b9 254 b8 126 b7 62 b6 30 spare 21}
+set wanted {b9 254 b8 126 b7 62 b6 30 spare 22}
 array set cell_net {}
 set free {}
 for {set c 0} {$c < $t_centre} {incr c} {
@@ -201,37 +207,58 @@ for {set j 1} {$j < $columns - 1} {incr j} {
         set bottom [lindex [cell_of $i $j] 1]
         if {$bottom ne "vss" && [lsearch $nets $bottom] < 0} { lappend nets $bottom }
     }
-    if {[llength $nets] > [llength $tracks]} { error "column $j needs [llength $nets] tracks" }
-    set offsets [expr {[llength $nets] == 1 ? {0.0} : $tracks}]
+    set column_tracks [expr {$j == [lindex $t_columns $t_centre] ? $centre_tracks : $tracks}]
+    if {[llength $nets] > [llength $column_tracks]} { error "column $j needs [llength $nets] tracks" }
+    set offsets [expr {[llength $nets] == 1 ? {0.0} : $column_tracks}]
+    # b0 and bx on the outer tracks, beside one neighbour each
+    foreach single {b0 bx} end {0 end} {
+        set at [lsearch $nets $single]
+        if {$at >= 0} { set nets [linsert [lreplace $nets $at $at] [expr {$end eq "end" ? [llength $nets] : 0}] $single] }
+    }
+    set index 0
     foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
         set track_x($j,$net) [expr {[xc $j] + $offset}]
+        # in the centre column every other track runs on Metal2, so that tracks of one layer keep 0.82 um apart
+        set track_layer($j,$net) [expr {[llength $offsets] == 7 && $index % 2 ? "metal2" : "metal3"}]
+        incr index
     }
 }
 
 # --- the channel: one Metal2 bus per net ---
 
-set channel_nets {b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx fao fbo}
-foreach bit {6 7 8 9} {
-    lappend channel_nets tm$bit
-    foreach index {0 1 2 3 4} { lappend channel_nets tb${bit}_$index }
-}
+# The plates of C_FB sit at the top, away from everything that steps, and static buses part the
+# groups: the lower bits from C_FA, out from the nets on the side of x.
+# The bottom plates of the small bits lie between trim plates, which rest on vss while the weights
+# are measured.
+set channel_nets {fbo fbx vdds b9 b8 b7 b6 tm6 tm7 tm8 tm9 tb6_0 b5 tb6_1 tb6_2 b4 tb6_3 tb6_4 b3 tb7_0 tb7_1
+    b2 tb7_2 tb7_3 b1 tb7_4 tb8_0 b0 tb8_1 tb8_2 bx tb8_3 tb8_4 tb9_0 tb9_1 tb9_2 tb9_3 tb9_4 vref fao}
 foreach key {0 1 2 3 4 5 6 7 8 9 x} {
     lappend channel_nets br$key bg$key br_n$key
 }
 foreach bit {6 7 8 9} {
     foreach index {0 1 2 3 4} { lappend channel_nets trim${bit}_$index trim_n${bit}_$index }
 }
-lappend channel_nets gfa gfa_o gfa_r gfb gfb_o gfb_r gt gx gx_b out vdds vref vss t x fax fbx
+lappend channel_nets gfa gfa_o gfa_r gfb gfb_o gfb_r gt gx gx_b out vss t x fax
 array set bus_y {}
 set y [expr {$channel_top - 0.5}]
 foreach net $channel_nets {
     set width [expr {$net in {vdds vref vss} ? 1.0 : 0.25}]
-    set y [expr {$y - $width / 2.0}]
+    # the plates of the small bits keep a wider space on each side
+    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 0.75 : 0.0}]
+    set y [expr {$y - $width / 2.0 - $room}]
     set bus_y($net) $y
     set bus_width($net) $width
-    set y [expr {$y - $width / 2.0 - $bus_pitch + 0.25}]
+    set y [expr {$y - $width / 2.0 - $room - $bus_pitch + 0.25}]
 }
 set channel_bottom [expr {$y - 0.5}]
+
+# a via onto a bus; each bus is drawn later over the span of its vias only
+array set reach {}
+proc drop {net x} {
+    global bus_y reach
+    square via2 $x $bus_y($net) 0.2
+    lappend reach($net) $x
+}
 
 # --- switches: generated devices, read back for their stripes and gates ---
 
@@ -280,33 +307,6 @@ proc finger {width count} { return [format %.2f [expr {double($width) / $count}]
 
 # device table: row, name, model, finger width, length, fingers, and its nets (d g s)
 set devices {}
-foreach key {9 8 7 6 5 4 3 2 1 0 x} {
-    set ref [dict get $ref_width $key]
-    set gnd [dict get $gnd_width $key]
-    set inverter [format %.2f [expr {max(0.15, 1.5 * $ref / 77)}]]
-    set nr [fingers $ref]
-    set ng [fingers $gnd]
-    # The generator draws at most 64 um in one device, so bit 9 takes two halves in parallel.
-    set halves [expr {$nr > 8 ? 2 : 1}]
-    for {set part 0} {$part < $halves} {incr part} {
-        set count [expr {$nr / $halves}]
-        lappend devices [list nr MRN$key.$part sg13_lv_nmos [finger $ref $nr] 0.5 $count b$key br$key vref]
-        lappend devices [list pr MRP$key.$part sg13_lv_pmos [finger $ref $nr] 0.25 $count b$key br_n$key vref]
-    }
-    lappend devices [list nvA MG$key sg13_lv_nmos [finger $gnd $ng] 0.13 $ng b$key bg$key vss]
-    lappend devices [list pv MIP$key sg13_lv_pmos [format %.2f [expr {2 * $inverter}]] 0.13 1 br_n$key br$key vdds]
-    lappend devices [list nvA MIN$key sg13_lv_nmos $inverter 0.13 1 br_n$key br$key vss]
-}
-foreach bit {6 7 8 9} {
-    lappend devices [list nvA MTK$bit sg13_lv_nmos 0.15 0.13 1 tm$bit vss vss]
-    foreach index {0 1 2 3 4} {
-        set trim trim${bit}_$index
-        lappend devices [list pv MIPT${bit}_$index sg13_lv_pmos 0.3 0.13 1 trim_n${bit}_$index $trim vdds]
-        lappend devices [list nvB MINT${bit}_$index sg13_lv_nmos 0.15 0.13 1 trim_n${bit}_$index $trim vss]
-        lappend devices [list no MP${bit}_$index sg13_lv_nmos 2 0.5 1 tb${bit}_$index $trim b$bit]
-        lappend devices [list nvB MK${bit}_$index sg13_lv_nmos 0.3 0.13 1 tb${bit}_$index trim_n${bit}_$index vss]
-    }
-}
 foreach side {a b} {
     lappend devices [list no MF${side}x sg13_lv_nmos 5 0.13 4 f${side}x gf$side x]
     lappend devices [list no RF${side}o rppd 0.5 20 1 gf$side - gf${side}_o]
@@ -318,6 +318,36 @@ lappend devices [list nr MST sg13_lv_nmos 5 0.13 4 t gt vref]
 lappend devices [list no MSX sg13_lv_nmos 5 0.13 4 t gx x]
 lappend devices [list no MSXD sg13_lv_nmos 5 0.13 2 x gx_b x]
 
+foreach bit {6 7 8 9} {
+    lappend devices [list nvA MTK$bit sg13_lv_nmos 0.15 0.13 1 tm$bit vss vss]
+    foreach index {0 1 2 3 4} {
+        set trim trim${bit}_$index
+        lappend devices [list pv MIPT${bit}_$index sg13_lv_pmos 0.3 0.13 1 trim_n${bit}_$index $trim vdds]
+        lappend devices [list nvB MINT${bit}_$index sg13_lv_nmos 0.15 0.13 1 trim_n${bit}_$index $trim vss]
+        lappend devices [list no MP${bit}_$index sg13_lv_nmos 2 0.5 1 tb${bit}_$index $trim b$bit]
+        lappend devices [list nvB MK${bit}_$index sg13_lv_nmos 0.3 0.13 1 tb${bit}_$index trim_n${bit}_$index vss]
+    }
+}
+# the small bits come last, at the right ends of the rows, where their wires are shortest
+foreach key {9 8 7 6 5 4 3 2 1 0 x} {
+    set ref [dict get $ref_width $key]
+    set gnd [dict get $gnd_width $key]
+    set inverter [format %.2f [expr {max(0.15, 1.5 * $ref / 77)}]]
+    set nr [fingers $ref]
+    set ng [fingers $gnd]
+    # The generator draws at most 64 um in one device, so bit 9 takes two halves in parallel.
+    set halves [expr {$nr > 8 ? 2 : 1}]
+    # the small bits stay in the lower rows, so that their plates keep clear of the upper channel
+    set small [expr {$key in {0 1 2 3 4 5 x}}]
+    for {set part 0} {$part < $halves} {incr part} {
+        set count [expr {$nr / $halves}]
+        lappend devices [list [expr {$small ? "no" : "nr"}] MRN$key.$part sg13_lv_nmos [finger $ref $nr] 0.5 $count b$key br$key vref]
+        lappend devices [list [expr {$small ? "pd" : "pr"}] MRP$key.$part sg13_lv_pmos [finger $ref $nr] 0.25 $count b$key br_n$key vref]
+    }
+    lappend devices [list nvA MG$key sg13_lv_nmos [finger $gnd $ng] 0.13 $ng b$key bg$key vss]
+    lappend devices [list pv MIP$key sg13_lv_pmos [format %.2f [expr {2 * $inverter}]] 0.13 1 br_n$key br$key vdds]
+    lappend devices [list nvA MIN$key sg13_lv_nmos $inverter 0.13 1 br_n$key br$key vss]
+}
 array set made {}
 array set shape {}
 foreach device $devices {
@@ -361,10 +391,14 @@ for {set i 0} {$i < $rows} {incr i} {
             square via4 $x $y 0.2
         } else {
             set tx $track_x($j,$bottom)
-            hole metal4 [expr {$tx - 0.45}] [expr {$y - 0.45}] [expr {$tx + 0.45}] [expr {$y + 0.45}]
+            hole metal4 [expr {$tx - 0.4}] [expr {$y - 0.4}] [expr {$tx + 0.4}] [expr {$y + 0.4}]
             square metal4 $tx $y 0.38
             square via4 $tx $y 0.2
             square via3 $tx $y 0.2
+            if {$track_layer($j,$bottom) eq "metal2"} {
+                rect metal3 [expr {$tx - 0.1}] [expr {$y - 0.36}] [expr {$tx + 0.1}] [expr {$y + 0.36}]
+                square via2 $tx $y 0.2
+            }
             if {![info exists track_top($j,$bottom)]} { set track_top($j,$bottom) $y }
             set track_top($j,$bottom) [expr {max($track_top($j,$bottom), $y)}]
         }
@@ -377,8 +411,16 @@ puts "CENSUS $census"
 foreach key [array names track_x] {
     lassign [split $key ,] j net
     set x $track_x($key)
-    vline metal3 $x [expr {$track_top($key) + 0.19}] [expr {$bus_y($net) - 0.15}] 0.2
-    square via2 $x $bus_y($net) 0.2
+    set turn [expr {$channel_top + 1.4}]
+    if {$track_layer($key) eq "metal2"} {
+        vline metal2 $x [expr {$track_top($key) + 0.15}] [expr {$turn - 0.15}] 0.2
+        rect metal3 [expr {$x - 0.1}] [expr {$turn - 0.36}] [expr {$x + 0.1}] [expr {$turn + 0.36}]
+        square via2 $x $turn 0.2
+        vline metal3 $x [expr {$turn + 0.15}] [expr {$bus_y($net) - 0.15}] 0.2
+    } else {
+        vline metal3 $x [expr {$track_top($key) + 0.19}] [expr {$bus_y($net) - 0.15}] 0.2
+    }
+    drop $net $x
 }
 
 # the grounded Metal4 joins vss through column gaps
@@ -386,7 +428,7 @@ foreach j {4 14 24 34 44} {
     set x [expr {[xc $j] + $pitch / 2.0}]
     square via3 $x [expr {$y_low + 0.4}] 0.2
     vline metal3 $x [expr {$y_low + 0.55}] [expr {$bus_y(vss) - 0.15}] 0.2
-    square via2 $x $bus_y(vss) 0.2
+    drop vss $x
 }
 
 # --- top plates on TopMetal1, and their buses ---
@@ -437,17 +479,17 @@ rect metal7 [expr {$fbx_stack - 2.5}] [expr {$fbx_y - 1.0}] [expr {[xc [lindex $
 rect metal6 [expr {$t_spine - 1.0}] [expr {$channel_top + 1.0}] [expr {$t_spine + 1.0}] $t_bus_high
 tm1_to_m3 $t_spine [expr {$channel_top + 1.8}]
 vline metal3 $t_spine [expr {$channel_top + 1.95}] [expr {$bus_y(t) - 0.15}] 0.2
-square via2 $t_spine $bus_y(t) 0.2
+drop t $t_spine
 
 tm1_to_m3 $fax_stack [expr {($fax_low + $fax_high) / 2.0}]
 vline metal3 $fax_stack [expr {($fax_low + $fax_high) / 2.0 + 0.15}] [expr {$bus_y(fax) - 0.15}] 0.2
-square via2 $fax_stack $bus_y(fax) 0.2
+drop fax $fax_stack
 
 square via6 $fbx_stack $fbx_y 1.9
 rect metal6 [expr {$fbx_stack - 2.5}] [expr {$fbx_y - 0.95}] [expr {$fbx_stack + 0.95}] [expr {$fbx_y + 0.95}]
 tm1_to_m3 [expr {$fbx_stack - 1.8}] $fbx_y
 vline metal3 [expr {$fbx_stack - 1.8}] [expr {$fbx_y + 0.15}] [expr {$bus_y(fbx) - 0.15}] 0.2
-square via2 [expr {$fbx_stack - 1.8}] $bus_y(fbx) 0.2
+drop fbx [expr {$fbx_stack - 1.8}]
 
 # --- the series half units of the 0.25-unit trims, beside the array ---
 
@@ -464,12 +506,12 @@ foreach bit {6 7 8 9} {
     rect metal6 -26.2 [expr {$y + 1.6}] -21.8 [expr {$y + 3.3}]
     tm1_to_m3 $top_x [expr {$y + 2.45}]
     vline metal3 $top_x [expr {$y + 2.6}] [expr {$bus_y(tm$bit) - 0.15}] 0.2
-    square via2 $top_x $bus_y(tm$bit) 0.2
+    drop tm$bit $top_x
     square via4 $bottom_x $y 0.2
     square metal4 $bottom_x $y 0.38
     square via3 $bottom_x $y 0.2
     vline metal3 $bottom_x [expr {$y + 0.15}] [expr {$bus_y(tb${bit}_0) - 0.15}] 0.2
-    square via2 $bottom_x $bus_y(tb${bit}_0) 0.2
+    drop tb${bit}_0 $bottom_x
     incr index
 }
 
@@ -481,22 +523,37 @@ set row_table {
     nvB -4.0 down vss
     nvA 12.0 down vss
     no 28.0 down {}
-    nr 44.0 up {}
-    pv 60.0 up vdds
-    pr 76.0 up {}
+    pd 44.0 down {}
+    nr 60.0 up {}
+    pv 76.0 up vdds
+    pr 92.0 up {}
 }
-set row_right -30.0
+# nets of the upper channel, and the lines that join it to the lower one, right of the rows
+set top_nets {}
+foreach device $devices {
+    lassign $device row name model w l nf d g s
+    set pool [lindex $row_table [expr {[lsearch $row_table $row] + 2}]]
+    set body [lindex $row_table [expr {[lsearch $row_table $row] + 3}]]
+    if {$pool ne "up"} continue
+    foreach net [expr {$body eq "" ? [list $d $g $s] : [list $d $g]}] {
+        if {$net ne "-" && [lsearch $top_nets $net] < 0} { lappend top_nets $net }
+    }
+}
+foreach net {vss vdds} { if {[lsearch $top_nets $net] < 0} { lappend top_nets $net } }
+set join_pitch 0.6
+set row_right [expr {-31.0 - $join_pitch * [llength $top_nets]}]
 set used(down) {}
 set used(up) {}
 set x_rows 0.0
-set top_nets {}
 
-proc take_slot {pool x1 x2} {
+# a slot for a riser; the plates of the 1 um switches keep the slots beside theirs empty
+proc take_slot {pool x1 x2 {apart 0}} {
     global used slot_pitch
     set k [expr {int(ceil(($x1 + 0.35) / $slot_pitch))}]
     while {$k * $slot_pitch <= $x2 - 0.35} {
-        if {[lsearch -exact $used($pool) $k] < 0} {
-            lappend used($pool) $k
+        set around [expr {$apart ? [list [expr {$k - 1}] $k [expr {$k + 1}]] : [list $k]}]
+        if {[llength [lmap one $around { expr {[lsearch -exact $used($pool) $one] < 0 ? $one : [continue]} }]] == [llength $around]} {
+            lappend used($pool) {*}$around
             return [expr {$k * $slot_pitch}]
         }
         incr k
@@ -508,7 +565,7 @@ proc take_slot {pool x1 x2} {
 set risers {}
 proc riser {pool net x1 x2 y} {
     global risers
-    set x [take_slot $pool $x1 $x2]
+    set x [take_slot $pool $x1 $x2 [expr {$net in {b0 b1 b2 bx}}]]
     m2_to_m4 $x $y
     lappend risers [list $pool $net $x $y]
 }
@@ -520,7 +577,7 @@ proc width_of {key} {
 }
 
 proc footprint {model w l nf} {
-    if {$model eq "rppd"} { return 24.2 }
+    if {$model eq "rppd"} { return 28.0 }
     return [expr {max([width_of "$model $w $l $nf"] + 4.2, 5.6)}]
 }
 
@@ -535,10 +592,15 @@ foreach {row y pool body} $row_table {
     set natural($row) $span
     set widest [expr {max($widest, $span)}]
 }
+# room for the risers of the rows above
+set widest [expr {1.2 * $widest}]
 
+# rows that hold only switches of plates stand packed at their right ends, near the array
+set packed {pd}
 foreach {row y pool body} $row_table {
     set members [lsearch -all -inline -index 0 $devices $row]
     set spare [expr {($widest - $natural($row)) / [llength $members]}]
+    if {$row in $packed} { set spare 6.0 }
     set top 0.0
     set bottom 0.0
     foreach device $members {
@@ -555,6 +617,7 @@ foreach {row y pool body} $row_table {
     set tap_y [expr {$s_bar - 0.8}]
     set x [expr {$row_right - $widest}]
     set row_left $x
+    if {$row in $packed} { set x [expr {$row_right - $natural($row) - 6.0 * [llength $members]}] }
 
     foreach device $members {
         lassign $device - name model w l nf d g s
@@ -562,7 +625,7 @@ foreach {row y pool body} $row_table {
         set cell $made($key)
         if {$model eq "rppd"} {
             # turned to lie along the row, with its ends on the bars above and below
-            set origin [expr {$x + 12.1}]
+            set origin [expr {$x + 14.0}]
             box values 0 0 0 0
             getcell $cell 90 child 0 0 parent [grid $origin]um [grid $y]um
             set left [expr {$origin - 10.28}]
@@ -573,7 +636,7 @@ foreach {row y pool body} $row_table {
             hline metal2 $s_bar [expr {$right - 2.5}] [expr {$right + 2.5}] 0.3
             riser $pool $d [expr {$left - 2.5}] [expr {$left + 2.5}] $d_bar
             riser $pool $s [expr {$right - 2.5}] [expr {$right + 2.5}] $s_bar
-            set x [expr {$x + 24.2 + $spare}]
+            set x [expr {$x + 28.0 + $spare}]
             continue
         }
         lassign [dict get $shape($key) box] x1 y1 x2 y2
@@ -631,25 +694,21 @@ foreach {row y pool body} $row_table {
         vline metal2 [expr {$tap_left + 0.15}] $tap_y $s_bar 0.3
     }
     hline metal1 $tap_y $tap_left $row_right 0.3
-    rect via1 [expr {$tap_left + 0.2}] [expr {$tap_y - 0.1}] [expr {$tap_left + 5.8}] [expr {$tap_y + 0.1}]
-    hline metal2 $tap_y $tap_left [expr {$tap_left + 6.0}] 0.3
-    riser $pool $tie $tap_left [expr {$tap_left + 6.0}] $tap_y
+    rect via1 [expr {$tap_left + 0.2}] [expr {$tap_y - 0.1}] [expr {$tap_left + 11.8}] [expr {$tap_y + 0.1}]
+    hline metal2 $tap_y $tap_left [expr {$tap_left + 12.0}] 0.3
+    riser $pool $tie $tap_left [expr {$tap_left + 12.0}] $tap_y
     set x_rows [expr {min($x_rows, $row_left)}]
     set row_top [expr {$g_bar + 1.0}]
 }
 
 # --- the channels, joined at their left ends, with every port labelled there ---
 
-foreach item $risers {
-    lassign $item pool net x y
-    if {$pool eq "up" && [lsearch $top_nets $net] < 0} { lappend top_nets $net }
-}
 set y [expr {$row_top + 1.0}]
 foreach net $top_nets {
     set width $bus_width($net)
     set y [expr {$y + $width / 2.0}]
     set top_y($net) $y
-    set y [expr {$y + $width / 2.0 + $bus_pitch - 0.25}]
+    set y [expr {$y + $width / 2.0 + $bus_pitch - 0.15}]
 }
 foreach item $risers {
     lassign $item pool net x y
@@ -657,20 +716,19 @@ foreach item $risers {
     set sign [expr {$pool eq "up" ? 1 : -1}]
     vline metal4 $x [expr {$y - 0.2 * $sign}] [expr {$end + 0.2 * $sign}] 0.28
     m4_to_m2 $x $end
+    if {$pool eq "down"} { lappend reach($net) $x } else { lappend top_reach($net) $x }
 }
 
-set x_start [expr {$x_rows - 2.0 - $bus_pitch * [llength $top_nets]}]
+set x_start [expr {$x_rows - 2.0}]
 set index 0
 foreach net $top_nets {
-    set x [expr {$x_rows - 1.5 - $bus_pitch * $index}]
+    set x [expr {-30.5 - $join_pitch * $index}]
     vline metal3 $x [expr {$bus_y($net) - 0.15}] [expr {$top_y($net) + 0.15}] 0.2
-    square via2 $x $bus_y($net) 0.2
+    drop $net $x
     square via2 $x $top_y($net) 0.2
-    hline metal2 $top_y($net) [expr {$x - 0.3}] $row_right $bus_width($net)
+    set xs [lsort -real $top_reach($net)]
+    hline metal2 $top_y($net) [expr {[lindex $xs 0] - 0.3}] [expr {$x + 0.3}] $bus_width($net)
     incr index
-}
-foreach net $channel_nets {
-    hline metal2 $bus_y($net) $x_start [expr {$x_right + 1.0}] $bus_width($net)
 }
 set ports {x out gt gx gx_b gfa gfa_r gfb gfb_r}
 foreach key {0 1 2 3 4 5 6 7 8 9 x} { lappend ports br$key }
@@ -679,8 +737,16 @@ foreach bit {6 7 8 9} {
     foreach index {0 1 2 3 4} { lappend ports trim${bit}_$index }
 }
 lappend ports vref vdds vss
-foreach net [concat $ports {b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bx t}] {
+foreach net $ports {
+    lappend reach($net) [expr {$x_start + 0.3}]
     tag $net metal2 [expr {$x_start + 0.3}] $bus_y($net)
+}
+foreach net {b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bx t} {
+    tag $net metal2 [lindex [lsort -real $reach($net)] 0] $bus_y($net)
+}
+foreach net $channel_nets {
+    set xs [lsort -real $reach($net)]
+    hline metal2 $bus_y($net) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $bus_width($net)
 }
 
 select top cell
