@@ -335,7 +335,7 @@ foreach key {9 8 7 6 5 4 3 2 1 0 x} {
     set inverter [format %.2f [expr {max(0.15, 1.5 * $ref / 77)}]]
     set nr [fingers $ref]
     set ng [fingers $gnd]
-    # The generator draws at most 64 um in one device, so bit 9 takes two halves in parallel.
+    # bit 9 is two devices of bit 8 in parallel, so that one generated cell serves both
     set halves [expr {$nr > 8 ? 2 : 1}]
     # the small bits stay in the lower rows, so that their plates keep clear of the upper channel
     set small [expr {$key in {0 1 2 3 4 5 x}}]
@@ -546,7 +546,8 @@ set used(down) {}
 set used(up) {}
 set x_rows 0.0
 
-# a slot for a riser; the plates of the 1 um switches keep the slots beside theirs empty
+# a slot for a riser; the plates of the small bits, and the nets on the side of x, keep the slots
+# beside theirs empty, because any net that steps while the weights are measured must not couple into x
 proc take_slot {pool x1 x2 {apart 0}} {
     global used slot_pitch
     set k [expr {int(ceil(($x1 + 0.35) / $slot_pitch))}]
@@ -565,7 +566,7 @@ proc take_slot {pool x1 x2 {apart 0}} {
 set risers {}
 proc riser {pool net x1 x2 y} {
     global risers
-    set x [take_slot $pool $x1 $x2 [expr {$net in {b0 b1 b2 bx}}]]
+    set x [take_slot $pool $x1 $x2 [expr {$net in {b0 b1 b2 b3 b4 b5 bx t x fax}}]]
     m2_to_m4 $x $y
     lappend risers [list $pool $net $x $y]
 }
@@ -593,7 +594,7 @@ foreach {row y pool body} $row_table {
     set widest [expr {max($widest, $span)}]
 }
 # room for the risers of the rows above
-set widest [expr {1.2 * $widest}]
+set widest [expr {1.3 * $widest}]
 
 # rows that hold only switches of plates stand packed at their right ends, near the array
 set packed {pd}
