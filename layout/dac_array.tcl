@@ -244,7 +244,7 @@ set y [expr {$channel_top - 0.5}]
 foreach net $channel_nets {
     set width [expr {$net in {vdds vref vss} ? 1.0 : 0.25}]
     # the plates of the small bits keep a wider space on each side
-    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 0.75 : 0.0}]
+    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 1.5 : 0.0}]
     set y [expr {$y - $width / 2.0 - $room}]
     set bus_y($net) $y
     set bus_width($net) $width
@@ -520,8 +520,8 @@ foreach bit {6 7 8 9} {
 # Rows below the middle send their risers down to the channel, rows above it up to a second
 # channel, so that the two sets of risers never meet. Both channels join at their left ends.
 set row_table {
-    nvB -4.0 down vss
-    nvA 12.0 down vss
+    nvA -4.0 down vss
+    nvB 12.0 down vss
     no 28.0 down {}
     pd 44.0 down {}
     nr 60.0 up {}
