@@ -1,6 +1,5 @@
-# dac_array: the MIM array with its trims, feedback capacitors and switches, for Magic in batch.
-# The capacitors sit on a grid of 2 x 2 um units inside a ring of dummies, the switches in rows on
-# the left, and every net meets the others in one channel of Metal2 buses below both.
+# dac_array drawn in Magic: the common-centroid MIM array, its trims and feedback capacitors, and
+# their switches in rows beside it, joined through channels of Metal2 buses.
 
 drc off
 undo disable
@@ -133,10 +132,10 @@ set extras {
     6 {tb6_4 tb6_4 tb6_3}
     7 {tm6}
 }
-# the centre column, lower half; the upper half mirrors it
-# The centre column holds bits 0 to 5 and the dummy, all 64 of their units, between two columns of
-# C_FA, so that they see the same neighbours as the units of C_FA. b0 sits at the bottom: the
-# weights are measured against the step of its plate, which its 1 um switches settle only on a short wire.
+# The centre column (lower half here, the upper half mirrors it) holds bits 0 to 5 and the dummy,
+# all 64 of their units, between two columns of C_FA, so that they see the same neighbours as the
+# units of C_FA. b0 sits at the bottom, because the weights are measured against the step of its
+# plate, which its 1 um switches settle in time only on a short wire.
 set centre_half {b0 b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5 b1 b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5}
 
 # big bits of the left half, dealt so that each is spread over every row and column
@@ -227,9 +226,8 @@ for {set j 1} {$j < $columns - 1} {incr j} {
 # --- the channel: one Metal2 bus per net ---
 
 # The plates of C_FB sit at the top, away from everything that steps, and static buses part the
-# groups: the lower bits from C_FA, out from the nets on the side of x.
-# The bottom plates of the small bits lie between trim plates, which rest on vss while the weights
-# are measured.
+# groups (the small bits from C_FA, out from the nets on the side of x). The bottom plates of the
+# small bits lie between trim plates, which rest on vss while the weights are measured.
 set channel_nets {fbo fbx vdds b9 b8 b7 b6 tm6 tm7 tm8 tm9 tb6_0 b5 tb6_1 tb6_2 b4 tb6_3 tb6_4 b3 tb7_0 tb7_1
     b2 tb7_2 tb7_3 b1 tb7_4 tb8_0 b0 tb8_1 tb8_2 bx tb8_3 tb8_4 tb9_0 tb9_1 tb9_2 tb9_3 tb9_4 vref fao}
 foreach key {0 1 2 3 4 5 6 7 8 9 x} {
@@ -285,17 +283,17 @@ proc read_cell {name} {
 proc make_device {model w l nf} {
     if {$model eq "rppd"} {
         set name [magic::gencell_makecell sg13g2::rppd w $w l $l guard 0 bar 0]
-        # Magic writes no EXTBlock (111/0) for the generated rppd, so it is given as a mask hint
-        load $name
-        save $name
-        lassign [dict get [read_cell $name] box] x1 y1 x2 y2
-        property MASKHINTS_EXTBLOCK "[expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]"
-        save $name
     } else {
         set name [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 conn_gates 1 botc 0 viagate 0]
     }
     load $name
     save $name
+    if {$model eq "rppd"} {
+        # Magic writes no EXTBlock (111/0) for the generated rppd, so it is given as a mask hint
+        lassign [dict get [read_cell $name] box] x1 y1 x2 y2
+        property MASKHINTS_EXTBLOCK "[expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]"
+        save $name
+    }
     return $name
 }
 
@@ -328,6 +326,7 @@ foreach bit {6 7 8 9} {
         lappend devices [list nvB MK${bit}_$index sg13_lv_nmos 0.3 0.13 1 tb${bit}_$index trim_n${bit}_$index vss]
     }
 }
+
 # the small bits come last, at the right ends of the rows, where their wires are shortest
 foreach key {9 8 7 6 5 4 3 2 1 0 x} {
     set ref [dict get $ref_width $key]
@@ -348,6 +347,7 @@ foreach key {9 8 7 6 5 4 3 2 1 0 x} {
     lappend devices [list pv MIP$key sg13_lv_pmos [format %.2f [expr {2 * $inverter}]] 0.13 1 br_n$key br$key vdds]
     lappend devices [list nvA MIN$key sg13_lv_nmos $inverter 0.13 1 br_n$key br$key vss]
 }
+
 array set made {}
 array set shape {}
 foreach device $devices {
@@ -405,7 +405,7 @@ for {set i 0} {$i < $rows} {incr i} {
     }
 }
 
-puts "CENSUS $census"
+puts "UNITS by top plate, bottom plate and size: $census"
 
 # bottom-net tracks down to their buses
 foreach key [array names track_x] {
@@ -469,7 +469,6 @@ for {set j 0} {$j < $columns} {incr j} {
         }
     }
 }
-set first_t [lindex $t_columns 0]
 set last_t [lindex $t_columns end]
 rect metal6 [expr {$t_spine - 1.0}] $t_bus_low [expr {[xc $last_t] + $strip / 2.0}] $t_bus_high
 rect metal6 [expr {$fax_stack - 1.0}] $fax_low [expr {[xc [lindex $a_columns end]] + $strip / 2.0}] $fax_high
@@ -518,7 +517,7 @@ foreach bit {6 7 8 9} {
 # --- rows of switches ---
 
 # Rows below the middle send their risers down to the channel, rows above it up to a second
-# channel, so that the two sets of risers never meet. Both channels join at their left ends.
+# channel, so that the two sets of risers never meet. Lines right of the rows join the channels.
 set row_table {
     nvA -4.0 down vss
     nvB 12.0 down vss
@@ -553,7 +552,11 @@ proc take_slot {pool x1 x2 {apart 0}} {
     set k [expr {int(ceil(($x1 + 0.35) / $slot_pitch))}]
     while {$k * $slot_pitch <= $x2 - 0.35} {
         set around [expr {$apart ? [list [expr {$k - 1}] $k [expr {$k + 1}]] : [list $k]}]
-        if {[llength [lmap one $around { expr {[lsearch -exact $used($pool) $one] < 0 ? $one : [continue]} }]] == [llength $around]} {
+        set free 1
+        foreach one $around {
+            if {[lsearch -exact $used($pool) $one] >= 0} { set free 0 }
+        }
+        if {$free} {
             lappend used($pool) {*}$around
             return [expr {$k * $slot_pitch}]
         }

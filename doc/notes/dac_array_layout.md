@@ -22,7 +22,7 @@ The capacitors fill a grid of 51 columns and 66 rows at a pitch of 3.6 um, on th
 
 Every unit is a 2 x 2 um MIM on a Metal5 plate of 3.2 x 3.2 um, with one Vmim in a 1.6 um contact area. The top plates of a column are joined by a TopMetal1 strip 1.64 um wide, the width rule of that layer, so the strip never overhangs the MIM (R7). Between two units the strip crosses the 0.6 um edges of both Metal5 plates, which every unit sees the same way, because the strip runs on over the ring.
 
-The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the whole grid and the band of top-plate buses below it, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. A T column has six tracks at a pitch of 0.45 um, and the centre column seven at 0.41 um. Each track carries one bottom net down to its bus.
+The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the whole grid and the band of top-plate buses below it, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. A T column has six tracks at a pitch of 0.45 um. The centre column has seven at 0.41 um, every other one on Metal2, so that tracks of one layer stay 0.82 um apart. Each track carries one bottom net down to its bus.
 
 The half units (1.714 x 1.14 um, as the schematic's 1.14 x 1.714) lie with their long side across the strip.
 
@@ -34,7 +34,7 @@ Every cell of a T column and its point reflection about the centre of the grid c
 
 ## Dummies
 
-The ring columns are shorted dummies: their strip and their plates are on vss, joined through TopVia1 below the grid, so LVS drops them. The two ring rows, and the 44 spare cells of the T columns, keep their column's top plate over a bottom plate on vss, because a strip must run over them. They are in the schematic, written by tools/dac_array.py:
+The ring columns are shorted dummies. Their strip and their plates are on vss, joined through TopVia1 below the grid, so LVS drops them. The two ring rows, and the 44 spare cells of the T columns, keep their column's top plate over a bottom plate on vss, because a strip must run over them. They are in the schematic, written by tools/dac_array.py:
 
 | instances | plates | count |
 |---|---|---|
@@ -48,7 +48,7 @@ The estimated wire loads (CWT, CWX, CWO, CWF*, CWB*) are gone from the schematic
 
 The devices come from Magic's generators (sg13_lv_nmos, sg13_lv_pmos, rppd), one cell for each size, without guard rings, with the gates joined on Metal1. Each row has a tap strip along its foot, and the PMOS rows sit in one n-well. In every device the drain stripes rise on Metal2 to a drain bar and the source stripes fall to a source bar. The gate leaves on Metal1 to the left and climbs to a gate bar. A riser takes each bar to its bus. In the two rows whose sources are all on one supply (vss for the small NMOS, vdds for the inverter PMOS) the source bar runs the length of the row and joins the tap.
 
-Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one generated cell serves both bits. The switches of bits 0 to 5 and Cd sit in the lower rows, at their right ends, next to the array, so that their plates never reach the upper channel. Their buses keep 0.75 um of space on each side, and their risers, like those of t, x and fax, keep the slots beside them empty.
+Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one generated cell serves both bits. The switches of bits 0 to 5 and Cd sit in the lower rows, at their right ends, next to the array, so that their plates never reach the upper channel. Their buses keep 1.5 um of space on each side, and their risers, like those of t, x and fax, keep the slots beside them empty.
 
 ## Results
 
@@ -73,26 +73,24 @@ The weights of array_weights on the extracted array, from the same run, without 
 | weight9_cu | 507.84 | 507.52 | 507.84 |
 | trim_margin_cu | 3.53 | 2.81 | 3.56 |
 
-Bits 6 to 9 weigh a little more than on the schematic (weight9 507.8 against 503.9 Cu expected from 508 units and the schematic's ratio), because their columns stand beside C_FB's and couple into it while it floats. Their trims absorb that.
-
-At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 12 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short. The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same settling stands behind the plate-level row of array_blk, which has not been run on the extracted array.
+At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 12 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short. The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). array_blk's plate-level row (0.2 mV at the end of p1e and of p3) has not been run on the extracted array, and we expect these plates to miss it at ss_cold.
 
 ## Weights and the floating C_FB
 
 array_weights measures Cu from C_FA while C_FB floats, with both of its plates open. Any capacitance from a net that steps to a plate of C_FB, and from there to T, x or fax, adds to the charge that the testbench counts. The first drawn array put A and B columns side by side, and the 2 x 2 um Metal5 plates of C_FA coupled 550 fF into the plates of C_FB. That made Cu read 1.6 % high and bits 0 to 5 together 1.73 Cu low. With no A column beside a B column the coupling fell to about 1 fF.
 
-The weights can be predicted from the extracted netlist alone, by solving the floating nodes (the plates of C_FB and the four series nodes tm6 to tm9) for a step on each net. That prediction agreed with the testbench within 0.05 Cu for every bit, so each layout change was judged that way before the testbench was run.
+The weights can be predicted from the extracted netlist alone, by solving the floating nodes (the plates of C_FB and the four series nodes tm6 to tm9) for a step on each net. At tt that prediction agreed with the testbench within 0.15 Cu for every bit, so each layout change was judged that way before the testbench was run. It leaves out settling, which is what remains at ss_cold.
 
 ## Failures met
 
 - Bit 9's reference devices came out at 64 um against 77 um in LVS. Tcl's `expr` divides two integers as integers, so 77/16 gave a finger of 4 um. The finger width is now computed in floating point.
 - Magic's GDS output reported "no room for contacts" on a via. Snapping each corner of a 0.2 um via to the 5 nm grid on its own could leave it 0.195 um wide. Centres are snapped first, then half the size is added.
-- Magic writes no EXTBlock (111/0) for its generated rppd, so LVS saw no resistor. The rppd cell now carries a MASKHINTS_EXTBLOCK property over its body, which Magic writes to 111/0.
+- Magic writes no EXTBlock (111/0) for its generated rppd, so LVS saw no resistor. The rppd cell now carries a MASKHINTS_EXTBLOCK property over its body, which Magic writes to 111/0. The saved .mag keeps the property's name but not its rectangle, so a GDS written again from the .mag lacks EXTBlock once more. The configuration therefore names the GDS that the script writes.
 - The first placement of risers ran out of slots, because the rows above took every slot over the devices below. The rows are now split between two channels, the rows of one source supply share one source bar, and each row is 1.3 times as wide as its devices need.
-- A riser slot had to be free across all rows at once. When a row was shortened, the rppd's source bar reached over the out bar of the next device, and gfa_o and gfb_o shorted to out. The rppd now has a footprint of 28 um.
+- When the rows were spread less widely, the rppd's source bar reached over the out bar of the next device, and gfa_o and gfb_o shorted to out in LVS. The rppd now has a footprint of 28 um.
 - KLayout's deck found small Metal1 on the drain and source contacts (M1.d), Via1 too close to the edge of the gate lead (V1.c, V1.c1), and at the series half units TopMetal1 narrower than 1.64 um and too little TopMetal1 around TopVia1. Each contact now gets 0.45 um more Metal1, the gate via a pad, and the half units a wider TopMetal1 pad.
 - With A and B columns side by side the extra weight read 1.73 Cu at tt (see above).
-- The plates of the 1 um switches (bits 0 to 2, Cd) carried up to 380 fF of wiring at first, from long buses in both channels beside buses that step. bx was at the middle of the array, b0 beside it, and the testbench, which takes b0's step for all of bits 0 to 5, read the group 0.97 Cu high. The small bits now stay in the lower channel, their buses keep 0.75 um of space, their risers keep the slots beside them free, and b0 sits at the bottom of the centre column, which brought its plate to 77 fF.
+- The plates of the 1 um switches (bits 0 to 2, Cd) carried up to 380 fF of wiring at first, from long buses in both channels beside buses that step. bx was at the middle of the array, b0 beside it, and the testbench, which takes b0's step for all of bits 0 to 5, read the group 0.97 Cu low at tt. The small bits now stay in the lower channel, their buses keep 1.5 um of space, their risers keep the slots beside them free, and b0 sits at the bottom of the centre column, which brought its plate to about 70 fF.
 - b1 had sat in a T column next to a B column and next to tm6, and coupled 0.18 Cu into T through the floating plates. The centre column now holds all of bits 0 to 5.
 - Once the switches of the small bits had moved, bit 7 weighed 4.4 Cu too much at tt. A riser of br7 ran beside a riser of x for about 60 um and coupled 16 fF into x, and br7 swings by vdds while bit 7 is weighed. The risers of t, x and fax now keep the slots beside them empty, which left 1.7 fF.
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
