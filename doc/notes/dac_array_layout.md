@@ -73,7 +73,15 @@ The weights of array_weights on the extracted array, from the same run, without 
 | weight9_cu | 507.84 | 507.52 | 507.84 |
 | trim_margin_cu | 3.53 | 2.81 | 3.56 |
 
-At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). array_blk's plate-level row (0.2 mV at the end of p1e and of p3) has not been run on the extracted array, and we expect these plates to miss it at ss_cold.
+At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
+
+| figure (limit) | schematic, tt | extracted, tt | extracted, ss_cold |
+|---|---|---|---|
+| plate_error_max_mv (0.2) | 0.0062 | 0.42 (b6, end of p1e) | 9.98 (b6, end of p1e) |
+| step_residue_max_pct (1) | 0.090 | 2.12 | 5.74 |
+| trim_error_max_mv | 0.0011 | 0.70 | 42.1 |
+
+At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is within 0.2 mV at the end of p3. The reference switches were sized against the estimated wire loads, and the drawn wiring asks for them to be sized again (or for a longer p1e).
 
 ## Weights and the floating C_FB
 
