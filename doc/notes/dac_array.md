@@ -55,6 +55,8 @@ From the schematic, `signoff sim signoff/verdigris.toml array_blk --corner CORNE
 
 The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. In a rerun of the same deck at ss_cold with every plate saved, the plates that fall through their vss switches in p2 (code 511) were within 0.14 % of their step when p3 started (bit 4 the worst), so the vss switches keep their first-cut sizes.
 
+These figures are from the schematic, whose plates carried 5 to 11 fF of estimated wiring. The drawn plates carry 70 to 200 fF for bits 0 to 5, and on the extracted array plate_error_max_mv is 0.42 at tt and 9.98 at ss_cold (the note "Drawn array", section "Results").
+
 ## Feedback capacitors and top-plate switches
 
 S_T, S_X, the S_X dummy and the four switches of each feedback capacitor are unchanged. Two things seen in reruns of the array_blk deck at tt and ss_cold with more nodes saved (period 0, C_FB joining) bear on the settling timeline:
