@@ -18,7 +18,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_i
 
 all: netlists stimuli
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/drawn/dac_array.spice
 
 stimuli: $(STIMULI)
 
@@ -27,6 +27,14 @@ build/stimuli/%.inc: tools/stimuli.py
 
 xschem/dac_array.sch: tools/dac_array.py tools/schematic.py
 	$(PYTHON) tools/dac_array.py $@
+
+# the array as drawn, for LVS: dummy units in, estimated wire loads out
+xschem/drawn/dac_array.sch: tools/dac_array.py tools/schematic.py
+	$(PYTHON) tools/dac_array.py --drawn $@
+
+build/xschem/drawn/dac_array.spice: xschem/drawn/dac_array.sch xschem/dac_plate_switch.sch xschem/dac_trim_switch.sch xschem/xschemrc
+	mkdir -p build/xschem/drawn $(HOME)/.xschem
+	cd build/xschem/drawn && $(XSCHEM) -o $(CURDIR)/build/xschem/drawn $(CURDIR)/$<
 
 xschem/dac_buffer.sch: tools/dac_buffer.py tools/schematic.py
 	$(PYTHON) tools/dac_buffer.py $@
@@ -60,7 +68,7 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
 
-signoff-array: all layout
+signoff-array: all build/xschem/drawn/dac_array.spice layout
 	signoff run signoff/dac_array.toml
 
 sine: all
@@ -69,8 +77,9 @@ sine: all
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run signoff/verdigris.toml
+	signoff run signoff/dac_array.toml
 
 test: all meas-test signoff
 

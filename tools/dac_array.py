@@ -73,7 +73,7 @@ def trim_switches(sch, bit, index, plate):
                  dict(zip(TRIM_PINS, [f"trim{bit}_{index}", plate, f"tb{bit}_{index}", "vdds", "vss"])))
 
 
-def build():
+def build(drawn=False):
     sch = Schematic("dac_array", "dac_array: binary MIM array, trims, feedback capacitors and their switches")
     ports = ["x", "out", "gt", "gx", "gx_b", "gfa", "gfa_r", "gfb", "gfb_r"]
     ports += [f"br{i}" for i in range(10)] + ["brx"] + [f"bg{i}" for i in range(10)] + ["bgx"]
@@ -90,6 +90,8 @@ def build():
         for unit in range(units(bit)):
             sch.cmim(f"CB{bit}_{unit}", "t", f"b{bit}", **UNIT, note="unit 2 x 2 um, 6.3 fF" if unit == 0 else "")
         bottom_switches(sch, bit, f"b{bit}")
+        if not drawn:
+            sch.wire_load(f"CWB{bit}", f"b{bit}", c=f"{5 + 0.2 * units(bit):.1f}f", note="bottom net, estimated")
     sch.cmim("CDUM", "t", "bx", **UNIT, note="dummy unit, an extra LSB for calibration")
     bottom_switches(sch, "x", "bx")
 
@@ -124,6 +126,16 @@ def build():
     sch.nmos("MSX", "t", "gx", "x", w="20u", note="S_X: 55 ohm at 0.6 V, ss_cold, boosted gate")
     sch.nmos("MSXD", "x", "gx_b", "x", w="10u", note="S_X dummy: takes back the half of its channel charge that lands on x")
 
+    if not drawn:
+        # estimated wire loads
+        sch.wire_load("CWT", "t", c="250f", note="T strips over the array, estimated")
+        sch.wire_load("CWX", "x", c="50f", note="x route to the buffer, estimated")
+        sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
+        for name in ("a", "b"):
+            sch.wire_load(f"CWF{name}x", f"f{name}x", c="60f", note="feedback plate route, estimated")
+            sch.wire_load(f"CWF{name}o", f"f{name}o", c="60f", note="feedback plate route, estimated")
+        return sch
+
     # dummy units of the drawn array: the ends of every T and feedback column and the spare places
     # among the bits carry their column's top plate over a bottom plate on vss
     for name, net, count in (("CDT", "t", DUMMY_T), ("CDA", "fax", DUMMY_F), ("CDB", "fbx", DUMMY_F)):
@@ -138,4 +150,10 @@ if __name__ == "__main__":
     write_symbol(os.path.join(FOLDER, "dac_trim_switch.sym"), "dac_trim_switch", TRIM_PINS)
     plate_switch().write(os.path.join(FOLDER, "dac_plate_switch.sch"))
     trim_switch().write(os.path.join(FOLDER, "dac_trim_switch.sch"))
-    build().write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(FOLDER, "dac_array.sch"))
+    # the drawn view, which LVS compares with the layout, has the dummy units and no estimated loads
+    drawn = "--drawn" in sys.argv[1:]
+    paths = [arg for arg in sys.argv[1:] if arg != "--drawn"]
+    default = os.path.join(FOLDER, "drawn", "dac_array.sch") if drawn else os.path.join(FOLDER, "dac_array.sch")
+    path = paths[0] if paths else default
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    build(drawn).write(path)

@@ -18,17 +18,18 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. A faster buffer on a reference current that holds over the corners, transmission-gate plate switches and drivers timed from the rising clk edge have been built and run as blocks, but they are not in the netlist yet, because the whole circuit stops with them (doc/notes/rebuilt_blocks.md). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml; the other benches still simulate its schematic. The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics (dac_array.sch is written by tools/dac_array.py) |
+| xschem/ | leaf cells as xschem schematics (dac_array.sch, and drawn/dac_array.sch for LVS, are written by tools/dac_array.py) |
+| layout/ | the Magic Tcl script that draws dac_array (`make layout`; doc/dac_array_layout.png shows it) |
 | spice/verdigris_dac.spice | the hand-written top level |
 | benches/ | ngspice testbenches and the common harness of the whole-circuit benches |
 | meas/ | measurement scripts (FFT, settling, held output, endpoint line, device stress) |
 | tests/ | known-answer tests of the measurement scripts, with their inputs in tests/cases/ |
 | tools/ | the array's schematic generator, stimuli, the device table, the crossed-corner runs and the CPU table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
 
 ## Results
 

@@ -42,7 +42,7 @@ The ring columns are shorted dummies. Their strip and their plates are on vss, j
 | CDA_0 to CDA_31 | fax, vss | 32 |
 | CDB_0 to CDB_31 | fbx, vss | 32 |
 
-The estimated wire loads (CWT, CWX, CWO, CWF*, CWB*) are gone from the schematic, because LVS refuses ideal elements and the extraction now gives the wiring.
+These dummies, and no estimated wire loads, are in the drawn view of the schematic, xschem/drawn/dac_array.sch, which `tools/dac_array.py --drawn` writes and LVS compares with the layout, because LVS refuses ideal elements. The whole-circuit and block benches of signoff/verdigris.toml still simulate xschem/dac_array.sch, with the estimated wire loads (CWT, CWX, CWO, CWF*, CWB*) and without the dummies, until the extracted array takes its place there (signoff/pending, dac_array_extraction).
 
 ## Switches
 
@@ -82,6 +82,10 @@ At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um w
 | trim_error_max_mv | 0.0011 | 0.70 | 42.1 |
 
 At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is within 0.2 mV at the end of p3. The reference switches were sized against the estimated wire loads, and the drawn wiring asks for them to be sized again (or for a longer p1e).
+
+## Planted fault
+
+tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.449 to 0.525 Cu against 0.3 (the unbroken array gives 0.059 to 0.261 Cu in the same run, SIGNOFF PASS).
 
 ## Weights and the floating C_FB
 
