@@ -4,8 +4,8 @@ export PDK
 PYTHON ?= python3
 
 CELLS := dac_array dac_refdriver dac_clockgen dac_buffer dac_bias dac_comparator dac_decap \
-	dac_booster dac_plategate dac_plategate_ofs
-DRIVER_LEAVES := dac_booster dac_plategate dac_plategate_ofs
+	dac_booster dac_plategate dac_plategate_ofs dac_latch
+DRIVER_LEAVES := dac_booster dac_plategate dac_plategate_ofs dac_latch
 DRIVER_FILES := xschem/dac_clockgen.sch xschem/dac_refdriver.sch \
 	$(DRIVER_LEAVES:%=xschem/%.sch) $(DRIVER_LEAVES:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -21,17 +21,6 @@ BR_PAD = {0: "2.6u", 1: "2.6u", 2: "2.6u", 3: "2.5u", 4: "2u", "x": "2.6u"}
 BOOSTERS = {"gt": 3, "gx": 3, "gfa": 6, "gfb": 6, "gfa_r": 3, "gfb_r": 3, "gaz": 1, "gvs": 1, "gvh": 1, "gx_b": 1}
 
 
-# pull-down and pull-up (two in series) of the hand-over final stages, per booster copy. The leaving gate falls
-# behind a slave input that rises through a PMOS, so its pull-down is the stronger of the two.
-FALL = "2.4u"
-RISE = "6u"
-
-
-def scaled(width, copies):
-    """a width for a gate that drives this many booster copies, in um"""
-    return f"{float(width.rstrip('u')) * copies:g}u"
-
-
 class Cell(Schematic):
     def inv(self, name, out, inp, wn="0.3u", wp="0.6u", l="0.13u", note=""):
         self.nmos(f"MN{name}", out, inp, "vss", w=wn, l=l, note=note)
@@ -171,45 +160,44 @@ def clockgen():
 
 def booster():
     sch = Cell("dac_booster")
-    sch.text("dac_booster: one bootstrapped gate, vss while en is low and near vref + vdds while en is high")
-    sch.text("en is the bottom plate of Cb. While en is low the top plate charges to vref and g is held at en.")
-    sch.text("As en rises, the top plate rises to vref + vdds and the pass device, whose gate sits at vref, joins it to g.")
+    sch.text("dac_booster: one bootstrapped gate, vss when en is low and near vref + vdds when en is high")
     sch.text("Sized for 20 fF of switch gate. Larger gates take copies (m), so every boosted edge has the same shape.")
+    sch.text("No device sees more than vdds between two terminals once the gate has settled.")
     sch.port("en", "in")
     sch.port("g", "out")
     sch.port("vref")
     sch.port("vdds")
     sch.port("vss")
-    sch.cmim("Cb", "top", "en", w="11.5u", l="11.5u", note="bootstrap capacitor, about 200 fF, ten times the gate")
-    sch.pmos("MPR", "top", "g", "vref", b="top", w="0.5u", l="0.25u",
-             note="recharges the top plate to vref while g is low; L of 0.25 um passes 0.6 V best at ss_cold")
-    sch.pmos("MPP", "g", "vref", "top", b="top", w="4u",
-             note="pass device; its gate on vref keeps it off while the top plate sits at vref, and within vdds of both ends")
-    sch.nmos("MNX", "g", "vdds", "en", w="2u",
-             note="holds g at en while off, and drags g down with en, so that no pair sees more than vdds")
+    sch.cmim("Cb", "top", "bot", w="11.5u", l="11.5u", note="bootstrap capacitor, about 200 fF, ten times the gate")
+    sch.inv("en", "en_b", "en", wn="0.5u", wp="1u", note="drives the bottom-plate switch and the pull-down")
+    sch.pmos("MPG", "pg", "en", "vdds", b="vdds", w="0.67u",
+             note="pass gate to vdds while off; wide, so the pass device lets go of g quickly and the fall matches a rise")
+    sch.nmos("MNG", "pg", "en", "bot", w="0.34u", note="pass gate to the bottom plate while on, so it never sees vref + vdds")
+    sch.nmos("MNB", "bot", "en_b", "vss", w="0.8u",
+             note="bottom plate to vss while off; wide, because g falls with the plate, which makes the fall as quick as a rise")
+    sch.nmos("MNL", "bot", "g", "vref", w="0.67u",
+             note="lifts the bottom plate to vref once g passes vdds; its gate stays within vdds of the plate")
+    sch.pmos("MPP", "g", "pg", "top", b="top", w="1u", note="pass device, top plate to the gate")
+    sch.pmos("MPR", "top", "g", "vdds", b="top", w="0.17u", note="recharges the top plate to vdds while the gate is low")
+    sch.nmos("MNP", "g", "vdds", "gm", w="1.5u", note="pull-down cascode: keeps the pull-down within vdds")
+    sch.nmos("MNQ", "gm", "en_b", "vss", w="0.35u",
+             note="pull-down; it and MNB set the fall so that g crosses 1.1 V as late as a rising gate does")
     return sch
 
 
 def plategate():
     sch = Cell("dac_plategate")
     sch.text("dac_plategate: br and bg of one bit whose phase-3 level is 0; one copy drives bit 5's switch gates")
-    sch.text("br = A and d from the rail a. bg = en and not br from the rail e, which is high in both states and low between them.")
-    for port in ("d", "db", "a", "e", "z"):
+    sch.text("br = d and A, bg = not d or C. A (p1 state) falls before C (p3 state) rises and rises after C falls, which keeps br and bg apart.")
+    for port in ("d", "db", "ab", "cb"):
         sch.port(port, "in")
     sch.port("br", "out")
     sch.port("bg", "out")
     sch.port("vdds")
     sch.port("vss")
-    sch.nmos("MNA", "brn", "d", "a", w="1u", note="passes the rail a while d is high")
-    sch.pmos("MPA", "brn", "db", "a", b="vdds", w="2u")
-    sch.nmos("MNB", "brn", "db", "vss", w="1u", note="holds br low while d is low")
-    sch.cmim("Cbrn", "brn", "vss", w="5u", l="5u", note="keeps the edges of d and bg off br while d moves")
-    sch.rppd("Rbr", "brn", "br", l="60u", note="sets the br edge near 1.3 ns into bit 5's switch gates, rppd 0.5 by 60u")
-    sch.pmos("MPE", "bgn", "brn", "e", b="vdds", w="2u",
-             note="bg from the rail e; e rises after br and falls before it, so bg never pulses while br moves")
-    sch.nmos("MNE", "bgn", "brn", "vss", w="1u")
-    sch.nmos("MNZ", "bgn", "z", "vss", w="1.5u", note="pulls bg fully low between the two states")
-    sch.cmim("Cbgn", "bgn", "vss", w="4u", l="4u", note="keeps the br edge off bg while no device holds it")
+    sch.nor("br", "brn", ["ab", "db"], wn="1u", wp="2u", note="br = d and A; A next to vdds, so the stack node cannot float while d moves")
+    sch.rppd("Rbr", "brn", "br", l="70u", note="sets the br edge near 1.3 ns into bit 5's switch gates, rppd 0.5 by 70u")
+    sch.nand("bg", "bgn", ["d", "cb"], wn="1u", wp="1u", note="bg = not d or C")
     sch.rppd("Rbg", "bgn", "bg", l="50u", note="sets the bg edge near 1.3 ns, rppd 0.5 by 50u")
     sch.cmim("Cbg", "bg", "vss", w="3.5u", l="3.5u", note="bg pad, about 19 fF, so the edge does not follow the small vss switch")
     return sch
@@ -218,42 +206,45 @@ def plategate():
 def plategate_ofs():
     sch = Cell("dac_plategate_ofs")
     sch.text("dac_plategate_ofs: br and bg of one bit with a phase-3 level o; one copy drives bit 5's switch gates")
-    sch.text("bg takes not d in the p1 state and not o in the p3 state through switches, and is pulled low between them.")
-    sch.text("br = e and not bg, from the rail e as in dac_plategate.")
-    for port in ("d", "o", "a", "ab", "c", "cb", "e", "z"):
+    sch.text("br = d and A, or o and C, or d and o; bg is the same for the complements. Same edges as dac_plategate.")
+    for port in ("d", "db", "o", "ab", "cb"):
         sch.port(port, "in")
     sch.port("br", "out")
     sch.port("bg", "out")
     sch.port("vdds")
     sch.port("vss")
-    sch.inv("db", "db", "d", wn="0.5u", wp="1u", note="drives bg through the A switch, one per copy")
-    sch.inv("ob", "ob", "o", wn="0.5u", wp="1u", note="drives bg through the C switch, one per copy")
-    sch.tgate("ta", "bgn", "db", "a", "ab", wn="1u", wp="2u", note="p1 state: bg = not d")
-    sch.tgate("tc", "bgn", "ob", "c", "cb", wn="1u", wp="2u", note="p3 state: bg = not o")
-    sch.nmos("MNZ", "bgn", "z", "vss", w="3u", note="bg low between the states, quickly, as it is the gate turning off")
-    sch.cmim("Cbgn", "bgn", "vss", w="4u", l="4u", note="keeps the edges of br off bg while no switch holds it")
+    sch.inv("ob", "ob", "o", wn="0.5u", wp="1u", note="o complement, one per copy, so it is as strong as the gates it drives")
+    sch.aoi22("br", "brn", "ob", "ab", "db", "cb", wn="1u", wp="2u", note="br = not (not o and not A, or not d and not C)")
+    sch.rppd("Rbr", "brn", "br", l="80u", note="as in dac_plategate, longer because the complex gate is stronger")
+    sch.aoi22("bg", "bgn", "o", "ab", "d", "cb", wn="1u", wp="2u", note="bg = not (o and not A, or d and not C)")
     sch.rppd("Rbg", "bgn", "bg", l="50u", note="as in dac_plategate")
     sch.cmim("Cbg", "bg", "vss", w="3.5u", l="3.5u", note="bg pad, as in dac_plategate")
-    sch.pmos("MPE", "brn", "bgn", "e", b="vdds", w="2u", note="br from the rail e, which rises after bg has settled")
-    sch.nmos("MNE", "brn", "bgn", "vss", w="1u")
-    sch.nmos("MNZ2", "brn", "z", "vss", w="2u", note="br low between the states")
-    sch.rppd("Rbr", "brn", "br", l="80u", note="br edge near 1.3 ns into bit 5's switch gates, rppd 0.5 by 80u")
     return sch
 
 
-def static_inverter(sch, name, out, inp, length, note):
-    """an NMOS with a high-ohmic pull-up, for a static control that only drives gates"""
-    sch.nmos(f"MN{name}", out, inp, "vss", w="0.5u", note=note)
-    sch.rhigh(f"R{name}", "vdds", out, l=length, note=f"pull-up, rhigh 0.5 by {length}; draws current only while the control is high")
+def latch():
+    sch = Cell("dac_latch")
+    sch.text("dac_latch: code bit, transparent while en is high; q and qb both driven")
+    sch.port("d", "in")
+    sch.port("en", "in")
+    sch.port("en_b", "in")
+    sch.port("q", "out")
+    sch.port("qb", "out")
+    sch.port("vdds")
+    sch.port("vss")
+    sch.tgate("tg", "s", "d", "en", "en_b", note="input switch; d does not change while the latch holds, so s keeps its level")
+    sch.inv("qb", "qb", "s", wn="0.3u", wp="0.6u", note="logic, minimum")
+    sch.inv("q", "q", "qb", wn="0.5u", wp="1u")
+    return sch
 
 
 def refdriver():
     sch = Cell("dac_refdriver")
-    sch.text("dac_refdriver: bottom-plate gates and bootstrapped switch gates, on vdds")
-    sch.text("The plates take their phase-1 level in the A state and their phase-3 level in the C state, and both gates are low between.")
-    sch.text("ph is p1e in normal operation and az, delayed, in calibration, exchanged by swap; az and swap are low outside calibration.")
-    sch.text("A starts 2.5 ns after ph rises, C about 1.2 ns after ph falls, and either ends as soon as ph moves.")
-    sch.text("The leaving feedback gate, gx and the joining one switch from one p3 edge through final stages of one kind.")
+    sch.text("dac_refdriver: code latches, bottom-plate gates and bootstrapped switch gates, on vdds")
+    sch.text("The plates take their phase-1 level in the p1 state (A) and their phase-3 level in the p3 state (C).")
+    sch.text("C ends as ph rises and A starts 2.5 ns later, after the code has settled. A ends as ph falls and C starts about 1.2 ns later.")
+    sch.text("ph is p1e in normal operation and the stretched az in calibration, exchanged by swap.")
+    sch.text("gfa, gx and the joining feedback gate switch from one p3 edge through paths of equal depth.")
     for port in ("p1", "p1_b", "p1e", "p1e_b", "p2", "p2_b", "p3", "p3_b"):
         sch.port(port, "in")
     for bit in BITS:
@@ -273,97 +264,82 @@ def refdriver():
     sch.port("vdds")
     sch.port("vss")
 
-    # static controls
-    static_inverter(sch, "cal", "cal_b", "cal", "37u", "cal complement, a gate load only")
-    static_inverter(sch, "swap", "swap_b", "swap", "46u", "swap complement, a gate load only")
-    for node in ("cal_b", "swap_b"):
-        sch.cmim(f"C{node}", node, "vss", w="4u", l="4u", note="holds the weak node against the edges of the gates it drives")
-    
-    # az, exchanged by swap and delayed, so that the plates move well after S_AZ has opened
-    sch.inv("az", "gaz_b", "az", wn="1u", wp="2u", note="gaz_b: az is low outside calibration, so not az is not (cal and az)")
-    sch.tgate("azn", "azx", "az", "swap_b", "swap", note="az, or its complement with swap")
-    sch.tgate("azs", "azx", "gaz_b", "swap", "swap_b")
-    sch.rppd("Raz", "azx", "azd", l="30u", note="az delay, rppd 0.5 by 26u")
-    sch.cmim("Caz", "azd", "vss", w="12u", l="12u", note="az delay, MIM 12u square")
+    # controls
+    sch.inv("cal", "cal_b", "cal", note="logic, minimum")
+    sch.inv("swap", "swap_b", "swap")
+    sch.nor("en", "en_b", ["p1", "cal"], wn="1.5u", wp="4u", note="latches open in p1 and throughout calibration; strong, as the code edges couple into it")
+    sch.inv("en", "en", "en_b", wn="1.5u", wp="3u", note="drives the latch switches")
 
-    # ph: p1e (gt's enable, which is low in calibration) or the delayed az
-    sch.nor("ph", "ph_b", ["azd", "gt_en"], wn="4u", wp="16u", note="ph = p1e and not cal, or az; strong, as it drives the fast side of the A delay")
-    sch.inv("ph", "ph", "ph_b", wn="4u", wp="8u", note="strong, as it drives the fast side of the C delay")
-    sch.cmim("Cph", "ph", "vss", w="4u", l="4u", note="keeps the gate edge of the C bypass off ph")
+    # stretched az
+    sch.rc_delay("az", "azd", "az", "30u", "12u", "az stretch, so the plates move well after S_AZ opens")
+    sch.nor("azs", "azs_b", ["az", "azd"])
 
-    # A and C: a slow RC edge one way and a bypass the other
-    sch.rppd("RnA", "ph_b", "na", l="26u", note="A starts 2.5 ns after ph rises, once the code has settled, rppd 0.5 by 26u")
-    sch.cmim("CnA", "na", "vss", w="12u", l="12u", note="A delay, MIM 12u square, large against the edges of e that couple in")
-    sch.pmos("MPnA", "na", "gt_en", "ph_b", b="vdds", w="4u",
-             note="bypass: A ends as soon as ph falls; its gate is ahead of ph_b, so it is off before na starts to fall")
-    sch.rppd("RnC", "ph", "nc", l="21u", note="C starts about 1.5 ns after ph falls, the break before make, rppd 0.5 by 21u")
-    sch.cmim("CnC", "nc", "vss", w="10u", l="10u", note="C delay, MIM 10u square")
-    sch.pmos("MPnC", "nc", "ph_b", "ph", b="vdds", w="4u", note="bypass: C ends as soon as ph rises")
-    sch.inv("A", "a", "na", wn="6u", wp="24u", note="A rail of the plate gates; a high threshold, so A leads e at both edges")
-    sch.inv("Ab", "ab", "a", wn="8u", wp="16u", note="strong: the p1-state switches of 30 copies couple into it")
-    sch.inv("C", "c", "nc", wn="8u", wp="32u", note="C, gates the p3-state switches of 30 copies")
-    sch.inv("Cb", "cb", "c", wn="4u", wp="8u")
-    sch.nand("e", "e", ["cb", "na"], wn="12u", wp="16u",
-             note="e = A or C, the rail of the plate gates; its low threshold on na makes it rise after A and fall before it")
-    sch.tgate("z", "z", "ab", "cb", "c", wn="4u", wp="8u", note="z: neither A nor C")
-    sch.nmos("MNzl", "z", "c", "vss", w="1u")
+    # ph, its late copy, and the p1 and p3 states
+    sch.tgate("seln", "selb", "p1e_b", "cal_b", "cal", note="ph source: p1e in normal operation")
+    sch.tgate("selc", "selb", "azs_b", "cal", "cal_b", note="ph source: the stretched az in calibration")
+    sch.inv("sel", "sel", "selb")
+    sch.tgate("swn", "phx", "sel", "swap_b", "swap", note="swap exchanges the two levels")
+    sch.tgate("sws", "phx", "selb", "swap", "swap_b")
+    sch.inv("phe_b", "phe_b", "phx", wn="0.5u", wp="1u")
+    sch.inv("phe", "phe", "phe_b", wn="1u", wp="2u")
+    sch.nmos("MNphl", "phl_n", "phe", "vss", w="1u", note="ph delay: slow fall through the long rppd")
+    sch.rppd("Rphl_dn", "phl_n", "phl", l="36u", note="2.5 ns from ph rising to A: the code is valid 2 ns after the clk rise, rppd 0.5 by 36u")
+    sch.pmos("MPphl", "phl_p", "phe", "vdds", b="vdds", w="2u", note="ph delay: faster rise through the short rppd")
+    sch.rppd("Rphl_up", "phl_p", "phl", l="24u", note="about 1.2 ns from ph falling to C, the break before make, rppd 0.5 by 24u")
+    sch.cmim("Cphl", "phl", "vss", w="10u", l="10u", note="ph delay MIM, 10u square")
+    sch.inv("phd", "phd", "phl", wn="0.5u", wp="1u")
+    sch.inv("phd_b", "phd_b", "phd", wn="0.5u", wp="1u")
+    sch.nand("ab", "ab", ["phe", "phd"], wn="4u", wp="4u", note="A: p1 state, drives every plate-gate driver")
+    sch.nand("cb", "cb", ["phe_b", "phd_b"], wn="4u", wp="4u", note="not C: p3 state, drives every plate-gate driver")
 
-    # plate gates
-    for bit in list(range(6)) + ["x"]:
-        sch.inv(f"d{bit}", f"d{bit}_b", "dx" if bit == "x" else f"d{bit}", wn="0.3u", wp="0.6u",
-                note="d changes while the plate gate holds, so its complement must follow at once" if bit == 0 else "")
-    for bit in list(range(6)) + ["x"]:
-        d, db = ("dx", "dx_b") if bit == "x" else (f"d{bit}", f"d{bit}_b")
-        sch.instance("dac_plategate", f"xp{bit}", {"d": d, "db": db, "a": "a", "e": "e", "z": "z", "br": f"br{bit}",
-                                                   "bg": f"bg{bit}", "vdds": "vdds", "vss": "vss"}, m=1)
-    for bit in OFS_BITS:
-        sch.instance("dac_plategate_ofs", f"xp{bit}", {"d": f"d{bit}", "o": f"ofs{bit}", "a": "a", "ab": "ab", "c": "c",
-                                                       "cb": "cb", "e": "e", "z": "z", "br": f"br{bit}", "bg": f"bg{bit}",
-                                                       "vdds": "vdds", "vss": "vss"},
-                     m=PLATE_COPIES[bit], note=f"{PLATE_COPIES[bit]} units for bit {bit}'s switch gates")
+    # code latches and plate gates
+    for bit in BITS:
+        sch.instance("dac_latch", f"xl{bit}", {"d": f"d{bit}", "en": "en", "en_b": "en_b", "q": f"q{bit}",
+                                               "qb": f"qb{bit}", "vdds": "vdds", "vss": "vss"}, m=PLATE_COPIES[bit],
+                     note="as many copies as the bit's plate-gate driver, so q and qb hold against its gates")
+    sch.inv("dx", "dx_b", "dx")
+    for bit in list(BITS) + ["x"]:
+        d, db = ("dx", "dx_b") if bit == "x" else (f"q{bit}", f"qb{bit}")
+        nets = {"d": d, "db": db, "ab": "ab", "cb": "cb", "br": f"br{bit}", "bg": f"bg{bit}", "vdds": "vdds", "vss": "vss"}
+        if bit in OFS_BITS:
+            nets["o"] = f"ofs{bit}"
+            sch.instance("dac_plategate_ofs", f"xp{bit}", nets, m=PLATE_COPIES[bit],
+                         note=f"{PLATE_COPIES[bit]} units for bit {bit}'s switch gates")
+        else:
+            sch.instance("dac_plategate", f"xp{bit}", nets, m=PLATE_COPIES[bit])
     for bit, side in BR_PAD.items():
         sch.cmim(f"Cbr{bit}", f"br{bit}", "vss", w=side, l=side, note=f"br{bit} pad to bit 5's load, so its edge is no faster")
 
-    # feedback toggle: master open in p2, slave open in p3 with both sides written
-    sch.tgate("tm", "m", "gfa_en", "p2", "p2_b", note="toggle master, open in p2")
-    sch.cmim("Cm", "m", "vss", w="7u", l="7u", note="holds the master for 45 ns of leakage at ff_hot and against the inverter it drives")
-    sch.inv("mb", "mb", "m", wn="6u", wp="12u", note="drives the final stages through the slave")
-    sch.inv("mbb", "mbb", "mb", wn="6u", wp="12u")
-    sch.tgate("sa", "xa", "mbb", "p3", "p3_b", wn="3.7u", wp="20u", note="toggle slave, open in p3; xa high while C_FA is idle")
-    sch.tgate("sb", "xb", "mb", "p3", "p3_b", wn="3.7u", wp="20u")
-    for node in ("xa", "xb"):
-        sch.cmim(f"C{node}", node, "vss", w="10u", l="10u", note="holds the slave against the edges of the gates it drives")
-        sch.cmim(f"Ck{node}", node, "p3", w="1.8u", l="1.8u",
-                 note="as p3 ends, takes back the charge that the wider PMOS of the slave switch leaves on the node")
+    # feedback toggle: master open in p2, slave open in p3, both slave sides written, so r and r_b come out together
+    sch.tgate("tm", "mq", "r_b", "p2", "p2_b", note="toggle master, open in p2, fed from the slave's complement")
+    sch.inv("mq", "mq_b", "mq")
+    sch.inv("mk", "mq", "mq_b", wn="0.15u", wp="0.15u", l="0.5u", note="weak keeper")
+    sch.inv("mq2", "mq2", "mq_b")
+    sch.tgate("ts", "sn", "mq_b", "p3", "p3_b", note="toggle slave, open in p3")
+    sch.tgate("tsb", "snb", "mq2", "p3", "p3_b")
+    sch.inv("sk", "snb", "sn", wn="0.15u", wp="0.15u", l="0.5u", note="weak cross-coupled keepers")
+    sch.inv("skb", "sn", "snb", wn="0.15u", wp="0.15u", l="0.5u")
+    sch.inv("r", "r", "sn", wn="0.5u", wp="1u", note="r: C_FA active")
+    sch.inv("rb", "r_b", "snb", wn="0.5u", wp="1u")
 
-    # booster enables, each the bottom plate of its boosters
-    sch.nor("gt", "gt_en", ["p1e_b", "cal"], wn=scaled("1u", 3), wp=scaled("4u", 3), note="gt = p1e and not cal")
-    sch.inv("gaz", "gaz_en", "gaz_b", wn="2u", wp="4u", note="gaz = az")
-    sch.nand("gvs", "gvs_en", ["p1e_b", "gaz_b"], wn="4u", wp="2u", note="gvs = p1e or az")
-    sch.nand("gvh", "gvh_en", ["p2_b", "gaz_b"], wn="4u", wp="2u", note="gvh = p2 or az")
-    for node in ("gvs_en_n0", "gvh_en_n0"):
-        sch.cmim(f"C{node}", node, "vss", w="5u", l="5u", note="stack node, floats in calibration while az is high")
-    gx_n, gx_p = scaled(FALL, 3), scaled(RISE, 3)
-    sch.nmos("MNgx_a", "gx_en", "p3_b", "gx_en_na", w=gx_n,
-             note="gx = p3, or in calibration not az and p1; pulled up through two PMOS, as the final stages of gfa and gfb")
-    sch.nmos("MNgx_b", "gx_en_na", "cal_b", "vss", w=gx_n, note="cal_b next to vss, so the stack node is tied while p3 toggles")
-    sch.nmos("MNgx_c", "gx_en", "p1", "gx_en_nc", w="1u", note="az and p1 only matter in calibration, small")
-    sch.nmos("MNgx_d", "gx_en_nc", "az", "vss", w="1u")
-    sch.cmim("Cgx", "gx_en_nc", "vss", w="5u", l="5u", note="the stack node floats while az is low; this keeps the p1 edges off it")
-    sch.pmos("MPgx_a", "gx_en_p", "p3_b", "vdds", b="vdds", w=gx_p)
-    sch.pmos("MPgx_b", "gx_en_p", "cal_b", "vdds", b="vdds", w="2u", note="calibration only, small, so its edges stay off cal_b")
-    sch.pmos("MPgx_c", "gx_en", "p1", "gx_en_p", b="vdds", w="7u", note="narrower than the NOR stages, so gx does not lead")
-    sch.pmos("MPgx_d", "gx_en", "az", "gx_en_p", b="vdds", w="2u", note="calibration only")
-    sch.inv("gxb", "gx_b_en", "gx_en", wn="2u", wp="4u", note="gx_b = not gx")
-    sch.nor("gfa", "gfa_en", ["xa", "cal"], wn=scaled(FALL, 6), wp=scaled(RISE, 6), note="gfa = C_FA active and not cal")
-    sch.nor("gfb", "gfb_en", ["xb", "cal"], wn=scaled(FALL, 6), wp=scaled(RISE, 6))
-    sch.oai21("gfar", "gfa_r_en", "xb", "p1_b", "cal_b", wn="1u", wp="2u",
-              note="gfa_r = p1 while C_FA is idle, or cal")
-    sch.oai21("gfbr", "gfb_r_en", "xa", "p1_b", "cal_b", wn="1u", wp="2u")
-    # stack nodes that float while a series device is off, held against the edges that couple in
-    for node, side in (("gfa_r_en_p", "5u"), ("gfb_r_en_p", "5u"), ("gfa_r_en_n", "4u"), ("gfb_r_en_n", "4u"),
-                       ("gfa_en_p0", "8u"), ("gfb_en_p0", "8u"), ("gt_en_p0", "8u")):
-        sch.cmim(f"C{node}", node, "vss", w=side, l=side, note=f"stack node, MIM {side} square")
+    # booster enables
+    sch.nor("gfa", "gfa_en", ["cal", "r_b"], wn="1.5u", wp="4.8u", note="hand-over: same depth from p3 as gx, twice its strength for twice the load")
+    sch.nor("gfb", "gfb_en", ["cal", "r"], wn="1.5u", wp="4.8u")
+    sch.oai21("gfar", "gfa_r_en", "r", "p1_b", "cal_b", note="gfa_r = cal or p1 and C_FA idle")
+    sch.oai21("gfbr", "gfb_r_en", "r_b", "p1_b", "cal_b")
+    sch.nor("gt", "gt_en", ["p1e_b", "cal"], note="gt = p1e and not cal")
+    sch.nand("caz", "caz_b", ["cal", "az"])
+    sch.inv("caz", "gaz_en", "caz_b")
+    sch.inv("gaz_b", "gaz_b", "gaz_en", wn="0.5u", wp="1u", note="gaz_b is not boosted: it only drives the dummy of S_AZ and the compensation switch")
+    sch.nand("gvs", "gvs_en", ["p1e_b", "caz_b"], note="gvs = p1e or cal and az")
+    sch.nand("gvh", "gvh_en", ["p2_b", "caz_b"], note="gvh = p2 or cal and az")
+    sch.nand("azp", "azp_b", ["az", "p1"], note="az and p1, when gx lets its booster recharge in calibration")
+    sch.nor("azc", "azc", ["cal_b", "azp_b"], note="cal and az and p1")
+    sch.inv("p3a", "p3x", "p3_b", note="three stages from p3_b, as the clock generator's p3 inverter, the toggle's switch and inverter ahead of gfa and gfb")
+    sch.nor("p3n", "p3n", ["cal", "p3x"], wn="0.75u", wp="2.4u", note="held low in calibration, so no stack node below it floats while p3 toggles")
+    sch.nor("gx", "gx_en", ["azc", "p3n"], wn="0.75u", wp="2.4u",
+            note="gx = p3, or in calibration not az and p1; the same gate as gfa and gfb at half their strength for half their load")
+    sch.inv("gxb", "gx_b_en", "gx_en", wn="0.3u", wp="0.6u", note="gx_b = not gx")
     for gate, copies in BOOSTERS.items():
         sch.instance("dac_booster", f"xb_{gate}", {"en": f"{gate}_en", "g": gate, "vref": "vref", "vdds": "vdds", "vss": "vss"},
                      m=copies)
@@ -372,8 +348,8 @@ def refdriver():
 
 def main(argv):
     cells = {"dac_clockgen": clockgen, "dac_booster": booster, "dac_plategate": plategate,
-             "dac_plategate_ofs": plategate_ofs, "dac_refdriver": refdriver}
-    leaves = ("dac_booster", "dac_plategate", "dac_plategate_ofs")
+             "dac_plategate_ofs": plategate_ofs, "dac_latch": latch, "dac_refdriver": refdriver}
+    leaves = ("dac_booster", "dac_plategate", "dac_plategate_ofs", "dac_latch")
     for name in leaves:
         sch = cells[name]()
         sch.write_symbol(os.path.join(FOLDER, f"{name}.sym"))

@@ -98,10 +98,6 @@ class Schematic:
         self.device("sg13g2_pr/rsil.sym", name, {"P": plus, "M": minus}, note,
                     w=w, l=l, model="rsil", body=body, b=b, m=m, spiceprefix="X")
 
-    def rhigh(self, name, plus, minus, w="0.5u", l="5u", b=0, m=1, body="vss", note=""):
-        self.device("sg13g2_pr/rhigh.sym", name, {"P": plus, "M": minus}, note,
-                    w=w, l=l, model="rhigh", body=body, b=b, m=m, spiceprefix="X")
-
     def wire_load(self, name, net, ground="vss", c="10f", note="estimated wire load"):
         self.device("sg13g2_pr/cap_cpara.sym", name, {"c0": net, "c1": ground}, note,
                     model="cparasitic", C=c, spiceprefix="X")

@@ -30,12 +30,12 @@ The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timer
 | port | dir | description |
 |---|---|---|
 | p1 p1_b p1e p1e_b p2 p2_b p3 p3_b | in | phases |
-| d0 to d9 | in | code, read while the plates are in their phase-1 state (from 2.5 to 4.6 ns after p1e rises until 0.9 to 1.4 ns after p1e falls, and in calibration while that state lasts); valid from 2 ns after the clk rise until that state ends, about 1 ns past the end of p1 |
+| d0 to d9 | in | code, latched while p1 is high (transparent throughout when cal is high); valid from 2 ns after the clk rise to the end of p1 |
 | dx | in | phase-1 level of the dummy unit |
 | ofs6 to ofs9 | in | phase-3 levels of bits 6 to 9 (bits 0 to 5 and the dummy use 0) |
-| swap | in | exchanges the phase-1 and phase-3 level of every bit; low while cal is low |
+| swap | in | exchanges the phase-1 and phase-3 level of every bit |
 | cal | in | calibration mode |
-| az | in | auto-zero, used in calibration; low while cal is low |
+| az | in | auto-zero, used in calibration |
 | br0 to br9, brx | out | gate of bit i's (and the dummy's) bottom-plate switch to vref, high to close, edges of 1 ns or slower |
 | bg0 to bg9, bgx | out | gate of the same bottom plate's switch to vss, high to close; never high together with br |
 | gt | out | boosted gate of S_T: p1e, off in calibration |
@@ -48,9 +48,9 @@ The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timer
 | gx_b | out | boosted gate of the charge-injection dummy of S_X: the complement of gx, in normal operation and in calibration |
 | vref vdds vss | supply | |
 
-Bottom plates take their phase-1 level while p1e is high and their phase-3 level otherwise. They start towards the phase-1 level 2.5 to 4.6 ns after p1e rises, once the code is valid, and leave it shortly after p1e falls. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
+Bottom plates take their phase-1 level while p1e is high and their phase-3 level otherwise. They reach the phase-1 level 2.5 ns after p1e rises, once the code is valid, and leave it as p1e falls. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
 
-Between the two levels both gates of every plate are low, also on a plate whose level does not change. After p1e falls the gate that turns off starts 0.6 to 1.4 ns later and the gate that turns on 1.6 to 2.8 ns later. After p1e rises the gate that turns off starts within 0.5 ns and the gate that turns on 2.5 to 4.6 ns later. br and bg are therefore never above 0.3 V together. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor holds dynamic nodes, so its state is undefined until the first p3 after power-up.
+br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
 
 At the start of p3 the leaving feedback gate falls, gx rises and the joining gate rises, and the three cross 1.1 V within 50 ps of each other. gx_b rises as gx falls, at the end of p3 and in calibration, with the same load per booster copy as gx (20 fF), and the two edges cross 1.1 V together.
 

@@ -54,143 +54,151 @@ The ss_cold column is the longest because the gate delays ahead of each timer an
 
 ## Reference and switch driver
 
-dac_refdriver holds 219 MOSFETs. Three leaf cells are each drawn once and placed by their symbol, and copies of a cell for a larger load are one instance with a multiplier (m), so ngspice evaluates each device once whatever the copies. The control logic, the phase states and the enables of the boosted gates sit in dac_refdriver itself.
+dac_refdriver is drawn from four leaf cells, each drawn once and placed by its symbol. Copies of a cell for a larger load are one instance with a multiplier (m), so ngspice evaluates each device once whatever the copies.
 
 | cell | MOSFETs | placed | copies (m) |
 |---|---|---|---|
-| dac_plategate | 6 | bits 0 to 5 and the dummy | 1 |
-| dac_plategate_ofs | 12 | bits 6 to 9 | 2, 4, 8, 16 |
-| dac_booster | 3 | ten boosted gates | 1 to 6 |
-
-Counted with `python3 tools/mos_count.py dac_refdriver build/xschem/*.spice`, which follows every child cell and counts a device line under an instance with copies once:
-
-| part | MOSFETs |
-|---|---|
-| boosters, 10 placements | 30 |
-| booster enables and the feedback toggle | 54 |
-| phase states, ph, az delay, static complements | 31 |
-| plate gates, with the complements of d0 to d5 and dx | 104 |
-| dac_refdriver | 219 |
-| dac_clockgen (unchanged) | 74 |
-
-The previous driver held 416. Most of the saving comes from three changes. The booster lost its pass-gate driver, its bottom-plate lift and its cascoded pull-down (10 devices down to 3). The code latches are gone, because no plate gate depends on d outside the p1 state any more. Controls that only ever drive gates (cal, swap) take an NMOS with an rhigh pull-up for their complement.
+| dac_latch | 6 | once per code bit | as the bit's plate-gate driver |
+| dac_plategate | 8 | bits 0 to 5 and the dummy | 1 |
+| dac_plategate_ofs | 18 | bits 6 to 9 | 2, 4, 8, 16 |
+| dac_booster | 10 | ten boosted gates | 1 to 6 |
 
 ### Code and levels
 
-The plates take their phase-1 level in the A state and their phase-3 level in the C state, and both gates of every plate are low between the two states, also for a plate whose level does not change. A single signal ph says which state comes next. It is p1e in normal operation (taken from gt's enable, p1e and not cal), and az delayed by an RC in calibration, exchanged by swap. Both az and swap are low outside calibration (the macro's port table), which is what lets gaz, gvs and gvh use az without cal, and lets ph be an OR of the two sources.
+The ten code bits are held in latches that are transparent while p1 or cal is high: a transmission gate into an inverter and a second inverter, so that both polarities are driven. d does not change while a latch holds, so the stored node keeps its level without a keeper. The dummy level dx, ofs6 to ofs9 and swap are static controls and are not latched.
 
-| state | starts | ends |
-|---|---|---|
-| A (p1 state) | 3.0 ns after ph rises at tt (2.3 to 4.2 ns over the corners), once the code has settled | 0.6 ns after ph falls (0.4 to 1.0 ns) |
-| C (p3 state) | 1.7 ns after ph falls (1.4 to 2.3 ns), the break before make | as ph rises |
+A single signal `ph` says which level the plates take. It is p1e in normal operation and the stretched az (`azs`) in calibration, exchanged by swap. From ph and a late copy of it we form two states that every plate-gate driver shares:
 
-ph follows p1e by 0.2 to 0.45 ns, so at tt the plates leave their phase-1 level 0.9 ns after p1e falls, start towards the phase-3 level 2.0 ns after it (1.6 to 2.75 ns), and p3 starts 6.5 ns after it (6.1 to 7.8 ns). These times are the crossings of vdds/2 in periods 3 and 4 of the f1 runs below.
+- A, the p1 state, is high while ph and its late copy are both high.
+- C, the p3 state, is high while both are low.
 
-Each delay is an rppd into a MIM with a PMOS bypass for the other direction, so the node falls slowly and rises quickly. A and C are inverters on those nodes. The rail e (A or C), which feeds the gates that turn on, is a NAND of the A node and of not C. Its switching point on the A node is lower than that of A's inverter, so e rises after A and falls before it, and a bg driven from e never pulses while br moves. The A state also takes the place of the old code latches: d is only looked at while A is high. A ends 0.9 ns (tt) to 1.4 ns (ss_cold) after p1e falls, that is up to 0.9 ns after p1 ends, so d must now hold until then. S_T has opened by that time, so a code that changed early would only move plates while T floats, which leaves the transferred charge alone but can let br and bg of that plate overlap.
+The late copy comes from an RC with two resistors, so it follows a ph rise after 2.5 ns and a ph fall after about 1.2 ns. C therefore ends as soon as ph rises and A starts 2.5 ns later, once the code has settled (it is valid 2 ns after the clk rise). A ends as ph falls and C starts about 1.2 ns later. Between the two states both gates of every moving plate are low, so a plate never has both switches on.
 
-| plate | A | C | between |
+| plate | in the p1 state (A) | in the p3 state (C) | between |
 |---|---|---|---|
 | br of bits 0 to 5 and the dummy | d | 0 | 0 |
-| bg of bits 0 to 5 and the dummy | not d | 1 | 0 |
-| br of bits 6 to 9 | d | o | 0 |
-| bg of bits 6 to 9 | not d | not o | 0 |
+| bg of bits 0 to 5 and the dummy | not d | 1 | not d |
+| br of bits 6 to 9 | d | o | d and o |
+| bg of bits 6 to 9 | not d | not o | not d and not o |
 
-In calibration the az delay (an rppd of 0.5 by 30 um into a 12 um square MIM) moves the plates well after S_AZ has opened.
+dac_plategate makes br as NOR(not d, not A) and bg as NAND(d, not C). dac_plategate_ofs makes them with two AOI22 gates, br = not (not o and not A, or not d and not C) and bg the same for the complements, with an inverter for not o in every copy. In calibration the stretched az (an rppd of 0.5 by 30 um into a 12 um square MIM) delays the move until well after S_AZ has opened.
+
+Note that the level logic no longer follows the code during p1. The plates take the p1-state levels 2.5 ns after p1e rises, so the half-nanosecond return to the old code that the first cut showed is gone.
 
 ### Bottom-plate gates
 
-dac_plategate passes the A rail to br through a transmission gate on d, and makes bg from the rail e through a PMOS whose gate is br, with an NMOS on z (neither A nor C) for the low level between the states. dac_plategate_ofs passes not d (in A) or not o (in C) to bg through two transmission gates and makes br from e in the same way. Each output is followed by an rppd, so the edge is set mostly by the resistor. One copy is sized for bit 5's switch gates; bits 6 to 9 take 2 to 16 copies, and bits 0 to 4 and the dummy get a MIM on br to bit 5's load.
+Each output is a complex gate followed by an rppd, so the edge is set mostly by the resistor and moves less over the corners than a gate does. One copy of a driver is sized for bit 5's switch gates (about 4.8 um of NMOS at L = 0.5 um and its local inverter on br, 1 um of NMOS on bg). Bits 6 to 9 take 2 to 16 copies, and bits 0 to 4 and the dummy, whose switches are smaller, get a MIM on br to bit 5's load, so that no edge is faster than 1 ns.
 
 | device | size | reason |
 |---|---|---|
-| br rppd | 0.5 by 60 um (80 um in dac_plategate_ofs) | br edge near 1.3 ns into bit 5's load |
-| bg rppd, pad | 0.5 by 50 um, 3.5 um square MIM | bg edge near 1.3 ns |
-| MIMs on brn and bgn | 3 to 5 um square | the node is briefly held by no device while d or the rail moves, and the edges of its neighbours would push it past the rails |
-| A inverter | 6 um NMOS, 24 um PMOS | the A rail for seven plates; a high switching point, so e trails A |
-| C inverter | 8 um NMOS, 32 um PMOS | gates the C switches of 30 copies, whose edges couple back into it |
-| e NAND | 12 um NMOS, 16 um PMOS | the rail for 37 plate gates, each behind its own rppd |
+| br rppd | 0.5 by 70 um (80 um in dac_plategate_ofs) | br edge near 1.3 ns at tt into bit 5's load; the complex gate is stronger, so its resistor is longer |
+| bg rppd | 0.5 by 50 um | bg edge near 1.3 ns |
+| bg MIM | 3.5 um square | bg's own load is a 1 um switch, so the pad sets its edge |
+| gate NMOS, PMOS | 1 um, 2 um | a few kohm, small against the resistor |
+| br pads, bits 0 to 4 and dummy | 2 to 2.6 um square | bit 5's load |
+
+The stacked devices are ordered so that A and C sit next to the rail. The node between two PMOS of the NOR then cannot float while d moves, which is what pulled stack nodes below vss and above vdds in the first cut.
 
 ### Bootstrapped gates
 
-Ten of the eleven gates are bootstrapped, as before, and gaz_b swings from vss to vdds. The booster is now three MOSFETs and Cb. Its enable is the bottom plate of Cb. While en is low, the top plate is charged to vref through MPR (gate on g) and g is held at en through MNX (gate on vdds). As en rises, the top plate rises to vref + vdds and the pass device MPP, whose gate sits on vref, joins it to g, so g settles near (vref + vdds) Cb/(Cb + Cload). As en falls, the top plate falls with it, g follows through MPP down to vref plus a threshold, and MNX takes it the rest of the way. By design no pair of terminals needs more than vdds, because the top plate never leaves vref + vdds, and MNX's source is en, which is at vdds while g is boosted (its drain junction sees the boosted level, which the 12 V junction rule allows).
+Nine of the eleven gates are bootstrapped. gaz_b is a plain inverter output on vdds. It drives only the dummy of S_AZ and the switch of the auto-zero compensation capacitor, which needs gaz_b low (more than 0.6 V below vdda) to add the capacitor and high to leave it out. Both switches on x and T stay off at 0 V, that is -0.6 V from their terminals, so no gate lost its hold-off.
+
+Every boosted gate uses the same booster cell, sized for 20 fF of switch gate with a 200 fF bootstrap capacitor. Larger gates take copies: gt, gx, gfa_r and gfb_r three (60 fF), gfa and gfb six (120 fF), gaz, gvs, gvh and gx_b one. Because a copy carries its share of the load, every boosted edge has the same shape, which is what the hand-over needs.
 
 | device | connection | size | reason |
 |---|---|---|---|
-| Cb | top to en | 11.5 um square, 200 fF | ten times the 20 fF gate of one copy |
-| MPR | vref to top, gate on g, body on top | 0.5 by 0.25 um | recharges the top plate while g is low; L of 0.25 um passes 0.6 V best at ss_cold |
-| MPP | top to g, gate on vref, body on top | 4 um | off while the top plate sits at vref, and within vdds of both ends |
-| MNX | g to en, gate on vdds | 2 um | holds g at en while off and drags it down with en |
+| Cb | top to bottom plate | 11.5 um square, 200 fF | ten times the gate |
+| inverter | en to not en | 0.5 um, 1 um | drives MNB and MNQ |
+| MPG | vdds to the pass gate, gate on en | 0.67 um | holds the pass device off while en is low |
+| MNG | pass gate to the bottom plate, gate on en | 0.34 um | turns the pass device on; its gate never sees more than vdds above the plate |
+| MNB | bottom plate to vss, gate on not en | 0.8 um | g falls with the plate, so this width sets much of the fall |
+| MNL | vref to the bottom plate, gate on g | 0.67 um | lifts the plate once g has passed vdds; g stays within vdds of the plate |
+| MPP | top plate to g, gate on the pass gate, body on top | 1 um | the pass device |
+| MPR | vdds to the top plate, gate on g, body on top | 0.17 um | recharges the top plate while g is low |
+| MNP | g to the pull-down, gate on vdds | 1.5 um | cascode, so the pull-down sees vdds at most once g has settled |
+| MNQ | pull-down to vss, gate on not en | 0.35 um | with MNB, sets the fall so that a falling gate crosses 1.1 V near a rising one at tt |
 
-Each enable is the final gate of its logic. gt, gx, gfa_r and gfb_r take three booster copies, gfa and gfb six, gaz, gvs, gvh and gx_b one, and the final stages of gt, gx, gfa and gfb are sized per copy so that their boosted edges have the same shape. gfa_r and gfb_r have small stages, as only their level within p1 matters.
-
-| gate | on while | final stage |
-|---|---|---|
-| gt | p1e and not cal | NOR |
-| gx | p3, and in calibration always except while az and p1 are both high | AOI22 |
-| gx_b | not gx | inverter on gx's enable |
-| gfa, gfb | the toggle names this capacitor active, and not cal | NOR |
-| gfa_r, gfb_r | p1 while this capacitor is idle, or cal | OAI21 |
-| gaz | az | inverter |
-| gaz_b | not az, vdds swing | inverter |
-| gvs | p1e or az | NAND |
-| gvh | p2 or az | NAND |
-
-The toggle is a master transmission gate open in p2, which samples gfa's enable onto a MIM, two inverters, and two slave transmission gates open in p3, which write both inputs of the final stages (xa and xb) at once. xa and xb are dynamic between two p3 phases, so each carries a 10 um square MIM against the edges of the gates it drives, and a 1.8 um square MIM to p3 that takes back part of the charge the slave switch's 20 um PMOS leaves as p3 ends. In calibration the final NOR stages hold gfa and gfb off and the toggle stops.
+The first cut lifted the bottom plate with an NMOS and a PMOS from vref. Here the lift NMOS has its gate on g: g reaches about vdds through the pass device and the top plate's charge before the lift starts, and from then on g stays within vdds of the plate. The cascode's drain junction sits at the boosted level against the body on vss, which the junction rule allows.
 
 ### Hand-over at the start of p3
 
-gx's AOI22, the joining NOR and the leaving NOR all switch from the p3 edge. gx's stage sees p3_b directly. Each NOR sees its slave node, which the p3 slave switch pulls down through its NMOS (the joining capacitor) or up through its PMOS (the leaving one). Every rising stage pulls up through two PMOS in series, 6 um each per booster copy. A rising boosted gate crosses 1.1 V late in its enable's edge, once the top plate is a threshold above vref, while a falling one crosses early. The leaving NOR therefore pulls down with 2.4 um per copy, the slave switch is 3.7 um NMOS and 20 um PMOS, and gx's series p1 device is held to 7 um so that gx does not lead the NORs, which wait for their slave nodes. The strengths that set the three crossings are all gate strengths of the same kind, so they move together over the corners, and the crossings stay within 26 ps (tt), 39 ps (ss_cold) and 12 ps (ff_hot) of each other.
+The leaving feedback gate, gx and the joining gate switch from the same p3 edge through paths of the same depth: the clock generator's p3 inverter, the toggle's slave switch, an inverter and a NOR for gfa and gfb, and an inverter and two NOR gates for gx. The last NOR of gx has half the strength of those of gfa and gfb, as it drives half the booster copies. The toggle's slave has both sides written, so r and its complement come out together. A rising boosted gate crosses 1.1 V only once its plate has been lifted, so the booster's fall must take as long to reach 1.1 V. MNB pulls the bottom plate down with g following it, and MNB and MNQ set how quickly.
+
+gx_b is the booster output of not gx. It has the same load per copy as gx (20 fF), so its rise mirrors the gx fall at the end of p3 and in calibration.
+
+| gate | on while |
+|---|---|
+| gt | p1e and not cal |
+| gx | p3 in normal operation, and in calibration always except while az and p1 are both high |
+| gfa, gfb | the toggle names this capacitor active; the leaving one falls and the joining one rises as p3 starts |
+| gfa_r, gfb_r | p1 while this capacitor is idle, and always in calibration |
+| gaz | cal and az |
+| gaz_b | not (cal and az), not boosted |
+| gvs | p1e, or cal and az |
+| gvh | p2, or cal and az |
+| gx_b | not gx, in normal operation and in calibration |
+
+The toggle is a master latch open during p2, fed from the slave's complement, and a slave latch open during p3, both with weak keepers. gaz_b is now at vdds from power-up, and gx_b, like every booster output, is boosted from its first high period.
+
+### Size and cost
+
+Counted with `python3 tools/mos_count.py dac_refdriver build/xschem/dac_refdriver.spice`, which follows every child cell. A device line under an instance with copies (m) is one device for ngspice.
+
+| cell | MOSFET lines, children included | devices with copies |
+|---|---|---|
+| dac_refdriver | 416 | 1220 |
+| dac_clockgen | 74 | 74 |
+
+The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almost a factor of two. The ten boosters take 100 lines, the latches 60, the plate-gate drivers 128 and the control logic the rest. Each code bit costs 14 lines (bits 6 to 9: 24), and keeping the logic of every gate as it was (the ofs levels, swap and the calibration states) leaves no cheaper level logic that we found.
 
 ### Figures
 
-From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/f1_tt` (f1_ss and f1_ff at the other corners), which also runs `meas/stress.py` on the record (the `post` line of the bench in signoff/verdigris.toml). tools/refdriver_bench.py writes the bench, which is unchanged from the previous driver. dac_clockgen supplies the phases at 50 % clk duty. Every plate is loaded with the array's switches as the plan sizes them (for bit 9 a 77 um NMOS at L = 0.5 um on br, a 77 um PMOS at L = 0.25 um behind a local inverter, and a 16 um NMOS on bg, scaled by bit with 0.15 um at least) and with its capacitor (2^i units of 6.3 fF) to vss. vdds comes through 0.5 ohm and 1 nH, vref through 50 ohm into 20 pF. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap). Hand-over times are the crossings of 1.1 V, with gx rising as the reference. A negative time means the feedback gate crossed first.
+From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd10_CORNER`, which also runs `meas/stress.py` on the record (the `post` line of the bench in signoff/verdigris.toml). tools/refdriver_bench.py writes the bench. dac_clockgen supplies the phases at 50 % clk duty. Every plate is loaded with the array's switches as the plan sizes them (for bit 9 a 77 um NMOS at L = 0.5 um on br, a 77 um PMOS at L = 0.25 um behind a local inverter, and a 16 um NMOS on bg, scaled by bit with 0.15 um at least) and with its capacitor (2^i units of 6.3 fF) to vss. vref comes through 50 ohm into 20 pF. The bench runs six normal periods (codes 0, 1023, 0, 341, 682, 512) and two shortened votes (az for one clock, then two clocks, the second vote with swap). Hand-over times are the crossings of 1.1 V, with gx rising as the reference. A negative time means the feedback gate crossed first.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | level errors (br and bg against the expected level) | 0 | 0 | 0 |
-| gate errors (boosted gates against their logic) | 0 | 1 | 0 |
-| hand-over skew at 1.1 V, largest of the three pairs (ps) | 26 | 39 | 12 |
-| gfa after gx at 1.1 V, period 3 (ps) | 16 | 39 | 3 |
-| gfb after gx at 1.1 V, period 3 (ps) | 17 | 24 | 2 |
-| gfa after gx at 1.1 V, period 4 (ps) | 26 | 35 | 10 |
-| gfb after gx at 1.1 V, period 4 (ps) | 7 | 23 | -2 |
-| gx_b after gx at 1.1 V, end of p3 (ps) | 121 | 219 | 76 |
-| gx_b after gx at 1.1 V, az and p1 in calibration (ps) | 323 | 590 | 249 |
-| gx fall from 1.3 to 0.9 V, end of p3 (ps) | 55 | 92 | 39 |
-| gx_b rise from 0.9 to 1.3 V, end of p3 (ps) | 42 | 82 | 29 |
-| gx_b fall after gx rise at 1.1 V, start of p3 (ps) | 0 | -42 | 14 |
-| lowest boosted level (V) | 1.63 | 1.49 | 1.69 |
-| highest boosted level (V) | 1.71 | 1.59 | 1.81 |
-| droop of gx over p3 (mV) | -0.0 | -0.0 | 0.0 |
-| droop of gt over p1e (mV) | -0.6 | -0.3 | -6.0 |
-| largest plate error at the p3 start, against 0.6 V (%) | 1.78 | 2.64 | 1.34 |
-| bit 9's plate against vref at the p3 start (%) | 0.24 | 0.82 | 0.11 |
-| fastest plate-gate edge, 10 to 90 % (ns) | 1.15 | 1.14 | 1.09 |
-| slowest plate-gate edge (ns) | 2.11 | 2.80 | 2.25 |
-| smallest break-before-make gap at 0.3 V (ns) | 1.05 | 1.29 | 0.72 |
-| smallest break-before-make gap at 10 % of vdds (ns) | 0.34 | 0.38 | 0.02 |
-| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 4.47 | 7.01 | 3.36 |
-| vdds current of dac_refdriver (uA) | 255.3 | 197.0 | 384.5 |
-| vdds current of dac_clockgen in the same run (uA) | 117.2 | 107.6 | 141.3 |
-| largest voltage between two terminals, ordinary pairs (V) | 1.28 | 1.15 | 1.40 |
-| largest gate to source or drain of a device on a boosted gate (V) | 1.25 | 1.13 | 1.39 |
-| largest drain or source to body (V) | 1.74 | 1.63 | 1.83 |
-| lowest internal node, boosted gates and bootstrap plates left out (V) | -0.046 | -0.051 | -0.051 |
-| highest internal node above vdds (V) | 0.086 | 0.077 | 0.095 |
+| gate errors (boosted gates against their logic) | 0 | 3 | 0 |
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 206 | 431 | 104 |
+| gfa after gx at 1.1 V, period 3 (ps) | -118 | 117 | -41 |
+| gfb after gx at 1.1 V, period 3 (ps) | 63 | -315 | 45 |
+| gfa after gx at 1.1 V, period 4 (ps) | 75 | -281 | 56 |
+| gfb after gx at 1.1 V, period 4 (ps) | -131 | 102 | -48 |
+| gx_b after gx at 1.1 V, end of p3 (ps) | 209 | 436 | 113 |
+| gx_b after gx at 1.1 V, az and p1 in calibration (ps) | 233 | 492 | 131 |
+| gx fall from 1.3 to 0.9 V, end of p3 (ps) | 91 | 168 | 64 |
+| gx_b rise from 0.9 to 1.3 V, end of p3 (ps) | 140 | 299 | 83 |
+| gx_b fall after gx rise at 1.1 V, start of p3 (ps) | -80 | -228 | -20 |
+| lowest boosted level (V) | 1.61 | 1.51 | 1.70 |
+| highest boosted level (V) | 1.68 | 1.58 | 1.78 |
+| droop of gx over p3 (mV) | -0.8 | -9.3 | -0.1 |
+| droop of gt over p1e (mV) | -0.7 | -1.7 | 0.3 |
+| largest plate error at the p3 start, against 0.6 V (%) | 1.92 | 4.14 | 1.15 |
+| bit 9's plate against vref at the p3 start (%) | 0.26 | 1.24 | 0.09 |
+| fastest plate-gate edge, 10 to 90 % (ns) | 1.18 | 1.18 | 1.15 |
+| slowest plate-gate edge (ns) | 1.57 | 1.84 | 1.66 |
+| smallest break-before-make gap at 0.3 V (ns) | 1.40 | 2.52 | 0.68 |
+| smallest break-before-make gap at 10 % of vdds (ns) | 0.71 | 1.65 | 0.17 |
+| first plate gate below 90 % after gaz falls below 0.6 V, calibration (ns) | 3.52 | 5.13 | 2.71 |
+| vdds current of dac_refdriver (uA) | 87.0 | 70.0 | 111.8 |
+| vdds current of dac_clockgen in the same run (uA) | 113.9 | 104.8 | 137.5 |
+| largest voltage between two terminals, ordinary pairs (V) | 1.76 | 1.67 | 1.85 |
+| largest gate to source or drain of a device on a boosted gate (V) | 1.28 | 1.17 | 1.45 |
+| largest drain or source to body (V) | 1.76 | 1.67 | 1.85 |
+| lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
+| highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
-The stress figures come from `meas/stress.py run.sp cells.spice --record stress.raw --from 54n --worst 3 --inside xdrv` on the same run, over the devices and nets of dac_refdriver alone, with each pair judged by its own limit (ordinary pairs against vdds, gates of devices on a boosted net against vdds + 0.3 V, junctions against 12 V). The node figures compare each inner net with the vdds node of the run, which droops by about 40 mV when many enables switch at once behind the bench's 1 nH.
+The stress figures come from `meas/stress.py run.sp cells.spice --record stress.raw --from 54n --worst 3 --inside xdrv` on the same run, over the devices and nets of dac_refdriver alone. Drain and source to body pairs are printed apart (the rule for them is the 12 V junction breakdown), and `--inside` prints the lowest net of the cell and its highest excess over vdds, with the boosted outputs and the bootstrap plates (`top`, `bot`) left out.
 
-What passes at every corner: the count, the logic of every plate, break-before-make at 0.3 V and at 10 % of vdds, plate-gate edges of 1.09 ns or slower, boosted levels of 1.49 to 1.81 V with gate to source and drain of the devices on boosted gates within vdds + 0.3 V, and the hand-over within 39 ps.
+What passes at every corner: the logic of every plate and gate after the first period, edges of 1.15 ns or slower, break-before-make at 0.3 V and at 10 % of vdds, boosted levels of 1.51 to 1.78 V with gate to source and drain within 1.45 V, and bit 9's plate within 0.3 % of vref at tt and ff_hot.
 
 What misses:
 
-- Inner nodes leave the rails by more than 50 mV: the lowest nets sit at -0.046 to -0.051 V (bg nodes of the plate gates and gvh's enable), which is the limit, and the slave nodes of the toggle (xa, xb) and the stack node of gfb's NOR reach 77 to 95 mV above the vdds node. The slave nodes are dynamic between two p3 phases: the PMOS of the slave switch leaves them about 40 mV above vdds as p3 ends, and the bench's vdds droops by about 40 mV while many enables switch at once (for example as calibration starts). The same droop and the ringing of the 1 nH rings vdds itself up to 1.40 V at ff_hot, which is the largest ordinary pair there (the gate of MNX on vdds against its body), so the ordinary pairs exceed vdds by 0.06 to 0.08 V at every corner.
-- At ss_cold the clock generator gives no p2 or p3 in its first period, so the toggle's dynamic nodes start undefined and both feedback gates are off in period 1 (one gate error). From period 2 every gate is right. The old driver had three such errors.
-- vdds current is 255 uA at tt against 87 uA before. Each enable now charges its bootstrap capacitors from vdds (about 90 uA at tt), and the inverters that detect the slow A and C nodes conduct through their edges. The plan's 0.25 mW for the clock generator and drivers is missed (0.45 mW at tt); the power row of the macro (2.4 mW) keeps its margin.
-- bit 9's plate is 1.34 to 2.64 % short of 0.6 V when p3 starts, most of it vref itself (the bench feeds it through 50 ohm into 20 pF); against vref it is within 0.82 % at every corner (the old driver: 1.24 % at ss_cold).
-- gx_b lags gx by 121 to 219 ps at the end of p3 and by 249 to 590 ps in calibration, because its enable is an inverter on gx's and the az and p1 branch of gx's stage is small. No row holds these.
-- d must hold until the A state ends, 0.9 ns (tt) to 1.4 ns (ss_cold) after p1e falls and up to 0.9 ns past the end of p1, where the old latches needed it only until p1 ended. A starts its end from gt's enable, which trails p1e by 0.2 to 0.45 ns; a bypass of 12 um cut the end to 0.64 ns at tt, but raised the supply droop and the slave-node excess, so it was left out.
-- The macro holds 509 MOSFETs (219 here, 150 in dac_array, 74 in dac_clockgen, 43 in the buffer and bias, 23 in the comparator), 9 over the 500 of the plan.
+- The hand-over skew is 104 to 431 ps against 50 ps, and gx_b crosses 1.1 V 113 to 492 ps after gx falls. The leaving gate falls through MNB and MNQ, whose gates see only vdds, while a rising gate is lifted through devices with boosted gates, so the two do not track over the corners: the fall crosses 1.1 V about 120 ps early at tt and 110 ps late at ss_cold. At ss_cold gx also rises about 300 ps after the joining gate, although both now come from the same NOR gate at the same strength for their load. A pull-down into the enable input left the fall 180 ps late at tt, and MNB of 3 um with MNQ of 1.5 um left it 190 ps early.
+- Bit 9's plate is 1.15 to 4.13 % short of 0.6 V when p3 starts. Against vref it is within 0.26 % at tt and 0.09 % at ff_hot, so most of the error is vref itself, which the bench feeds through 50 ohm into 20 pF and which has not recovered from the plate's charge. At ss_cold the plate is also 1.24 % short of vref, because the move starts 2.5 ns after p1e falls there (the break-before-make RC and the gates ahead of it) and the switches are slowest.
+- The pass gate of a booster falls to -0.50 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.67 to 1.85 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
+- Stack nodes of a few complex gates (the latch enable NOR, gfa_en) float 0.16 to 0.22 V above vdds while an input moves.
+- At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (3 gate errors, all in period 1). From the second period on every gate is right.
 
 
 ## Comparator
@@ -211,7 +219,7 @@ From `comparator_blk`, run directly with ngspice on the corner models (the tt fi
 
 ## Design failures met
 
-The rows down to the comparator's are from the first cut, in which p3 ended on the clk rise and every bottom-plate gate was drawn flat. The rows after it are from the rework that timed every phase from the clk rise and drew the driver from leaf cells. The last rows are from the rework that brought dac_refdriver to 219 MOSFETs.
+The rows down to the comparator's are from the first cut, in which p3 ended on the clk rise and every bottom-plate gate was drawn flat. The rows after it are from the rework that timed every phase from the clk rise and drew the driver from leaf cells.
 
 | symptom | cause | fix |
 |---|---|---|
@@ -238,15 +246,3 @@ The rows down to the comparator's are from the first cut, in which p3 ended on t
 | leaving feedback gate crossed 1.1 V 180 ps after gx rose, and gx fell 0.3 ns from 1.3 to 0.9 V | g was pulled down into the enable input, whose minimum gate could not sink the charge, and the enable rose to 1.43 V | a cascoded pull-down to vss in the booster; its width sets the fall, which is now 120 ps early at tt and 110 ps late at ss_cold (open) |
 | the pass gate of a booster at -0.43 to -0.58 V | at turn-on the pass device opens while the pull-down is still on, so the top plate falls and pushes the bottom plate below vss | open: a precharge of g from en removed it, but then the gates with three and six copies did not boost, because their enable gates could not drive the precharge |
 | refdriver_blk ran its transient twice | in batch mode ngspice runs the circuit again after a control block that has run it | the control block ends with quit |
-| 416 MOSFETs in dac_refdriver against 220 | ten 10-device boosters, a 6-device latch per code bit, complex plate gates that kept the code through the break-before-make, and a gate per booster enable | booster of three devices driven from its bottom plate, plate gates as switches from shared rails with both gates low between the states (no latch needed), rhigh pull-ups for the complements of static controls; 219 |
-| a rising boosted gate crossed 1.1 V 250 ps after a falling one at ss_cold (trial deck of the new booster) | a 1 um pass device charged g slowly once the top plate had jumped, and the top-plate recharge device fought it | pass device 4 um, recharge device 0.5 by 0.25 um |
-| break-before-make of -0.4 ns at 0.3 V at tt | the bypass of the A delay had its gate on ph, which rises one inverter after ph_b falls, so the A node lost its charge through it and A started 1.3 ns early; ph and ph_b were small gates charging the delay MIMs | bypass gate on gt's enable, which moves ahead of ph_b; strong ph and ph_b; MIMs large against the edges of e |
-| bit 9's plate 3 % short of 0.6 V when p3 starts at ss_cold | the rail e followed the slow C node, so every br of bits 6 to 9 rose late | e from not C (an inverter) and the A node |
-| the leaving feedback gate crossed 1.1 V 90 to 160 ps before gx, then, with a weaker pull-down, 60 to 100 ps after it | a falling boosted gate crosses 1.1 V early in its edge and a rising one late, and the slave node of the leaving stage rises through the PMOS of its switch | pull-down of 2.4 um and pull-up of 6 um (two in series) per booster copy, slave switch of 3.7 and 20 um, gx's p1 device narrowed to 7 um; 24, 36 and 13 ps |
-| xa at -0.54 V as calibration starts | the NOR with cal next to vdds coupled its 1.2 V output edge into the dynamic slave node through a 48 um PMOS | xa's PMOS next to vdds, MIMs on the slave nodes and on the NOR's stack node |
-| p1e_b pulled to -0.17 V as calibration starts | gt's NOR had the p1e_b PMOS at its output, so its edge coupled into the clock generator's output | p1e_b PMOS next to vdds, MIM on the stack node |
-| stack nodes of gvs, gvh, gx, gfa_r, gfb_r and gt 0.1 to 0.2 V past the rails | the node floats while a series device is off and the edges of its neighbours couple in | static inputs next to the rail, small devices where only calibration needs them, MIMs of 3 to 8 um square on the stack nodes |
-| ph held high through the first period at ss_cold | swap_b rose too slowly through its rhigh and a large MIM at power-up, so az passed through the exchange switch | smaller rhigh and MIM |
-| the dummy's br node at -0.19 V as dx fell | dx_b came from an rhigh pull-up and could not hold the node while dx's edge coupled in | an inverter for dx_b |
-| the A rail and the br nodes of bits 0 to 5 at -0.05 to -0.1 V as the code changed | seven transmission gates turned on together while bg fell | stronger A inverter, MIMs on the br and bg nodes of the plate gates |
-| xa and xb 40 to 50 mV above vdds after every p3, and 70 to 95 mV above the drooping vdds | the slave switch's PMOS gate edge leaves charge on the dynamic node, and the bench's vdds droops by about 40 mV when many enables switch at once | open: a static slave needs four more devices than the count allows |
