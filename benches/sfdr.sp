@@ -4,10 +4,10 @@
 .include ../build/stimuli/sfdr.inc
 .include ../spice/verdigris_dac.spice
 
-* steps are held to 50 ps: a longer step that takes a whole self-timed edge sends Newton far off,
+* steps are held to 0.1 ns: a longer step that takes a whole self-timed edge sends Newton far off,
 * and the kit's OSDI models, which have no limiting, return NaN there (doc/notes/ngspice_timestep.md)
 .option method=gear
-.tran 1n {(stimulus_periods+1)*period} 0 0.05n uic
+.tran 1n {(stimulus_periods+1)*period} 0 0.1n uic
 
 .control
 * save all would store every inner node of the MIM and poly cells, so we save the MOSFET

@@ -246,3 +246,8 @@ The rows down to the comparator's are from the first cut, in which p3 ended on t
 | leaving feedback gate crossed 1.1 V 180 ps after gx rose, and gx fell 0.3 ns from 1.3 to 0.9 V | g was pulled down into the enable input, whose minimum gate could not sink the charge, and the enable rose to 1.43 V | a cascoded pull-down to vss in the booster; its width sets the fall, which is now 120 ps early at tt and 110 ps late at ss_cold (open) |
 | the pass gate of a booster at -0.43 to -0.58 V | at turn-on the pass device opens while the pull-down is still on, so the top plate falls and pushes the bottom plate below vss | open: a precharge of g from en removed it, but then the gates with three and six copies did not boost, because their enable gates could not drive the precharge |
 | refdriver_blk ran its transient twice | in batch mode ngspice runs the circuit again after a control block that has run it | the control block ends with quit |
+
+## A second cut that broke the whole circuit
+
+A second cut of dac_refdriver (branch work/drivers2) brought it to 219 MOSFETs with a three-device booster whose enable drives the bootstrap capacitor's bottom plate, plate gates switched from shared rails and no code latches. In refdriver_blk it met the hand-over (26, 39 and 12 ps at tt, ss_cold and ff_hot) and came within a few tens of millivolts of the inner-node rows. In the whole circuit it did not convert: a clean-clone CI run gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot. The cause was not found, so the first cut stays in the netlist. The block bench checks levels and timing of every gate, but not the charge each gate's edge couples into the plates and the array, which is the first thing to compare between the two cuts.
+

@@ -1,6 +1,6 @@
 # Rebuilt blocks
 
-The review of the first circuit (D1 to D12) asked for a faster buffer on a reference current that holds over the corners, transmission-gate plate switches, and drivers timed from the rising clk edge with fewer devices. All three were built and brought through their block benches on the schematic, and all three are now in the netlist. For a while they were not, because the whole circuit stopped with them; that stop is a Newton divergence that the whole-circuit decks now avoid by holding the step to 50 ps (doc/notes/ngspice_timestep.md). In between, the main branch carried each block as a merge followed by a revert, and the reverts were reverted when the blocks came back:
+The review of the first circuit (D1 to D12) asked for a faster buffer on a reference current that holds over the corners, transmission-gate plate switches, and drivers timed from the rising clk edge with fewer devices. All three were built and brought through their block benches on the schematic, and all three are now in the netlist. For a while they were not, because the whole circuit stopped with them; that stop is a Newton divergence that the whole-circuit decks now make rare by holding the step to 0.1 ns (doc/notes/ngspice_timestep.md). In between, the main branch carried each block as a merge followed by a revert, and the reverts were reverted when the blocks came back:
 
 | block | merge | revert |
 |---|---|---|
@@ -40,7 +40,7 @@ Each plate reaches vref through an NMOS at L = 0.5 um beside a PMOS at L = 0.25 
 
 ## Drivers
 
-Every phase is timed from the clk rise on rsil and MIM timers. The first cut of the drivers held 416 MOSFETs in dac_refdriver (519 before, 220 aimed at), with a hand-over skew of 104 to 431 ps. The second cut, now in the netlist, holds 219: the booster is three devices and its bootstrap capacitor, the plate gates are switches from shared rails, and the code latches are gone, so d must now hold until about 1 ns after p1 ends (doc/cells.md). dac_clockgen is unchanged at 74. doc/notes/drivers.md has the full tables.
+Every phase is timed from the clk rise on rsil and MIM timers. The first cut of the drivers held 416 MOSFETs in dac_refdriver (519 before, 220 aimed at), with a hand-over skew of 104 to 431 ps. The first cut is in the netlist. A second cut, on the branch work/drivers2 and not in the netlist, holds 219: the booster is three devices and its bootstrap capacitor, the plate gates are switches from shared rails, and the code latches are gone, so d must hold until about 1 ns after p1 ends. It met its block rows better, but it broke the whole circuit (see below). dac_clockgen is unchanged at 74. doc/notes/drivers.md has the tables of the first cut.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every phase is timed from the clk rise on rsil and MIM timers. The first cut of 
 | lowest inner node of the drivers (V), first / second cut | refdriver_blk | -0.55 / -0.046 | -0.58 / -0.051 | -0.50 / -0.051 |
 | worst ordinary pair (V), first / second cut | refdriver_blk | 1.76 / 1.28 | 1.67 / 1.15 | 1.85 / 1.40 |
 
-The clock generator meets its timeline at both duties, and the second cut meets the hand-over. The inner nodes still pass their rails by a few tens of millivolts, and the macro holds 509 MOSFETs against 500.
+The clock generator meets its timeline at both duties. The second cut meets the hand-over in its block bench, and its inner nodes still pass their rails by a few tens of millivolts.
 
 ## The whole circuit with them
 
@@ -62,4 +62,8 @@ The clock generator meets its timeline at both duties, and the second cut meets 
 | the same, reltol 3e-4 | runs to its end, max_error_lsb 1.44, 36 CPU-s a period | stops at 0.93 us |
 | every block rebuilt, reltol 3e-4 | stops at 0.14 us | still running when the run was ended by hand (sfdr there stopped at 0.37 us) |
 
-With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt, ended by hand after 20 minutes, had stopped in every whole-circuit run that had ended but one (settle at ss_cold), so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist kept the first blocks until the stop was understood. With the step held to 50 ps and the second cut of the drivers, a whole-circuit period costs about 32 CPU-s at tt (a 300 ns copy of the convert run, ngspice alone; the first cut of the drivers took 41.5 CPU-s).
+With the rebuilt buffer and plate switches the convert run at ss_cold (reltol 1e-3) came to 1.57 LSB, against 11.04 LSB with the first blocks, which is the repair D1 and D7 were after. A clean-clone run of every bench with all three blocks rebuilt, ended by hand after 20 minutes, had stopped in every whole-circuit run that had ended but one (settle at ss_cold), so those rows gave no figure, and at 36 CPU-s a period the runs that do finish would not fit the CI time. The netlist kept the first blocks until the stop was understood.
+
+With the step held to 0.1 ns (doc/notes/ngspice_timestep.md) every block rebuilt runs convert to its end at all three corners: max_error_lsb 1.39 at tt, 4.34 at ss_cold and 1.10 at ff_hot, code 0 at 0.3012, 0.2954 and 0.3124 V, code 1023 at 0.8997, 0.8964 and 0.9075 V (the convert deck of `signoff sim signoff/verdigris.toml convert --corner CORNER`, run with ngspice on copies of its run folders, 28 CPU-s a period at tt). That is the netlist today.
+
+The second cut of the drivers was then put in, with the step at 50 ps, and a clean-clone CI run of it gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot, and code 0 at 0.3169 V at ff_hot, out of its range. The whole-circuit benches change d 1 ns after the clk rise, far from the end of p1, so the longer hold time it needs is not the cause, and the cause was not found in the time left. The second cut was taken out again; the CI run was ended by hand once convert had finished.
