@@ -46,7 +46,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - In the drawn array each bottom plate reaches past its MIM under T, adding 4 to 9 % to every unit that a schematic C_F lacks, and bit 0 to 5 routes under T add up to 0.46 Cu.
      - blocking
      - Both feedback capacitors are built of the array's own unit inside the array, T runs on TopMetal1 strips no wider than the MIM, bottom nets are shielded from T, and bits 0 to 5 may each gain at most 0.1 Cu.
-     - The feedback capacitors are 1024 units each in dac_array (tools/dac_array.py). Later: the range rows and the array's own row on the extracted array.
+     - The feedback capacitors are 1024 units each in dac_array (tools/dac_array.py), drawn in the array's own cell by layout/dac_array.tcl with T on TopMetal1 strips 1.64 um wide over 2 um MIMs and the bottom nets on Metal3 under a grounded Metal4 plane. The array's own row (extra_weight, signoff/dac_array.toml) holds on the extracted array at every corner. Later: the range rows on the extracted array, once its extraction is in the whole-circuit benches (signoff/pending, dac_array_extraction).
    * - R8
      - X touches only capacitors, a gate and off switches, so the operating point is set by gmin and a small-signal run would linearise a saturated buffer.
      - major
@@ -66,7 +66,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - A long-channel NMOS has a threshold near 0.1 V at ff_hot and leaks microamperes at Vgs = 0, which is millivolts on C_F over a hold.
      - blocking
      - Only minimum-length devices held off at Vgs of -0.3 V or less touch X, T and V+, and code-dependent leakage into X stays below 10 nA at ff_hot.
-     - The device sweep (doc/devices.rst) and convert at ff_hot, which so far stops with "timestep too small" before its end (doc/notes/ngspice_timestep.md).
+     - The device sweep (doc/devices.rst) and convert at ff_hot, which now runs to its end (1.10 LSB, doc/notes/rebuilt_blocks.md).
    * - S1
      - An idle feedback capacitor shorted to out keeps its X-side plate at the old output, so its parasitic to ground carries charge from the previous sample into X. A full-scale step would land 2.7 mV away from its final value in its first period.
      - major
@@ -86,47 +86,47 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - The buffer as planned (130 MHz, 100 V/us at ss_cold) crosses near 61 MHz in the transfer loop, whose feedback factor is about 0.47, so a 0.6 V step needs about 21 ns to come within 0.3 mV against 20.1 ns of p3. The buffer as built crossed at 46 MHz with 54 V/us, and function missed by 11 LSB at ss_cold.
      - blocking
      - At ss_cold the buffer slews 150 V/us both ways into the 5.7 pF transfer load and crosses at 80 MHz or more in transfer with 65 degrees and at 150 MHz or more in hold.
-     - buffer_step's t_transfer_ns and slew at every corner on the rebuilt buffer (doc/notes/rebuilt_blocks.md). The rebuilt buffer is not in the netlist yet, so convert and settle at ss_cold still run on the first buffer (signoff/pending, rebuilt_blocks).
+     - buffer_step's t_transfer_ns (transfer_time row, 17 ns at most) and slew at every corner, and convert at every corner with the rebuilt buffer in the netlist: 1.39 LSB at tt, 1.10 LSB at ff_hot and 4.34 LSB at ss_cold, where the held level still creeps over several periods after a code change (signoff/pending, function; doc/notes/rebuilt_blocks.md).
    * - D2
      - The constant-gm bias gives 10 uA at tt, 6 uA at ss_cold and 16 uA at ff_hot, so a buffer fast enough at ss_cold burns about 2.3 mW at tt.
      - blocking
      - The reference current stays within a factor of 1.3 over the three corners. The buffer is budgeted at 1.6 mW and the macro at 2.0 mW at tt.
-     - startup's reference current at each corner on the rebuilt bias, a spread of 1.24 (doc/notes/rebuilt_blocks.md). Not in the netlist yet, so the power row still judges the first bias.
+     - startup's reference current at each corner, a spread of 1.24 (doc/notes/rebuilt_blocks.md), and the power row on the sine at tt with the rebuilt bias in the netlist (README results).
    * - D3
      - A repeated code moved out by up to 200 mV at the start of every p3 and left it outside the 0.6 mV band from 25.8 to 52.2 ns of the period. The plates still moved in p3, the hand-over was skewed by 0.17 to 0.43 ns, phase edges moved out by about 1 mV and S_X's opening by about 1.5 mV, so a full-scale step could not settle in 25 ns (33.9 ns at tt).
      - blocking
      - The settling timeline: plates within 1 % of their step when p3 starts, the three hand-over switches within 50 ps of each other, a repeated code moving out by 5 mV or less, no edge outside p3 moving it by more than 0.3 mV, and S_X's step 2 mV or less and recovered 2.5 ns later.
-     - settle runs meas/hold.py beside the settling figure and prints hold_move_mv, edge_move_mv, sx_step_mv and sx_recover_mv for the periods that repeat a code, at both duties. The drivers timed from the clk rise, with their hand-over figure in refdriver_blk, were built but are not in the netlist yet (doc/notes/rebuilt_blocks.md).
+     - settle runs meas/hold.py beside the settling figure, and hold_move, hold_edges, sx_step and sx_recovery are rows of the project's own. hold_move cannot be met in this architecture: the empty joining capacitor takes its out-side charge from out before the buffer answers, about 150 mV at code 0 (three attempts in doc/notes/settling.md). These rows and settling stand in signoff/pending.
    * - D4
      - convert and sfdr stopped at ff_hot with "timestep too small" at the start of a p3, and ten changes of options only moved the stop. A 1 pF pad at each feed node left the stop where it was, and the same stop was seen at tt with another code sequence.
      - blocking
      - The cause is found by bisecting the netlist, starting from the driver nodes that D5 finds below vss. A tolerance changed at any corner is checked against the numerical floor there.
-     - Open. The stop is a NaN Newton iterate, not the supply feed (doc/notes/ngspice_timestep.md), and the rows that convert and sfdr at ff_hot feed stand in signoff/pending.
+     - Found: Newton diverges at a long step across a self-timed edge, the kit's OSDI models have no limiting, and ngspice restarts a failed step from the diverged iterate, so a NaN never leaves (doc/notes/ngspice_timestep.md). The whole-circuit decks hold the step to 0.1 ns, and convert runs to its end at every corner. The tolerances are the defaults, so the numerical floor of doc/notes/numerical_floor.md was not run again; the step limit itself was not checked against a finer one on the sine.
    * - D5
      - The pull-down NMOS of bit 6's plate-gate drivers saw 1.94 V from drain to gate at tt, because a node inside the driver is pulled below vss when a plate level falls. Booster pass devices saw 1.59 V against 1.5 V, and the sine at ff_hot never ran.
      - major
      - No node of a driver is pulled below vss or above its rail, boosted gates and their bootstrap capacitors aside.
-     - stress_max_v and stress_boot_max_v on the sine (sfdr). The rebuilt drivers still pull a booster's pass gate to -0.55 V in refdriver_blk, so this stays open (signoff/pending, stress_check).
+     - driver_nodes_low and driver_nodes_high on refdriver_blk, and stress_oxide, stress_boosted and stress_junction on the sine at ff_hot. The first cut of the rebuilt drivers still dips a booster's pass gate to -0.58 V, so these stand in signoff/pending; a second cut that came within a few tens of millivolts broke the whole circuit (doc/notes/drivers.md).
    * - D6
      - Device evaluation is 81 % of a whole-circuit run and follows the 802 MOSFETs, 519 of them in dac_refdriver. A clean-clone CI run took 324 CPU-minutes, about 165 minutes on a 2-core machine against the 120-minute limit.
      - blocking
      - dac_refdriver holds 220 MOSFETs or fewer and the macro 500 or fewer, a whole-circuit period costs 10 CPU-s or less at tt, and one signoff run 200 CPU-minutes or less.
-     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 802 MOSFETs in the netlist (signoff/pending, device_count and cpu_budget).
+     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 706 MOSFETs in the netlist and about 28 CPU-s a whole-circuit period at tt (signoff/pending, device_count and cpu_budget).
    * - D7
      - Each bottom-plate reference switch was a PMOS at L = 0.13 um, 1.37 kohm for bit 9 at ss_cold against 300 ohm, so bit 9's plate was still short of vref when S_X opened and every code below 512 sat 6 to 7 mV high there.
      - blocking
      - A transmission gate of an NMOS at L = 0.5 um and a PMOS at L = 0.25 um (doc/devices.rst), scaled by bit, with every plate within 0.2 mV of its level at the end of p1e and of p3.
-     - array_blk's plate_error_max_mv on the rebuilt array, 0.082 mV at most (doc/notes/rebuilt_blocks.md), and convert at ss_cold, 1.57 LSB with the rebuilt array and buffer. Not in the netlist yet.
+     - array_blk's plate_error_max_mv (plate_levels row, 0.2 mV at most) on the schematic at every corner, with the transmission-gate array in the netlist. On the extracted array the plates of bits 0 to 5 settle too slowly (signoff/pending, dac_array_extraction).
    * - D8
      - With p3 ending on the next clk rise, p3 lasted 21.0 to 22.5 ns at 48 % duty, longer than the 21 ns a late S_X step can afford.
      - major
      - Every phase is timed from the rising clk edge: p1 about 16 ns, p2 about 5 ns and p3 19 ns on timers.
-     - clockgen_blk on the rebuilt clock generator at 48 % and 52 % duty, with no shift between the duties (doc/notes/rebuilt_blocks.md). Not in the netlist yet.
+     - clockgen_blk at 48 % and 52 % duty (phase_gaps and phase_gaps_max rows), with the clock generator timed from the clk rise in the netlist and the samples of convert, sfdr, psr and settle 21.5 ns after the clk rise. At the crossed corner of fast transistors and slow passives the p1 timer runs 24 ns and p2 never starts (signoff/pending, crossed_corners).
    * - D9
      - Slew is I_tail/Cc and the transfer crossover 0.47 gm1/(2 pi Cc), so 150 V/us with 80 MHz asks the input pair for a gm/Id of 14 or less. The buffer noise frozen when S_X opens is 190 to 300 uV, not the 80 uV first estimated.
      - major
      - A slew path of the first stage's own, or crossovers near 130 and 280 MHz with 60 degrees at every corner, auto-zero included. The sampled-noise estimate is reported beside the .noise figure.
-     - buffer_step and stab on the rebuilt buffer, and noise's vn_sampled_uv beside vn_uv (doc/notes/rebuilt_blocks.md). Not in the netlist yet.
+     - buffer_step and stab on the rebuilt buffer in the netlist, and noise's vn_sampled_uv beside vn_uv.
    * - D10
      - At 22.2 ms of device evaluation per MOSFET and period a 450-MOSFET macro costs 14.2 CPU-s a period, and one MSB of transistor calibration is about 67 CPU-minutes a corner.
      - major
@@ -136,7 +136,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With only bits 6 to 9 trimmed, DNL at every bit-5 transition is e5 less the sum of e0 to e4, so 0.1 Cu for each of bits 0 to 5 allows -0.5 LSB there before mismatch.
      - major
      - The extra weight of bits 0 to 5 and Cd together is held to 0.3 Cu (as S3 set).
-     - array_weights on the rebuilt array, 0.076 Cu at most over ten samples and three corners (doc/notes/rebuilt_blocks.md). Later: the array's own row on the extracted array, and dnl_mismatch.
+     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.059 to 0.261 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
    * - D12
      - A boosted gate holds up to 1.73 V at ff_hot for a whole phase, so the drain of each booster's pull-down cascode sits there against its body on vss, and a check that counts drain to body against vdds can never pass.
      - major
