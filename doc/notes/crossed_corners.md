@@ -28,3 +28,20 @@ The locked corners pair slow transistors with cold, low supply and slow passives
 Every row that these benches feed holds at every crossing. Three budgets of the first blocks miss, none of which is a new kind of miss. The p2 timer gives 1.85 ns with slow transistors and fast passives and 3.58 ns the other way round, against 2 to 3 ns, because its RC and its detector's delay no longer move together. The bottom-plate break-before-make gap goes negative with fast transistors at either supply, as it does at ff_hot. Slew at ss_cold_hv is 63 V/us, the same shortfall as at ss_cold. The rebuilt clock generator times its phases from the clk rise on rsil and MIM timers, and the rebuilt buffer and drivers change the other two figures, so these runs must be made again on the rebuilt blocks (signoff/pending, crossed_corners).
 
 The whole-circuit benches were not run at the crossings.
+
+## The rebuilt blocks
+
+The block benches ran again at the crossings on the rebuilt blocks, with `make crossed` (tools/crossed.py) on the netlist of the whole-circuit runs. dac_clockgen was run in the tree of a later driver cut (branch work/drivers2), whose clock generator is the same cell as the one in the netlist.
+
+| figure | bench | ss_cold_hv | ff_hot_lv | ss_cold_bcs | ff_hot_wcs | sf | fs |
+|---|---|---|---|---|---|---|---|
+| p1 / p2 / p3 width (ns) | clockgen_blk | 16.31 / 4.99 / 18.87 | 16.14 / 5.08 / 18.81 | 11.62 / 3.60 / 12.67 | 23.99 / none / none | 15.47 / 4.76 / 17.90 | 17.73 / 5.55 / 20.66 |
+| p3 start / end after the clk rise (ns) | clockgen_blk | 22.68 / 41.56 | 22.54 / 41.35 | 17.49 / 30.16 | no p3 | 21.60 / 39.50 | 24.71 / 45.37 |
+| smallest / largest gap (ns), rows 0.3 and 1 | clockgen_blk | 0.51 / 0.51 | 0.46 / 0.48 | 0.76 / 0.92 | not measured | 0.48 / 0.52 | 0.53 / 0.53 |
+| level and gate errors | refdriver_blk | 0 and 0 | 0 and 0 | 0 and 11 | not measured | 0 and 0 | 0 and 0 |
+| hand-over skew (ps), row 50 | refdriver_blk | 150 | 252 | not meaningful | not measured | 179 | 229 |
+| break-before-make gap at 10 % of vdds (ns) | refdriver_blk | 0.86 | 0.50 | negative | not measured | 0.76 | 0.59 |
+
+The clock generator stops working where transistors and passives cross. Its timers are rsil into MIM, and over the locked corners their product holds within a few percent because the passive corner and the temperature pull against each other there (doc/notes/drivers.md). Fast and hot transistors on slow passives have both pulling the same way: the p1 timer runs 24 ns, and p2 and p3 never come within the period. Slow and cold transistors on fast passives shorten every phase by a third, and p3 lasts 12.7 ns, short of the 17 ns a transfer needs. Supply and temperature alone (ss_cold_hv, ff_hot_lv) and the skewed transistors (sf, fs) keep the timeline. A timer that holds over these crossings must not rest on the product of a resistor and a capacitor of the kit, for example one that counts a faster clock or is trimmed against the clk period. This is not built yet and stands in signoff/pending (crossed_corners).
+
+dac_refdriver follows its clock generator: with the short phases of ss_cold_bcs eleven of its gates are wrong, and at ff_hot_wcs its measures find no p3 at all. Where the phases hold, its levels and gates are right, and the hand-over skew misses its row as it does at the locked corners. The crossed runs of array_blk, buffer_step, stab, startup and comparator_blk had not finished when this was written, and the whole-circuit benches were not run at the crossings.
