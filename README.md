@@ -33,29 +33,33 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from the `.ci/run` of a clean clone of main (`signoff run signoff/verdigris.toml`, SIGNOFF OPEN, 2,805 s on 8 cores). The array has not been drawn yet, so no figure is from an extracted layout. Rows that wait for the real-number model, the calibration logic or the drawn array, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. Where ngspice stopped a run before its end, the cell says so (doc/notes/ngspice_timestep.md).
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. The drawn array has its own figures in doc/notes/dac_array_layout.md; no figure here is from the extracted array. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 0.49 | | |
-| function | convert.max_error_lsb | 2 LSB at most | 0.49 | 11.04 (missed) | stopped at 2.38 us |
-| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.3016 | 0.3094 | stopped |
-| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8985 | 0.8942 | stopped |
-| (convert) | convert.hold_drift_lsb | | 0.79 | 5.60 | stopped |
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.39 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 1.39 | 4.34 (missed) | 1.10 |
+| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.3012 | 0.2954 | 0.3124 |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8997 | 0.8964 | 0.9075 |
+| (convert) | convert.hold_drift_lsb | | 2.77 | 3.93 | 2.55 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 67.49 (66.67 to 68.24 over five mismatch samples) | 45.71 | stopped at 1.18 us |
-| power | sfdr.power_mw | 2.4 mW at most, tt | 0.98 | | |
-| psr | psr.spur_dbc | -46 dBc at most | -54.56 | -52.86 | -60.58 |
-| noise | noise.vn_uv (estimate for a clocked circuit) | 150 uV rms at most | 117.0 | 108.7 | 143.1 |
-| stability | stab.pm_deg | 60 deg at least | 66.7 | 69.8 | 69.2 |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 60.96 | not run | 59.94 |
+| power | sfdr.power_mw | 2.4 mW at most, tt | 1.92 | | |
+| psr | psr.spur_dbc | -46 dBc at most | -49.01 | -54.86 | -53.99 |
+| noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 101.8 / 262 | 90.9 / 231 | 131.3 / 299 |
+| stability | stab.pm_deg | 60 deg at least | 61.5 | 61.7 | 62.4 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | 33.9 | never settles within the step's period | 37.0 |
-| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV by the settling timeline | 154, 6.9, 2.2, 7.1 | not printed (settle.py stops first) | 167, 5.4, 2.5, 6.1 |
-| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.94, 1.59, 1.94 | 1.73, 1.42, 1.73 | stopped |
+| transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 14.9 | 16.1 | 11.6 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | run stopped at 269 ns | 49.1 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | not printed | 149.4, 7.38, 2.22, 7.55 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | | | 1.73, 1.43, 1.89 |
+| plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0059 | 0.053 | 0.082 |
+| array_trim_margin, array_extra_weight | array_weights, ten samples | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | 3.17, 0.076 | 3.08, 0.074 |
 | comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
-| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.84 to 0.86 | 0.35 to 0.37 |
+| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
+| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 206 | 431 | 104 |
 
-"stopped" means that ngspice stopped the run with "timestep too small" at the time given. The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
+The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
 ## Set-up
 
@@ -75,7 +79,7 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The times come from the run that made the results above, from the analysis time that each whole-circuit deck prints with `rusage time`. The block benches stab, noise and startup print none yet. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget).
+The table is from the last clean-clone CI run that finished, which simulated the previous netlist (the first blocks, ngspice's default step) and took 333.5 CPU-minutes of analysis. The netlist of the results above costs more, because its decks hold the step to 0.1 ns: the convert run took 1,484 to 1,545 s of analysis at the three corners (ngspice alone on a machine shared with twelve other runs), and a 300 ns copy of it with six runs on the machine took 28 CPU-s a period at tt, against the plan's 10. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget).
 
 <!-- cpu: written by tools/cpu_table.py from build/signoff/verdigris/spec -->
 
