@@ -31,7 +31,7 @@ The whole-circuit benches were not run at the crossings.
 
 ## The rebuilt blocks
 
-The block benches ran again at the crossings on the rebuilt blocks, with `make crossed` (tools/crossed.py) on the netlist of the whole-circuit runs. dac_clockgen was run in the tree of a later driver cut (branch work/drivers2), whose clock generator is the same cell as the one in the netlist.
+The block benches ran again at the crossings on the rebuilt blocks, with `make crossed` (tools/crossed.py) on the netlist of the whole-circuit runs. dac_clockgen was run in the tree of a later driver cut (the merge cd1247d), whose clock generator is the same cell as the one in the netlist.
 
 | figure | bench | ss_cold_hv | ff_hot_lv | ss_cold_bcs | ff_hot_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,12 @@ The block benches ran again at the crossings on the rebuilt blocks, with `make c
 | level and gate errors | refdriver_blk | 0 and 0 | 0 and 0 | 0 and 11 | not measured | 0 and 0 | 0 and 0 |
 | hand-over skew (ps), row 50 | refdriver_blk | 150 | 252 | not meaningful | not measured | 179 | 229 |
 | break-before-make gap at 10 % of vdds (ns) | refdriver_blk | 0.86 | 0.50 | negative | not measured | 0.76 | 0.59 |
+| pm_deg, the worst configuration (row 60) | stab | 65.3 | operating point not found | 53.0 (hold) | 71.1 | 61.9 | 61.1 |
+| start_ratio (row 0.95 to 1.05) | startup | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| t_transfer_ns, worse direction (row 17) | buffer_step | 15.98 | 10.73 | 13.18 | 15.97 | 15.17 | 14.62 |
+| plate_error_max_mv (row 0.2) | array_blk | 0.0067 | 0.104 | 0.013 | 0.088 | 0.0060 | 0.0065 |
+| decision errors / time (ns) | comparator_blk | 0 / 1.22 | 0 / 1.44 | 0 / 2.20 | 0 / 1.11 | 0 / 1.31 | 0 / 1.31 |
 
 The clock generator stops working where transistors and passives cross. Its timers are rsil into MIM, and over the locked corners their product holds within a few percent because the passive corner and the temperature pull against each other there (doc/notes/drivers.md). Fast and hot transistors on slow passives have both pulling the same way: the p1 timer runs 24 ns, and p2 and p3 never come within the period. Slow and cold transistors on fast passives shorten every phase by a third, and p3 lasts 12.7 ns, short of the 17 ns a transfer needs. Supply and temperature alone (ss_cold_hv, ff_hot_lv) and the skewed transistors (sf, fs) keep the timeline. A timer that holds over these crossings must not rest on the product of a resistor and a capacitor of the kit, for example one that counts a faster clock or is trimmed against the clk period. This is not built yet and stands in signoff/pending (crossed_corners).
 
-dac_refdriver follows its clock generator: with the short phases of ss_cold_bcs eleven of its gates are wrong, and at ff_hot_wcs its measures find no p3 at all. Where the phases hold, its levels and gates are right, and the hand-over skew misses its row as it does at the locked corners. The crossed runs of array_blk, buffer_step, stab, startup and comparator_blk had not finished when this was written, and the whole-circuit benches were not run at the crossings.
+dac_refdriver follows its clock generator: with the short phases of ss_cold_bcs eleven of its gates are wrong, and at ff_hot_wcs its measures find no p3 at all. Where the phases hold, its levels and gates are right, and the hand-over skew misses its row as it does at the locked corners. The buffer misses too: with slow, cold transistors on fast passives its hold loop has 53.0 degrees against 60 (its Miller capacitor and lead resistor are MIM and rppd, which move with the passives while the transistors stay slow), and fast, hot transistors at 1.08 V give stab no operating point (gmin and source stepping fail), so its margins there are not known. Start-up, the transfer time, the plate levels and the comparator hold at every crossing. The whole-circuit benches were not run at the crossings.

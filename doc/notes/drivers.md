@@ -249,5 +249,5 @@ The rows down to the comparator's are from the first cut, in which p3 ended on t
 
 ## A second cut that broke the whole circuit
 
-A second cut of dac_refdriver (branch work/drivers2) brought it to 219 MOSFETs with a three-device booster whose enable drives the bootstrap capacitor's bottom plate, plate gates switched from shared rails and no code latches. In refdriver_blk it met the hand-over (26, 39 and 12 ps at tt, ss_cold and ff_hot) and came within a few tens of millivolts of the inner-node rows. In the whole circuit it did not convert: a clean-clone CI run gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot. The cause was not found, so the first cut stays in the netlist. The block bench checks levels and timing of every gate, but not the charge each gate's edge couples into the plates and the array, which is the first thing to compare between the two cuts.
+A second cut of dac_refdriver (the merge cd1247d, reverted by 18ca3d7) brought it to 219 MOSFETs with a three-device booster whose enable drives the bootstrap capacitor's bottom plate, plate gates switched from shared rails and no code latches. In refdriver_blk it met the hand-over (26, 39 and 12 ps at tt, ss_cold and ff_hot) and came within a few tens of millivolts of the inner-node rows. In the whole circuit it did not convert: a clean-clone CI run gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot. The cause was not found, so the first cut stays in the netlist. The block bench checks levels and timing of every gate, but not the charge each gate's edge couples into the plates and the array, which is the first thing to compare between the two cuts.
 

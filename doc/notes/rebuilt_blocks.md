@@ -40,7 +40,7 @@ Each plate reaches vref through an NMOS at L = 0.5 um beside a PMOS at L = 0.25 
 
 ## Drivers
 
-Every phase is timed from the clk rise on rsil and MIM timers. The first cut of the drivers held 416 MOSFETs in dac_refdriver (519 before, 220 aimed at), with a hand-over skew of 104 to 431 ps. The first cut is in the netlist. A second cut, on the branch work/drivers2 and not in the netlist, holds 219: the booster is three devices and its bootstrap capacitor, the plate gates are switches from shared rails, and the code latches are gone, so d must hold until about 1 ns after p1 ends. It met its block rows better, but it broke the whole circuit (see below). dac_clockgen is unchanged at 74. doc/notes/drivers.md has the tables of the first cut.
+Every phase is timed from the clk rise on rsil and MIM timers. The first cut of the drivers held 416 MOSFETs in dac_refdriver (519 before, 220 aimed at), with a hand-over skew of 104 to 431 ps. The first cut is in the netlist. A second cut, kept in the history of the main branch as the merge cd1247d and its revert 18ca3d7 and not in the netlist, holds 219: the booster is three devices and its bootstrap capacitor, the plate gates are switches from shared rails, and the code latches are gone, so d must hold until about 1 ns after p1 ends. It met its block rows better, but it broke the whole circuit (see below). dac_clockgen is unchanged at 74. doc/notes/drivers.md has the tables of the first cut.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
