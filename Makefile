@@ -68,7 +68,7 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
 
-signoff-array: all build/xschem/drawn/dac_array.spice layout
+signoff-array: all layout
 	signoff run signoff/dac_array.toml
 
 sine: all
