@@ -94,9 +94,10 @@ def build(s):
     sch.nmos("MNB4", "gnb", "gnb", "vss", w="4.5u", l="0.3u", note="one finger of MNO")
 
     # V+ sampler
-    sch.nmos("SS", "vref", "gvs", "vs", w="0.5u", note="standard threshold at L 0.13 um, low leakage at ff_hot")
+    sch.nmos("SS", "vref", "gvs", "vs", w="4u",
+             note="4 um: vs must follow vref back from the plate currents of p1 by the end of p1e, under 1 ns at ss_cold")
     sch.cmim("CS", "vs", "vss", w="25.82u", l="25.82u", note="Cs 1 pF, sampled when gvs falls")
-    sch.nmos("SH", "vs", "gvh", "vp", w="0.5u", note="shares Cs onto Chold")
+    sch.nmos("SH", "vs", "gvh", "vp", w="1u", note="shares Cs onto Chold within p2 at ss_cold")
     sch.cmim("CH", "vp", "vss", w="25.82u", l="25.82u", note="Chold 1 pF")
 
     # auto-zero

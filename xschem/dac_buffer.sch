@@ -180,22 +180,22 @@ C {lab_pin.sym} 700 640 0 0 {name=l102 sig_type=std_logic lab=gnb}
 C {lab_pin.sym} 740 670 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 640 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {one finger of MNO} 765 675 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=SS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=SS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=l105 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 700 800 0 0 {name=l106 sig_type=std_logic lab=gvs}
 C {lab_pin.sym} 740 830 0 0 {name=l107 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 740 800 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {standard threshold at L 0.13 um, low leakage at ff_hot} 765 835 0 0 0.2 0.2 {layer=8}
+T {4 um: vs must follow vref back from the plate currents of p1 by the end of p1e, under 1 ns at ss_cold} 765 835 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=CS model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 930 0 0 {name=l109 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 720 990 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {Cs 1 pF, sampled when gvs falls} 765 995 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=SH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=SH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1090 0 0 {name=l111 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 700 1120 0 0 {name=l112 sig_type=std_logic lab=gvh}
 C {lab_pin.sym} 740 1150 0 0 {name=l113 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 740 1120 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {shares Cs onto Chold} 765 1155 0 0 0.2 0.2 {layer=8}
+T {shares Cs onto Chold within p2 at ss_cold} 765 1155 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 720 1280 0 0 {name=CH model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 0 {name=l115 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 720 1310 0 0 {name=l116 sig_type=std_logic lab=vss}
