@@ -86,7 +86,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - The buffer as planned (130 MHz, 100 V/us at ss_cold) crosses near 61 MHz in the transfer loop, whose feedback factor is about 0.47, so a 0.6 V step needs about 21 ns to come within 0.3 mV against 20.1 ns of p3. The buffer as built crossed at 46 MHz with 54 V/us, and function missed by 11 LSB at ss_cold.
      - blocking
      - At ss_cold the buffer slews 150 V/us both ways into the 5.7 pF transfer load and crosses at 80 MHz or more in transfer with 65 degrees and at 150 MHz or more in hold.
-     - buffer_step's t_transfer_ns (transfer_time row, 17 ns at most) and slew at every corner, and convert at every corner with the rebuilt buffer in the netlist: 1.39 LSB at tt, 1.10 LSB at ff_hot and 4.34 LSB at ss_cold at first, where the held level crept over several periods after a code change. The V+ sampler's switch was too slow to follow vref back from the plate currents at ss_cold; with a wider one convert gave 1.09, 1.37 and 1.21 LSB at tt, ss_cold and ff_hot (doc/notes/dac_buffer.md, design failures).
+     - buffer_step's t_transfer_ns (transfer_time row, 17 ns at most) and slew at every corner, and convert at every corner with the rebuilt buffer in the netlist: 1.39 LSB at tt, 1.10 LSB at ff_hot and 4.34 LSB at ss_cold at first, where the held level crept over several periods after a code change. The V+ sampler's switch was too slow to follow vref back from the plate currents at ss_cold; with a wider one convert gave 1.03, 1.16 and 1.07 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/verdigris.toml convert --corner CORNER`; doc/notes/dac_buffer.md, design failures).
    * - D2
      - The constant-gm bias gives 10 uA at tt, 6 uA at ss_cold and 16 uA at ff_hot, so a buffer fast enough at ss_cold burns about 2.3 mW at tt.
      - blocking
