@@ -94,7 +94,7 @@ def main():
     w("ldrv sup_dl vdds 1n")
     w("vref_src vref_s 0 0.6")
     w("rref vref_s vref 50")
-    w("cref vref vss 20p")
+    w("xdecap vref vdds vdds vss dac_decap")
     w("vgnd vss 0 0")
     w("")
     w("* clk through 50 ohm with 100 ps edges")
@@ -138,10 +138,22 @@ def main():
         w(f"cwr{k} br{k} vss 2f")
         w(f"cwg{k} bg{k} vss 2f")
     w("")
-    w("* boosted gate loads")
-    for gate, load in (("gt", 60), ("gx", 60), ("gfa", 120), ("gfb", 120), ("gfa_r", 60), ("gfb_r", 60), ("gaz", 10),
-                       ("gaz_b", 10), ("gvs", 10), ("gvh", 10), ("gx_b", 20)):
+    w("* boosted gate loads: the array's own switches with their channels held at 0.6 V, because a falling gate")
+    w("* carries the inversion charge down to the threshold and a rising one meets it only above; the buffer's are capacitors")
+    w("vq q_src vss 0.6")
+    w("rq q_src q 10")
+    w("cq q vss 10p")
+    for name, gate, width, fingers in (("st", "gt", 20, 4), ("sx", "gx", 20, 4), ("sxd", "gx_b", 10, 2),
+                                       ("fax", "gfa", 20, 4), ("fbx", "gfb", 20, 4), ("farx", "gfa_r", 20, 4),
+                                       ("faro", "gfa_r", 20, 4), ("fbrx", "gfb_r", 20, 4), ("fbro", "gfb_r", 20, 4)):
+        w(f"xl{name} q {gate} q vss sg13_lv_nmos w={width}u l=0.13u ng={fingers} m=1")
+    for gate in ("gfa", "gfb"):
+        w(f"xr{gate}o {gate} {gate}_o vss rppd w=0.5u l=20u m=1 b=0")
+        w(f"xl{gate}o q {gate}_o q vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1")
+    for gate, load in (("gaz", 10), ("gaz_b", 10), ("gvs", 10), ("gvh", 10)):
         w(f"c{gate} {gate} vss {load}f")
+    for gate in ("gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gx_b"):
+        w(f"cwire_{gate} {gate} vss 10f")
     w("")
     end = clk_rise(PERIODS) - 2
     w(f".tran 0.1n {end}n uic")
