@@ -33,7 +33,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. The drawn array has its own figures in doc/notes/dac_array_layout.md; no figure here is from the extracted array. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap, and its figures here are from that bench (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md; no figure here is from the extracted array. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | array_trim_margin, array_extra_weight | array_weights, ten samples | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | 3.17, 0.076 | 3.08, 0.074 |
 | comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
 | phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
-| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 206 | 431 | 104 |
+| handover | refdriver_blk.handover_skew_ps, the array's switches as gate loads | 50 ps at most | 103 | 201 | 53.8 |
 
 The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 

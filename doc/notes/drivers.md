@@ -188,6 +188,20 @@ From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out bui
 | lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
 | highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
+The table above is from the earlier bench, which loaded each boosted gate with a plain capacitor (10 to 120 fF) and fed vref into 20 pF. refdriver_blk now loads every boosted gate with the array's own switches (S_T, S_X and its dummy, the x-side feedback switches, the out-side ones behind their 20 um rppd, and the reset switches), with their channels held at 0.6 V and 10 fF of wiring, and places the macro's decoupling (dac_decap) on vdds and vref. A switch gate holds little charge below its threshold and much above it, so a falling gate crosses 1.1 V later and a rising one sooner than into a capacitor, as in the whole circuit (section on the second cut below). The first cut in the present bench, `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd11_CORNER`:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 103 | 201 | 53.8 |
+| leaving gate after gx at 1.1 V, periods 3 and 4 (ps) | -50.9, -66.4 | -139.0, -94.9 | -17.8, -26.8 |
+| joining gate after gx at 1.1 V, periods 3 and 4 (ps) | 25.2, 36.8 | 61.9, 55.6 | 18.6, 27.0 |
+| gate errors | 0 | 3 | 0 |
+| lowest internal node (V) | -0.533 | -0.576 | -0.505 |
+| highest internal node above vdds (V) | 0.198 | 0.211 | 0.153 |
+| largest voltage between two terminals, ordinary pairs (V) | 1.73 | 1.66 | 1.82 |
+
+In the whole circuit at tt the first cut's leaving gate leads gx by 15 to 41 ps and its joining gate trails by 39 to 52 ps (short deck c1_tt), which the present bench comes closer to than the earlier one (118 to 131 ps and 63 to 75 ps).
+
 The stress figures come from `meas/stress.py run.sp cells.spice --record stress.raw --from 54n --worst 3 --inside xdrv` on the same run, over the devices and nets of dac_refdriver alone. Drain and source to body pairs are printed apart (the rule for them is the 12 V junction breakdown), and `--inside` prints the lowest net of the cell and its highest excess over vdds, with the boosted outputs and the bootstrap plates (`top`, `bot`) left out.
 
 What passes at every corner: the logic of every plate and gate after the first period, edges of 1.15 ns or slower, break-before-make at 0.3 V and at 10 % of vdds, boosted levels of 1.51 to 1.78 V with gate to source and drain within 1.45 V, and bit 9's plate within 0.3 % of vref at tt and ff_hot.
@@ -246,8 +260,71 @@ The rows down to the comparator's are from the first cut, in which p3 ended on t
 | leaving feedback gate crossed 1.1 V 180 ps after gx rose, and gx fell 0.3 ns from 1.3 to 0.9 V | g was pulled down into the enable input, whose minimum gate could not sink the charge, and the enable rose to 1.43 V | a cascoded pull-down to vss in the booster; its width sets the fall, which is now 120 ps early at tt and 110 ps late at ss_cold (open) |
 | the pass gate of a booster at -0.43 to -0.58 V | at turn-on the pass device opens while the pull-down is still on, so the top plate falls and pushes the bottom plate below vss | open: a precharge of g from en removed it, but then the gates with three and six copies did not boost, because their enable gates could not drive the precharge |
 | refdriver_blk ran its transient twice | in batch mode ngspice runs the circuit again after a control block that has run it | the control block ends with quit |
+| the second cut of dac_refdriver converted with 7.68 LSB at tt in the short deck (7.84 in the full convert) | the leaving feedback switch stayed on for about 80 ps after S_X closed and took a share of T's charge with it | NOR pull-down 7.2 um and pull-ups 4 um per booster copy (d3a, 1.67 LSB at tt); not in the netlist, as ss_cold and ff_hot are worse than the first cut |
+| refdriver_blk showed the second cut's leaving gate 16 to 26 ps behind gx, where the whole circuit had it 50 to 75 ps behind | the bench loaded the boosted gates with plain capacitors, which hold as much charge below a switch's threshold as above it | the bench loads the gates with the array's own switches, their channels at 0.6 V |
+| refdriver_blk's vdds drooped by about 40 mV when many enables switched at once | the bench fed the driver through 1 nH with no decoupling, where the macro has dac_decap on vdds | the bench places dac_decap, which also holds vref |
+| a pull-down of the leaving stage taken from p3 led gx by 727 ps at ss_cold and 350 ps at ff_hot | p3 drives many gates, its edge is slow, and the pull-down starts at its foot | dropped |
 
-## A second cut that broke the whole circuit
+## Second cut in the whole circuit
 
-A second cut of dac_refdriver (the merge cd1247d, reverted by 18ca3d7) brought it to 219 MOSFETs with a three-device booster whose enable drives the bootstrap capacitor's bottom plate, plate gates switched from shared rails and no code latches. In refdriver_blk it met the hand-over (26, 39 and 12 ps at tt, ss_cold and ff_hot) and came within a few tens of millivolts of the inner-node rows. In the whole circuit it did not convert: a clean-clone CI run gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot. The cause was not found, so the first cut stays in the netlist. The block bench checks levels and timing of every gate, but not the charge each gate's edge couples into the plates and the array, which is the first thing to compare between the two cuts.
+A second cut of dac_refdriver (the merge cd1247d, reverted by 18ca3d7, branch work/drivers2) brought it to 219 MOSFETs with a three-device booster whose enable drives the bootstrap capacitor's bottom plate, plate gates switched from shared rails and no code latches. In refdriver_blk it met the hand-over (26, 39 and 12 ps at tt, ss_cold and ff_hot) and came within a few tens of millivolts of the inner-node rows, but a clean-clone CI run of the whole circuit gave max_error_lsb 7.84 at tt, 14.56 at ss_cold and 5.95 at ff_hot. We found that the order of the feedback switches broke it, and cured that at tt by resizing two stages, but the resized cut is still worse than the first cut at ss_cold and ff_hot, so the netlist keeps the first cut.
 
+### The short deck
+
+A whole convert run takes 20 to 30 minutes, so the cuts were compared in a short copy of it. `signoff sim signoff/verdigris.toml convert --corner CORNER --out build/signoff/cvprep_CORNER` prepares the run folder (the run was stopped once run.sp was written; the tt folder is build/signoff/cvprep), and `python3 tools/short_convert.py build/signoff/cvprep_CORNER/spec/convert/CORNER build/short/NAME --drivers NETLIST` writes a deck with the same netlist, options and 0.1 ns step, in which the code sequence is 512, 0, 512, 0 (warm-up), then 0, 0, 1023, 1023, 511, 511, 511, 512, 512, 512, 256 and 768 (17 periods). `--drivers` puts the dac_refdriver subcircuits of another netlist in place of the prepared ones. The deck saves out, the plates, T, x, vref, the feedback plates, the phases, the boosted gates and the current from vref, and is run with `ngspice -b run.sp` in its folder. Three scripts read it:
+
+- `python3 meas/convert.py build/short/NAME/out.txt --codes build/short/NAME/codes.inc --period 50n --sample-offset 21.5n --warmup 4` gives the endpoint figures,
+- `python3 tools/short_levels.py build/short/NAME/short.raw --codes build/short/NAME/codes.inc` lists vref, T, x and the plates at the p1e fall, the p3 start and the p3 end of every period, with the charge drawn from vref,
+- `python3 tools/short_handover.py build/short/NAME/short.raw` lists the crossings of 1.1 V by the leaving and joining feedback gates against gx at every p3 start.
+
+With four warm-up periods the short deck reads worse than the full convert (3.25 against 1.39 LSB for the first cut at tt), so cuts are compared only within it. Every figure in this section is from the schematic.
+
+### The order of the feedback switches
+
+Short deck at tt:
+
+| run | drivers | max_error_lsb | code 0 (V) | code 1023 (V) | analysis (s) |
+|---|---|---|---|---|---|
+| c1_tt | first cut | 3.25 | 0.3001 | 0.8990 | 504 |
+| c2_tt | second cut | 7.68 | 0.3080 | 0.8920 | 419 |
+| e1_tt | second cut, the boosters' vref from a source of its own (50 ohm, 20 pF) | 7.74 | 0.3080 | 0.8918 | 414 |
+| e2_tt | second cut's logic with the first cut's booster | 8.64 | 0.3057 | 0.8941 | 487 |
+| f4.8_tt | second cut, NOR pull-down 4.8 um per booster copy | 3.85 | 0.3055 | 0.8981 | 431 |
+| f7.2_tt | second cut, NOR pull-down 7.2 um | 2.08 | 0.3049 | 0.9002 | 434 |
+| f72r45_tt | second cut, pull-down 7.2 um, pull-ups 4.5 um | 1.62 | 0.3040 | 0.9014 | 447 |
+| d3a_tt | second cut, pull-down 7.2 um, pull-ups 4 um | 1.67 | 0.3038 | 0.9013 | 381 |
+
+The charge that reaches the transfer is the same with both cuts. Just before S_X closes, T is within 1 mV between the cuts for every code (0.878 V for code 0, 0.312 V for code 1023), the plates are at their phase-3 levels within 0.2 mV of each other, and vref at the p1e fall differs by 0.4 mV. The transfer is not. At the end of p3 out spans 0.5842 V from code 0 to code 1023 with the second cut against 0.5988 V with the first, 2.4 % less, and the middle codes bow up by 4 to 8 LSB against the endpoint line.
+
+The leaving feedback switch must be open before S_X conducts. S_X conducts once gx is a threshold above the lower of T and x, which is as low as 0.7 V for code 1023, and the leaving switch conducts until its gate is a threshold above x. With the second cut, in the period of code 0, gx has reached 1.43 V and x has started to rise (0.65 V) while the leaving gate is still at 1.43 V, and that gate passes 1.05 V only about 80 ps later, with x at 0.75 V. The leaving capacitor stays on x while T's charge arrives and takes a share of it away as it opens. How large the share is depends on how far x moves and in which direction (up for low codes, down for high ones, where the leaving switch conducts harder), so it is a gain loss with a bow. In the whole circuit the first cut's leaving gate crosses 1.1 V 15 to 41 ps ahead of gx at tt and its joining gate 39 to 52 ps behind, which is why it converts. e1_tt rules out the charge that the boosters draw from vref, and e2_tt the booster itself: the first cut's booster on the second cut's enables left the leaving gate about 100 ps behind gx, and the error grew.
+
+The block bench did not show it because it loaded every boosted gate with a plain capacitor. A switch gate holds little charge below its threshold and much above it, so in the whole circuit a falling gate is slow down to about 1.05 V and a rising one fast up to it. With the capacitors the second cut's leaving gate crossed 1.1 V 16 to 26 ps behind gx at tt, and in the whole circuit 50 to 75 ps behind. refdriver_blk now loads the gates with the array's own switches and gives 53 and 62 ps behind for the second cut (run c2q_tt on the second cut's netlist).
+
+Widening the pull-down of the NOR stages that drive gfa and gfb (7.2 um per booster copy against 2.4 um) makes the leaving gate fall sooner, and narrowing the two series pull-ups of those stages and of gx's stage (4 um against 6 um) delays gx and the joining gate together. This cut, d3a (tools/drivers.py of work/drivers2 with FALL = "7.2u" and RISE = "4u"), leads with the leaving gate by 15 to 25 ps in the whole circuit at tt and converts with 1.67 LSB in the short deck against 3.25 for the first cut. In refdriver_blk (`signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/d3a_CORNER` on its netlist) the leaving gate crosses 1.1 V 33 to 43 ps ahead of gx at tt, 11 to 27 ps at ss_cold and 69 to 74 ps at ff_hot, with the joining gate within 35 ps of gx, so the skew row reads 52, 62 and 74 ps. In the same runs its lowest inner nodes are the dynamic slave nodes xa and xb at -0.080, -0.070 and -0.092 V, the highest reach 0.062 to 0.070 V above vdds, and the largest ordinary pair is 1.33, 1.19 and 1.47 V (the slave switch's PMOS while its node dips below vss), so the inner-node and oxide rows still miss, by less than the first cut. The lead grows at ff_hot because the NMOS pull-down of the leaving stage gains on the PMOS pull-ups of the rising ones. A pull-down of the leaving stage taken from p3 itself (two NMOS per stage, 223 MOSFETs) led by 727 ps at ss_cold and 350 ps at ff_hot, because the heavily loaded p3 edge is slow and the pull-down starts at its foot, so it was dropped.
+
+### The other corners
+
+d3a across the corners, short deck, with the first cut in the same deck:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| max_error_lsb, d3a | 1.67 | 5.78 | 4.24 |
+| max_error_lsb, first cut | 3.25 | 3.86 | 1.93 |
+| code 0, d3a (V) | 0.3038 | 0.2992 | 0.3161 |
+| code 0, first cut (V) | 0.3001 | 0.2955 | 0.3129 |
+| hold_drift_lsb, d3a | 2.33 | 2.42 | 6.89 |
+| hold_drift_lsb, first cut | 1.62 | 1.60 | 1.83 |
+| leaving gate after gx at 1.1 V, d3a (ps) | -15 to -25 | +1 to +30 | -56 to -65 |
+| analysis, d3a and first cut (s) | 381, 504 | 376, 544 | 479, 588 |
+
+At ss_cold the leaving gate of d3a still trails gx by up to 30 ps in the whole circuit (11 to 27 ps ahead in refdriver_blk), so the order of the switches is not safe there, and codes 256, 512 and 768 read 3.5 to 5.8 LSB high.
+
+At ff_hot the order is right, and two other things differ from the first cut. The first is a slower start. x at the end of p3 is 26 mV above its final level in the second period with d3a against 10.5 mV with the first cut, and the difference halves in every period, so code 0, held in periods 3 to 5, reads 0.3283, 0.3201 and 0.3161 V against 0.3159, 0.3139 and 0.3129 V. The full convert judges code 0 in its sixth period, which fits the 0.3169 V of the second cut's CI run at ff_hot. The second is supply ringing. The held output rings by about 15 mV in p2 with d3a, against 1.5 mV with the first cut, and the sample at 21.5 ns after the clk rise falls in p2 at ff_hot (p3 starts at 22.35 ns). vdds swings by 12 mV with a period of about 2.5 ns, the ringing of the supply's 1 nH against the decoupling. The booster enables of d3a charge and discharge the bottom plates of their bootstrap capacitors (up to 1.2 pF each) directly, and dac_refdriver draws three times the first cut's vdds current (255 against 87 uA at tt in refdriver_blk). In e3_ff, d3a with dac_refdriver and dac_clockgen on a supply and ground of their own (0.5 ohm and 1 nH each, with a dac_decap of their own), out stays within 0.8 mV through p2, but the run still gives 5.27 LSB and a hold drift of 7.52 LSB, so the slow start, not the ringing, sets the ff_hot figure. What makes the start slower was not found.
+
+### Full convert of d3a
+
+The full convert at tt on d3a, `signoff sim signoff/verdigris.toml convert --corner tt --out build/signoff/drv3_cv_tt` in a copy of the tree with d3a's netlist, gave max_error_lsb 2.16 (the first cut 1.39), vout_code0_v 0.3027 V, vout_code1023_v 0.9013 V and hold_drift_lsb 3.56, in 1,317.8 s of analysis (ngspice's rusage, 30,687 points, about 27 CPU-s a period on a machine with eight runs at once). The largest error is the first period of 511 after 1023 (2.16 LSB), and the last period of 511 reads -1.40 LSB, so it is the creep of the held level after a large step rather than a fixed error of a code. convert was not run at ss_cold or ff_hot on d3a.
+
+### Outcome
+
+No cut of the 219-MOSFET driver converts within 2 LSB at all three corners, and d3a is worse than the first cut at ss_cold and ff_hot in the short deck and at tt in the full convert (2.16 against 1.39 LSB), so the netlist keeps the first cut. A driver built on the second cut needs the leaving gate ahead of gx at every corner by a margin that tracks the corners, a start-up no slower than the first cut's (the cause at ff_hot is still open), and switching currents that leave the supply quiet in p2.
