@@ -61,7 +61,7 @@ def trim_switch():
     sch.pmos("MIP", "trim_n", "trim", "vdds", b="vdds", w="0.3u", note="static inverter")
     sch.nmos("MIN", "trim_n", "trim", "vss", w="0.15u")
     sch.nmos("MP", "cap", "trim", "plate", w="10u", l="0.5u", ng=2,
-             note="follows the plate: 4.5 kohm at ss_cold, about 1 ns into a drawn trim net of 4 units and 250 fF")
+             note="follows the plate: 4.5 kohm at ss_cold, 1.3 ns into a drawn trim net of 4 units and 250 fF")
     sch.nmos("MK", "cap", "trim_n", "vss", w="0.3u", note="parks an unused trim on vss")
     return sch
 
