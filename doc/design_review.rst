@@ -136,7 +136,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With only bits 6 to 9 trimmed, DNL at every bit-5 transition is e5 less the sum of e0 to e4, so 0.1 Cu for each of bits 0 to 5 allows -0.5 LSB there before mismatch.
      - major
      - The extra weight of bits 0 to 5 and Cd together is held to 0.3 Cu (as S3 set).
-     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.044 to 0.137 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
+     - array_extra_weight and array_trim_margin on the extracted array at every corner without mismatch and over ten samples at tt (0.074 Cu and 2.49 Cu at worst), and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.044 to 0.137 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
    * - D12
      - A boosted gate holds up to 1.73 V at ff_hot for a whole phase, so the drain of each booster's pull-down cascode sits there against its body on vss, and a check that counts drain to body against vdds can never pass.
      - major

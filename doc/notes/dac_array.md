@@ -73,7 +73,7 @@ From the schematic with the first switches and the estimated wire loads, `signof
 
 The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. In a rerun of the same deck at ss_cold with every plate saved, the plates that fall through their vss switches in p2 (code 511) were within 0.14 % of their step when p3 started (bit 4 the worst), so the vss switches kept their first-cut sizes then.
 
-Those plates carried 5 to 11 fF of estimated wiring. On the drawn array, with the switches sized again, plate_error_max_mv is 0.059 mV at tt, 0.52 mV at ss_cold (missed) and 0.17 mV at ff_hot, and the schematic with the extracted wire loads gives 0.66 mV at ss_cold (the note "Drawn array", section "Plate settling").
+Those plates carried 5 to 11 fF of estimated wiring. On the drawn array, with the switches sized again, plate_error_max_mv is 0.059 mV at tt, 0.52 mV at ss_cold (missed) and 0.17 mV at ff_hot, and the schematic with the extracted wire loads gives 0.66 mV at ss_cold (the note "Drawn array", section "Plate settling"). tests/faults/plate_nmos_on_bg.patch puts bg on the NMOS of every reference switch, in the schematic and in the drawn array alike, and array_blk on the faulted extraction read 405, 437 and 344 mV at tt, ss_cold and ff_hot (`signoff run signoff/verdigris.toml --only faults -j 1`, stopped once it went on to the unbroken whole-circuit benches).
 
 ## Feedback capacitors and top-plate switches
 

@@ -73,7 +73,15 @@ The weights of array_weights on the extracted array, from the same run, without 
 | weight9_cu | 507.51 | 507.28 | 507.43 |
 | trim_margin_cu | 2.53 | 3.14 | 2.39 |
 
-At tt bit 7 weighs 122.96 units and needs a trim of 5.13 units, and bit 9 one of 5.22, against the 4 units of the schematic. The margin left is still 2.4 units or more.
+At tt bit 7 weighs 122.96 units and needs a trim of 5.13 units, and bit 9 one of 5.22, against the 4 units of the schematic. The margin left is still 2.4 units or more. `signoff sim signoff/verdigris.toml array_weights --corner CORNER --samples 0`, through the main configuration, gives the same figures.
+
+With mismatch, `signoff sim -j 1 signoff/verdigris.toml array_weights --corner tt --samples 10`, over the ten samples of the extracted array:
+
+| figure | tt |
+|---|---|
+| trim6_cu to trim9_cu | 3.64 to 5.26 |
+| trim_margin_cu, smallest (row: 1 at least) | 2.49 |
+| extra_weight_cu, largest (row: 0.3 at most) | 0.074 |
 
 ## Plate settling
 
