@@ -91,3 +91,16 @@ Note that a shorter step only makes a divergent Newton step rarer; it does not m
 ## What did not help
 
 Newton's iteration limit did not move anything: itl4 of 5 and of 30 gave the same stop and the same iteration count as the default, which fits the floor of 100 iterations that ngspice's Newton loop puts on every limit. A diverging attempt therefore always has 100 iterations in which to reach NaN. cshunt of 1 fF on every node left the stop where it was, and 10 fF moved it to 316 ns at no extra cost a nanosecond, but it also loads every inner node of the MIM units and so changes the array's weights, so it was not kept.
+
+## Cost of a whole-circuit period
+
+The plan allows 10 CPU-s for a whole-circuit period at tt and 200 CPU-minutes for a signoff run. With the step held to 0.1 ns a period takes at least 500 accepted points, and each point about four Newton iterations. ngspice's rusage of the convert run at tt (`signoff sim signoff/verdigris.toml convert --corner tt`, 48 periods, on a machine running seven other simulations) gave 1,380 s of analysis, about 29 CPU-s a period. In the same kind of run at ss_cold the matrix load took 81 % of the analysis, about 10.7 ms an iteration, and nearly all of it is the evaluation of the kit's PSP model for the macro's MOSFETs (706 instances, against 3,096 MIM units and a few dozen resistors whose load is cheap).
+
+| attempt | change | result | run |
+|---|---|---|---|
+| 1 | step limit of 0.2 ns | 444 points a period on the 600 ns reproducer, but the full convert runs stopped at 621 to 922 ns | the table of step limits above |
+| 2 | step limit of 0.1 ns | runs to the end; about 28 CPU-s a period at tt | convert at tt, ss_cold and ff_hot |
+| 3 | dac_refdriver of 219 MOSFETs (the second cut) | the whole circuit no longer converted (7.84 LSB at tt) | a clean-clone CI run (doc/notes/drivers.md) |
+| 4 | dac_refdriver of 219 MOSFETs with its hand-over stage resized (d3a, 509 in the macro) | converts at tt (2.16 LSB) but misses at ss_cold and ff_hot in the short deck; about 27 CPU-s a period at tt on a fully loaded machine, so the saving was not measurable | doc/notes/drivers.md, Full convert of d3a |
+
+The two budgets are out of reach with these models and this simulator. Even at the 500 MOSFETs of the device budget a period would cost about 20 CPU-s at a 0.1 ns step. The sine benches alone then exceed 200 CPU-minutes: sfdr and psr each run 68 periods at three corners, and sfdr runs five mismatch samples more. The budget stays in signoff/pending with its best figure.
