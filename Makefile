@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_i
 
 .PHONY: all netlists stimuli layout sine test meas-test signoff signoff-array crossed clean
 
-all: netlists stimuli layout
+all: netlists stimuli
 
 netlists: $(NETLISTS) build/xschem/drawn/dac_array.spice
 

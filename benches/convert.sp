@@ -6,8 +6,7 @@
 
 * steps are held to 0.1 ns: a longer step that takes a whole self-timed edge sends Newton far off,
 * and the kit's OSDI models, which have no limiting, return NaN there (doc/notes/ngspice_timestep.md)
-* KLU factors the extracted array's coupled matrix about four times faster than the default solver
-.option method=gear klu
+.option method=gear
 .tran 1n {(stimulus_periods+1)*period} 0 0.1n uic
 
 .control

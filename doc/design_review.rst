@@ -116,7 +116,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - Each bottom-plate reference switch was a PMOS at L = 0.13 um, 1.37 kohm for bit 9 at ss_cold against 300 ohm, so bit 9's plate was still short of vref when S_X opened and every code below 512 sat 6 to 7 mV high there.
      - blocking
      - A transmission gate of an NMOS at L = 0.5 um and a PMOS at L = 0.25 um (doc/devices.rst), scaled by bit, with every plate within 0.2 mV of its level at the end of p1e and of p3.
-     - array_blk's plate_error_max_mv (plate_levels row, 0.2 mV at most) on the extracted array, with the switches sized again on the drawn plates: 0.059 mV at tt and 0.17 mV at ff_hot, missed at ss_cold with 0.52 mV (signoff/pending).
+     - array_blk's plate_error_max_mv (plate_levels row, 0.2 mV at most) on the schematic at every corner, with the transmission-gate array in the netlist. On the extracted array the plates of bits 0 to 5 settle too slowly (signoff/pending, dac_array_extraction).
    * - D8
      - With p3 ending on the next clk rise, p3 lasted 21.0 to 22.5 ns at 48 % duty, longer than the 21 ns a late S_X step can afford.
      - major
@@ -136,7 +136,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With only bits 6 to 9 trimmed, DNL at every bit-5 transition is e5 less the sum of e0 to e4, so 0.1 Cu for each of bits 0 to 5 allows -0.5 LSB there before mismatch.
      - major
      - The extra weight of bits 0 to 5 and Cd together is held to 0.3 Cu (as S3 set).
-     - array_extra_weight and array_trim_margin on the extracted array at every corner without mismatch and over ten samples at tt (0.074 Cu and 2.49 Cu at worst), and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.044 to 0.137 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
+     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.059 to 0.261 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
    * - D12
      - A boosted gate holds up to 1.73 V at ff_hot for a whole phase, so the drain of each booster's pull-down cascode sits there against its body on vss, and a check that counts drain to body against vdds can never pass.
      - major

@@ -217,9 +217,8 @@ for {set j 1} {$j < $columns - 1} {incr j} {
     set index 0
     foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
         set track_x($j,$net) [expr {[xc $j] + $offset}]
-        # Every other track runs on Metal2, so that tracks of one layer keep 0.82 um (centre column) or
-        # 0.9 um apart. Side by side on Metal3 the bottom nets of bits 6 to 9 coupled 0.4 to 0.8 pF each.
-        set track_layer($j,$net) [expr {$index % 2 ? "metal2" : "metal3"}]
+        # in the centre column every other track runs on Metal2, so that tracks of one layer keep 0.82 um apart
+        set track_layer($j,$net) [expr {[llength $offsets] == 7 && $index % 2 ? "metal2" : "metal3"}]
         incr index
     }
 }
@@ -299,9 +298,8 @@ proc make_device {model w l nf} {
 }
 
 # bottom-plate switch sizes per bit, as in the schematic
-set ref_width {9 77 8 38.5 7 19.25 6 19.25 5 4.8 4 4.8 3 4.8 2 4.8 1 4.8 0 4.8 x 4.8}
-set pmos_width {9 77 8 77 7 57.75 6 38.5 5 14.4 4 9.6 3 4.8 2 4.8 1 4.8 0 4.8 x 4.8}
-set gnd_width {9 16 8 8 7 4 6 4 5 1.5 4 1 3 1 2 1 1 1 0 1 x 1}
+set ref_width {9 77 8 38.5 7 19.25 6 9.6 5 4.8 4 2.4 3 1.2 2 1 1 1 0 1 x 1}
+set gnd_width {9 16 8 8 7 4 6 2 5 1 4 0.5 3 0.3 2 0.3 1 0.3 0 0.3 x 0.3}
 proc fingers {width} { return [expr {max(1, int(ceil($width / 5.0)))}] }
 proc finger {width count} { return [format %.2f [expr {double($width) / $count}]] }
 
@@ -324,7 +322,7 @@ foreach bit {6 7 8 9} {
         set trim trim${bit}_$index
         lappend devices [list pv MIPT${bit}_$index sg13_lv_pmos 0.3 0.13 1 trim_n${bit}_$index $trim vdds]
         lappend devices [list nvB MINT${bit}_$index sg13_lv_nmos 0.15 0.13 1 trim_n${bit}_$index $trim vss]
-        lappend devices [list no MP${bit}_$index sg13_lv_nmos 5 0.5 2 tb${bit}_$index $trim b$bit]
+        lappend devices [list no MP${bit}_$index sg13_lv_nmos 2 0.5 1 tb${bit}_$index $trim b$bit]
         lappend devices [list nvB MK${bit}_$index sg13_lv_nmos 0.3 0.13 1 tb${bit}_$index trim_n${bit}_$index vss]
     }
 }
@@ -332,26 +330,18 @@ foreach bit {6 7 8 9} {
 # the small bits come last, at the right ends of the rows, where their wires are shortest
 foreach key {9 8 7 6 5 4 3 2 1 0 x} {
     set ref [dict get $ref_width $key]
-    set pmos [dict get $pmos_width $key]
     set gnd [dict get $gnd_width $key]
-    set inverter [format %.2f [expr {max(0.15, 1.5 * $pmos / 77)}]]
+    set inverter [format %.2f [expr {max(0.15, 1.5 * $ref / 77)}]]
+    set nr [fingers $ref]
     set ng [fingers $gnd]
+    # bit 9 is two devices of bit 8 in parallel, so that one generated cell serves both
+    set halves [expr {$nr > 8 ? 2 : 1}]
     # the small bits stay in the lower rows, so that their plates keep clear of the upper channel
     set small [expr {$key in {0 1 2 3 4 5 x}}]
-    # a device of more than 8 fingers is drawn as parts of 8 or fewer in parallel, so that bit 9's
-    # reference devices and bit 8's PMOS use the same generated cell
-    foreach model {sg13_lv_nmos sg13_lv_pmos} width [list $ref $pmos] {
-        set count [fingers $width]
-        set parts [expr {($count + 7) / 8}]
-        set each [expr {$count / $parts}]
-        if {$each * $parts != $count} { error "$count fingers of bit $key do not split into $parts parts" }
-        for {set part 0} {$part < $parts} {incr part} {
-            if {$model eq "sg13_lv_nmos"} {
-                lappend devices [list [expr {$small ? "no" : "nr"}] MRN$key.$part $model [finger $width $count] 0.5 $each b$key br$key vref]
-            } else {
-                lappend devices [list [expr {$small ? "pd" : "pr"}] MRP$key.$part $model [finger $width $count] 0.25 $each b$key br_n$key vref]
-            }
-        }
+    for {set part 0} {$part < $halves} {incr part} {
+        set count [expr {$nr / $halves}]
+        lappend devices [list [expr {$small ? "no" : "nr"}] MRN$key.$part sg13_lv_nmos [finger $ref $nr] 0.5 $count b$key br$key vref]
+        lappend devices [list [expr {$small ? "pd" : "pr"}] MRP$key.$part sg13_lv_pmos [finger $ref $nr] 0.25 $count b$key br_n$key vref]
     }
     lappend devices [list nvA MG$key sg13_lv_nmos [finger $gnd $ng] 0.13 $ng b$key bg$key vss]
     lappend devices [list pv MIP$key sg13_lv_pmos [format %.2f [expr {2 * $inverter}]] 0.13 1 br_n$key br$key vdds]

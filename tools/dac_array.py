@@ -19,15 +19,9 @@ FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))
 PLATE_PINS = ["plate", "br", "bg", "vref", "vdds", "vss"]
 TRIM_PINS = ["trim", "plate", "cap", "vdds", "vss"]
 
-# 77 um of each reference device gives 300 ohm at ss_cold for bit 9. The other bits were set again on the
-# drawn plates at ss_cold. Bits 0 to 4 and the dummy take bit 5's NMOS, so every br up to bit 5 carries
-# about the same gate load. The PMOS of bits 4 to 8 grows beyond the NMOS, because it hangs on the local
-# inverter and adds little load to br.
-REF_WIDTH = {9: 77, 8: 38.5, 7: 19.25, 6: 19.25, 5: 4.8, 4: 4.8, 3: 4.8, 2: 4.8, 1: 4.8, 0: 4.8, "x": 4.8}
-PMOS_WIDTH = {9: 77, 8: 77, 7: 57.75, 6: 38.5, 5: 14.4, 4: 9.6, 3: 4.8, 2: 4.8, 1: 4.8, 0: 4.8, "x": 4.8}
-GND_WIDTH = {9: 16, 8: 8, 7: 4, 6: 4, 5: 1.5, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1, "x": 1}
-# bottom-plate wiring of the drawn array, from Magic's extraction (fF)
-DRAWN_WIRING = {0: 72, 1: 107, 2: 127, 3: 137, 4: 166, 5: 211, 6: 1153, 7: 1538, 8: 1946, 9: 2706, "x": 110}
+# 77 um of each device gives 300 ohm at ss_cold for bit 9, and 1 um keeps the small plates near 1 ns
+REF_WIDTH = {9: 77, 8: 38.5, 7: 19.25, 6: 9.6, 5: 4.8, 4: 2.4, 3: 1.2, 2: 1, 1: 1, 0: 1, "x": 1}
+GND_WIDTH = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.3, 2: 0.3, 1: 0.3, 0: 0.3, "x": 0.3}
 
 
 def units(bit):
@@ -42,10 +36,10 @@ def plate_switch():
     sch = Schematic("dac_plate_switch", "dac_plate_switch: bottom-plate switches of one bit")
     for pin in PLATE_PINS:
         sch.port(pin)
-    sch.text("Widths are set per bit by the instance (wr, ngr, wp, ngp, wg, ngg, wi).")
+    sch.text("Widths are set per bit by the instance (wr, ngr, wg, ngg, wi).")
     sch.nmos("MRN", "plate", "br", "vref", w="'wr'", l="0.5u", ng="'ngr'",
              note="to vref, L = 0.5 um: 45 kohm um at ss_cold where L = 0.13 um is off")
-    sch.pmos("MRP", "plate", "br_n", "vref", b="vdds", w="'wp'", l="0.25u", ng="'ngp'",
+    sch.pmos("MRP", "plate", "br_n", "vref", b="vdds", w="'wr'", l="0.25u", ng="'ngr'",
              note="to vref, L = 0.25 um: 47 kohm um at ss_cold, the best PMOS length")
     sch.nmos("MG", "plate", "bg", "vss", w="'wg'", ng="'ngg'", note="to vss, full vdds of overdrive")
     sch.pmos("MIP", "br_n", "br", "vdds", b="vdds", w="'2*wi'", ng=1,
@@ -60,19 +54,18 @@ def trim_switch():
         sch.port(pin)
     sch.pmos("MIP", "trim_n", "trim", "vdds", b="vdds", w="0.3u", note="static inverter")
     sch.nmos("MIN", "trim_n", "trim", "vss", w="0.15u")
-    sch.nmos("MP", "cap", "trim", "plate", w="10u", l="0.5u", ng=2,
-             note="follows the plate: 4.5 kohm at ss_cold, 1.3 ns into a drawn trim net of 4 units and 250 fF")
+    sch.nmos("MP", "cap", "trim", "plate", w="2u", l="0.5u",
+             note="follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units, where L = 0.13 um passes no vref")
     sch.nmos("MK", "cap", "trim_n", "vss", w="0.3u", note="parks an unused trim on vss")
     return sch
 
 
 def bottom_switches(sch, key, plate):
-    ref, pmos, gnd = REF_WIDTH[key], PMOS_WIDTH[key], GND_WIDTH[key]
-    inverter = max(0.15, round(1.5 * pmos / 77, 2))
+    ref, gnd = REF_WIDTH[key], GND_WIDTH[key]
+    inverter = max(0.15, round(1.5 * ref / 77, 2))
     nets = dict(zip(PLATE_PINS, [plate, f"br{key}", f"bg{key}", "vref", "vdds", "vss"]))
-    sch.instance("dac_plate_switch", f"XP{key}", nets, note=f"{ref:g} um NMOS and {pmos:g} um PMOS to vref, {gnd:g} um to vss",
-                 wr=f"{ref:g}u", ngr=fingers(ref), wp=f"{pmos:g}u", ngp=fingers(pmos), wg=f"{gnd:g}u", ngg=fingers(gnd),
-                 wi=f"{inverter:g}u")
+    sch.instance("dac_plate_switch", f"XP{key}", nets, note=f"{ref:g} um to vref, {gnd:g} um to vss",
+                 wr=f"{ref:g}u", ngr=fingers(ref), wg=f"{gnd:g}u", ngg=fingers(gnd), wi=f"{inverter:g}u")
 
 
 def trim_switches(sch, bit, index, plate):
@@ -98,11 +91,9 @@ def build(drawn=False):
             sch.cmim(f"CB{bit}_{unit}", "t", f"b{bit}", **UNIT, note="unit 2 x 2 um, 6.3 fF" if unit == 0 else "")
         bottom_switches(sch, bit, f"b{bit}")
         if not drawn:
-            sch.wire_load(f"CWB{bit}", f"b{bit}", c=f"{DRAWN_WIRING[bit]}f", note="bottom net, extracted from the drawn array")
+            sch.wire_load(f"CWB{bit}", f"b{bit}", c=f"{5 + 0.2 * units(bit):.1f}f", note="bottom net, estimated")
     sch.cmim("CDUM", "t", "bx", **UNIT, note="dummy unit, an extra LSB for calibration")
     bottom_switches(sch, "x", "bx")
-    if not drawn:
-        sch.wire_load("CWBx", "bx", c=f"{DRAWN_WIRING['x']}f", note="bottom net, extracted from the drawn array")
 
     # trims: 0.25 as two half units in series, then 0.5, 1, 2, 4 units
     for bit in TRIM_BITS:
@@ -155,7 +146,7 @@ def build(drawn=False):
 
 if __name__ == "__main__":
     write_symbol(os.path.join(FOLDER, "dac_plate_switch.sym"), "dac_plate_switch", PLATE_PINS,
-                 dict(wr="4.8u", ngr=1, wp="4.8u", ngp=1, wg="1u", ngg=1, wi="0.15u"))
+                 dict(wr="1u", ngr=1, wg="0.3u", ngg=1, wi="0.15u"))
     write_symbol(os.path.join(FOLDER, "dac_trim_switch.sym"), "dac_trim_switch", TRIM_PINS)
     plate_switch().write(os.path.join(FOLDER, "dac_plate_switch.sch"))
     trim_switch().write(os.path.join(FOLDER, "dac_trim_switch.sch"))

@@ -14,11 +14,8 @@ OFS_BITS = (6, 7, 8, 9)
 # copies of the unit plate-gate driver per bit; one unit drives bit 5's switch gates
 PLATE_COPIES = {bit: max(1, 2 ** (bit - 5)) for bit in BITS}
 PLATE_COPIES["x"] = 1
-# bit 6's switch grew for the drawn wiring, so its gate takes twice the copies
-PLATE_COPIES[6] = 4
-# extra MIM on br of the bits whose switches are smaller than bit 5's, so that no edge gets faster;
-# bits 0 to 4 and the dummy now take bit 5's switch, so none needs one
-BR_PAD = {}
+# extra MIM on br of the bits whose switches are smaller than bit 5's, so that no edge gets faster
+BR_PAD = {0: "2.6u", 1: "2.6u", 2: "2.6u", 3: "2.5u", 4: "2u", "x": "2.6u"}
 
 # booster copies: one unit is sized for 20 fF of switch gate
 BOOSTERS = {"gt": 3, "gx": 3, "gfa": 6, "gfb": 6, "gfa_r": 3, "gfb_r": 3, "gaz": 1, "gvs": 1, "gvh": 1, "gx_b": 1}

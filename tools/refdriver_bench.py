@@ -3,9 +3,6 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dac_array import DRAWN_WIRING, GND_WIDTH, PMOS_WIDTH, REF_WIDTH  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 50
 CLK0 = 4
@@ -74,9 +71,9 @@ def expected_level(period, bit, sample):
 
 
 def widths(bit):
-    """array switch sizes in um, as tools/dac_array.py draws them"""
-    pmos = PMOS_WIDTH[bit]
-    return REF_WIDTH[bit], pmos, GND_WIDTH[bit], max(0.15, round(1.5 * pmos / 77, 2))
+    """array switch sizes in um, scaled by bit from bit 9's transmission gate"""
+    scale = 2 ** ((9 if bit == "x" else bit) - 9) if bit != "x" else 2 ** -9
+    return max(0.15, 77 * scale), max(0.15, 16 * scale), max(0.15, 2 * scale)
 
 
 def main():
@@ -127,17 +124,17 @@ def main():
     w(f"xdrv {ports} dac_refdriver")
     w("")
     w("* the array's plate switches: a transmission gate to vref (NMOS at L = 0.5 um on br, PMOS at L = 0.25 um through")
-    w("* a local inverter) and an NMOS to vss on bg, sized as drawn, into the bit's capacitor and its drawn wiring")
+    w("* a local inverter) and an NMOS to vss on bg, 77, 77 and 16 um for bit 9 and scaled by bit, into the bit's capacitor")
     for bit in BITS:
         k = str(bit)
-        wn, wp, wg, wi = widths(bit)
+        wn, wg, wi = widths(bit)
         units = 1 if bit == "x" else 2 ** bit
         w(f"xsn{k} b{k} br{k} vref vss sg13_lv_nmos w={wn:.3g}u l=0.5u ng={max(1, round(wn / 5))} m=1")
-        w(f"xsp{k} b{k} brn{k} vref vref sg13_lv_pmos w={wp:.3g}u l=0.25u ng={max(1, round(wp / 5))} m=1")
+        w(f"xsp{k} b{k} brn{k} vref vref sg13_lv_pmos w={wn:.3g}u l=0.25u ng={max(1, round(wn / 5))} m=1")
         w(f"xsg{k} b{k} bg{k} vss vss sg13_lv_nmos w={wg:.3g}u l=0.13u ng={max(1, round(wg / 5))} m=1")
         w(f"xin{k} brn{k} br{k} vss vss sg13_lv_nmos w={wi:.3g}u l=0.13u ng=1 m=1")
         w(f"xip{k} brn{k} br{k} vdds vdds sg13_lv_pmos w={2 * wi:.3g}u l=0.13u ng=1 m=1")
-        w(f"cb{k} b{k} vss {units * 6.3 + DRAWN_WIRING[bit]:.4g}f")
+        w(f"cb{k} b{k} vss {units * 6.3:.4g}f")
         w(f"cwr{k} br{k} vss 2f")
         w(f"cwg{k} bg{k} vss 2f")
     w("")

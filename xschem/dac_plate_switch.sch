@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dac_plate_switch: bottom-plate switches of one bit} 0 -300 0 0 0.5 0.5 {}
-T {Widths are set per bit by the instance (wr, ngr, wp, ngp, wg, ngg, wi).} 0 -240 0 0 0.3 0.3 {}
+T {Widths are set per bit by the instance (wr, ngr, wg, ngg, wi).} 0 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=plate}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=br}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=bg}
@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=br}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {to vref, L = 0.5 um: 45 kohm um at ss_cold where L = 0.13 um is off} 45 35 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MRP l=0.25u w='wp' ng='ngp' m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MRP l=0.25u w='wr' ng='ngr' m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l5 sig_type=std_logic lab=plate}
 C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=br_n}
 C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vref}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wr=@wr ngr=@ngr wp=@wp ngp=@ngp wg=@wg ngg=@ngg wi=@wi"
-template="name=x1 wr=4.8u ngr=1 wp=4.8u ngp=1 wg=1u ngg=1 wi=0.15u"
+format="@name @pinlist @symname wr=@wr ngr=@ngr wg=@wg ngg=@ngg wi=@wi"
+template="name=x1 wr=1u ngr=1 wg=0.3u ngg=1 wi=0.15u"
 }
 V {}
 S {}

@@ -21,12 +21,12 @@ C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=trim_n}
 C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 20 190 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MP l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 sig_type=std_logic lab=cap}
 C {lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 20 350 0 0 {name=l11 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {follows the plate: 4.5 kohm at ss_cold, 1.3 ns into a drawn trim net of 4 units and 250 fF} 45 355 0 0 0.2 0.2 {layer=8}
+T {follows the plate: 23 kohm at ss_cold, 0.8 ns into 4 units, where L = 0.13 um passes no vref} 45 355 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 sig_type=std_logic lab=cap}
 C {lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=trim_n}

@@ -18,7 +18,7 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, and every bench of signoff/verdigris.toml simulates its extraction (`make all layout` builds both). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml; the other benches still simulate its schematic. The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|
@@ -33,7 +33,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap, and its figures here are from that bench (doc/notes/drivers.md). No figure here is from the extracted array, which took the schematic's place in the benches after these runs, with new plate switches. The array's figures on its extraction are in doc/notes/dac_array_layout.md. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap, and its figures here are from that bench (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md; no figure here is from the extracted array. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the last clean-clone CI run that finished, which simulated the previous netlist (the first blocks, ngspice's default step) and took 333.5 CPU-minutes of analysis. The netlist of the results above costs more, because its decks hold the step to 0.1 ns: the convert run took 1,484 to 1,545 s of analysis at the three corners (ngspice alone on a machine shared with twelve other runs), and a 300 ns copy of it with six runs on the machine took 28 CPU-s a period at tt, against the plan's 10. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget). The extracted array, which the benches now simulate, makes a whole-circuit period 2.3 times as costly again with ngspice's default solver (66 CPU-s against 29 at tt, in a 100 ns copy of the convert run), and 1.34 times with `.option klu` (doc/notes/dac_array_layout.md, section "Cost in a whole-circuit run").
+The table is from the last clean-clone CI run that finished, which simulated the previous netlist (the first blocks, ngspice's default step) and took 333.5 CPU-minutes of analysis. The netlist of the results above costs more, because its decks hold the step to 0.1 ns: the convert run took 1,484 to 1,545 s of analysis at the three corners (ngspice alone on a machine shared with twelve other runs), and a 300 ns copy of it with six runs on the machine took 28 CPU-s a period at tt, against the plan's 10. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget).
 
 <!-- cpu: written by tools/cpu_table.py from build/signoff/verdigris/spec -->
 

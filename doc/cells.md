@@ -50,7 +50,7 @@ The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timer
 
 Bottom plates take their phase-1 level while p1e is high and their phase-3 level otherwise. They reach the phase-1 level 2.5 ns after p1e rises, once the code is valid, and leave it as p1e falls. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
 
-br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg. The widths of the other bits are in the note on the array switches (section "Bottom-plate switches"). A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
+br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
 
 At the start of p3 the leaving feedback gate falls, gx rises and the joining gate rises, and the three cross 1.1 V within 50 ps of each other. gx_b rises as gx falls, at the end of p3 and in calibration, with the same load per booster copy as gx (20 fF), and the two edges cross 1.1 V together.
 
@@ -65,7 +65,7 @@ At the start of p3 the leaving feedback gate falls, gx rises and the joining gat
 | trim6_0 to trim6_4, ..., trim9_0 to trim9_4 | in | static trim words, LSB first in each group |
 | vref vdds vss | supply | |
 
-dac_array places two leaf cells of its own by symbol. dac_plate_switch is one bottom plate's switches, with its widths set per bit by instance parameters (wr, ngr, wp, ngp, wg, ngg, wi), and dac_trim_switch is one trim capacitor's switch.
+dac_array places two leaf cells of its own by symbol. dac_plate_switch is one bottom plate's switches, with its widths set per bit by instance parameters (wr, ngr, wg, ngg, wi), and dac_trim_switch is one trim capacitor's switch.
 
 | dac_plate_switch port | dir | description |
 |---|---|---|

@@ -6,45 +6,27 @@ dac_array holds the bit units, the dummy, the trims and both feedback capacitors
 
 A plate goes to vref through a transmission gate and to vss through an NMOS of minimum length. The reference side needs both halves of the gate at ss_cold, where a 0.6 V node leaves little overdrive for either device (Devices, section "Bottom-plate reference switches"). The NMOS is at L = 0.5 um with br on its gate. The PMOS is at L = 0.25 um with its gate on a local inverter of br, so the only gate signals the cell needs are br and bg from dac_refdriver.
 
-The widths were first scaled down from bit 9's by the bit's units, for plates with 5 to 11 fF of wiring. The drawn plates carry far more (table below), and the widths were set again on the extracted array at ss_cold. Bits 0 to 4 and the dummy now take bit 5's NMOS, so every br up to bit 5 carries about the same gate load, and dac_refdriver needs no pads on them. The PMOS of bits 4 to 8 grows beyond its NMOS, because its gate hangs on the local inverter, which adds only its own input to br. Bit 6's NMOS doubles to that of bit 7. Widths are in um, with the finger count in parentheses where it is more than one:
+| device | bit 9 | scaling | reason |
+|---|---|---|---|
+| NMOS to vref, L = 0.5 um | 77 um, 16 fingers | halves each bit down, 1 um at least | 45 kohm um at ss_cold |
+| PMOS to vref, L = 0.25 um | 77 um, 16 fingers | as the NMOS | 47 kohm um at ss_cold, about 300 ohm with the NMOS for bit 9 |
+| NMOS to vss, L = 0.13 um | 16 um | halves each bit down, 0.3 um at least | unchanged, full vdds of overdrive |
+| local inverter, L = 0.13 um | 1.5 um NMOS, 3 um PMOS | with the gate, 0.15 um at least | turns the PMOS off before bg rises |
 
-| bit | NMOS to vref, L = 0.5 um | PMOS to vref, L = 0.25 um | NMOS to vss, L = 0.13 um | local inverter, NMOS and PMOS |
-|---|---|---|---|---|
-| 9 | 77 (16) | 77 (16) | 16 (4) | 1.5, 3 |
-| 8 | 38.5 (8) | 77 (16) | 8 (2) | 1.5, 3 |
-| 7 | 19.25 (4) | 57.75 (12) | 4 | 1.12, 2.24 |
-| 6 | 19.25 (4) | 38.5 (8) | 4 | 0.75, 1.5 |
-| 5 | 4.8 | 14.4 (3) | 1.5 | 0.28, 0.56 |
-| 4 | 4.8 | 9.6 (2) | 1 | 0.19, 0.38 |
-| 0 to 3, dummy | 4.8 | 4.8 | 1 | 0.15, 0.3 |
+The per-bit widths (wr, wg, wi and the finger counts ngr and ngg) are instance parameters of dac_plate_switch. The fingers stay at 5 um or less because the kit's PMOS cards lose most of their current in wider fingers (the note "Wide PMOS fingers lose their current"). An operating point of the bit-9 cell alone at ss_cold, with the plate 10 mV below vref, gave 196 ohm from plate to vref, and 16 Mohm for the same PMOS drawn as a single finger (a one-off deck on the schematic netlist, not kept as a testbench).
 
-The NMOS at L = 0.5 um gives 45 kohm um at ss_cold and the PMOS at L = 0.25 um 47 kohm um (Devices, section "Results"). The local inverter turns the PMOS off before bg rises, and its width follows the PMOS (1.5 um for 77 um, 0.15 um at least). The vss switch has the full vdds of overdrive.
+Bits 0 to 2 and the dummy are held at 1 um, which keeps their plates (one to four units plus about 5 fF of wiring) near 1 ns at ss_cold. At ff_hot a plate resting on vss sits 0.04 to 0.08 mV away from it at both judged instants. We take this to be the off current of the long reference devices (about 1.6 nA per micron at ff_hot, Devices, section "Results") through the small vss switch. It is static and does not matter for the transfer.
 
-The per-bit widths (wr, wp, wg, wi and the finger counts ngr, ngp and ngg) are instance parameters of dac_plate_switch. The fingers stay at 5 um or less because the kit's PMOS cards lose most of their current in wider fingers (the note "Wide PMOS fingers lose their current"). An operating point of the bit-9 cell alone at ss_cold, with the plate 10 mV below vref, gave 196 ohm from plate to vref, and 16 Mohm for the same PMOS drawn as a single finger (a one-off deck on the schematic netlist, not kept as a testbench).
+The new gates load dac_refdriver more than before. The table gives the charge drawn from each gate over a full edge, divided by vdds, from a one-off transient of the cells alone at tt with a 1 pF plate (not kept as a testbench):
 
-The bottom-plate wiring of the drawn array, from Magic's extraction (`signoff extract signoff/dac_array.toml dac_array`), is now the wire load CWB of each plate in the schematic, lumped to vss:
-
-| plate | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | bx |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| units | 1 | 2 | 4 | 8 | 16 | 32 | 60 | 124 | 252 | 508 | 1 |
-| wiring (fF) | 72 | 107 | 127 | 137 | 166 | 211 | 1153 | 1538 | 1946 | 2706 | 110 |
-
-In the drawn array a good part of the wiring of bits 6 to 9 is coupling between their own tracks, which loads a plate only while its neighbour moves the other way, so the schematic is the harsher of the two for these bits.
-
-At ff_hot a plate resting on vss sits a little away from it at both judged instants. We take this to be the off current of the long reference devices (about 1.6 nA per micron at ff_hot, Devices, section "Results") through the vss switch. It is static and does not matter for the transfer.
-
-The table gives the charge drawn from each gate over a full edge, divided by vdds, from a one-off transient of the cells alone at tt with a 1 pF plate (not kept as a testbench). The same deck gave 12.3 fF on br and 2.0 fF on bg for bit 5's former switch, and 4.1 and 0.6 fF for the former 1 um switches:
-
-| bit | 9 | 8 | 7 | 6 | 5 | 4 | 0 to 3, dummy |
-|---|---|---|---|---|---|---|---|
-| br (fF) | 161 | 86 | 46 | 44 | 12.9 | 12.4 | 12.3 |
-| bg (fF) | 26 | 14 | 7.9 | 7.9 | 3.0 | 2.0 | 2.0 |
-
-Against the former switches, br of bits 5, 7 and 8 carries about 4 to 10 % more, through the wider local inverters, and br of bit 6 twice as much. dac_refdriver's pads on br of bits 0 to 4 and the dummy, which brought them to bit 5's load, are gone. Bit 6's plate-gate driver, two copies of the unit that drives bit 5, would need four for its former edge.
+| bit | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 0 to 2, dummy |
+|---|---|---|---|---|---|---|---|---|
+| br (fF) | 165 | 83 | 42 | 22 | 13 | 7.2 | 4.4 | 3.9 |
+| bg (fF) | 22 | 12 | 6.9 | 3.4 | 1.7 | 0.8 | 0.5 | 0.5 |
 
 ## Trim switches
 
-A trim capacitor that is on follows its bit's plate through an NMOS at L = 0.5 um, 10 um wide in two fingers (4.5 kohm at ss_cold). One that is off sits on vss through a minimum NMOS driven by a static inverter of its trim bit. The PMOS that the first cut had beside the pass device is gone. At L = 0.13 um it gave 88 kohm at ss_cold, so the single long NMOS follows the plate faster than the old pair did. The drawn trim nets carry 190 to 270 fF of wiring besides their units, and the first pass device, 2 um wide, left the four-unit trims 42 mV short of their plates at the end of p1e at ss_cold on the extracted array (trim_error_max_mv in array_blk). The trim words are static, so the wider gate costs no timing.
+A trim capacitor that is on follows its bit's plate through an NMOS at L = 0.5 um and 2 um wide (23 kohm at ss_cold, 0.8 ns into the four-unit trim). One that is off sits on vss through a minimum NMOS driven by a static inverter of its trim bit. The PMOS that the first cut had beside the pass device is gone. At L = 0.13 um it gave 88 kohm at ss_cold, so the single long NMOS follows the plate faster than the old pair did.
 
 Four devices a trim bit is the least that keeps both rules with active-high trim words, because the park device needs the complement of the trim bit and a PMOS cannot pull a node to vss. With the complement brought in as a port from the calibration logic, the inverter would go and each trim bit would take two devices.
 
@@ -63,7 +45,7 @@ Four devices a trim bit is the least that keeps both rules with active-high trim
 
 The array_blk testbench runs dac_array alone on the phase timeline, with codes 0, 1023, 511 and 512 after a first period of code 0, so that bit 9 falls in p1 and rises in p2 while the other bits do the reverse. Every gate comes from a source through 100 ohm, br and bg with 1 ns edges (10 to 90 %) and a 0.2 ns gap, the boosted gates with 0.3 ns edges. x and out are each 0.6 V through 100 ohm, vref comes through 50 ohm into dac_decap, and the trims are at code 16. A plate's level is vref while its br is high and 0 otherwise, taken at the same instant.
 
-From the schematic with the first switches and the estimated wire loads, `signoff sim signoff/verdigris.toml array_blk --corner CORNER`, before the layout key came into the configuration:
+From the schematic, `signoff sim signoff/verdigris.toml array_blk --corner CORNER`:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -71,9 +53,9 @@ From the schematic with the first switches and the estimated wire loads, `signof
 | step_residue_max_pct, largest residue of a p2 step when p3 starts (%) | 0.10 | 0.59 | 0.05 |
 | trim_error_max_mv, trims at code 16 against their plates (mV) | 0.0010 | 0.043 | 0.0031 |
 
-The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. In a rerun of the same deck at ss_cold with every plate saved, the plates that fall through their vss switches in p2 (code 511) were within 0.14 % of their step when p3 started (bit 4 the worst), so the vss switches kept their first-cut sizes then.
+The worst plate at ss_cold is bit 9. It rises through its transmission gate in p2 while vref, fed through 50 ohm, dips by about 30 mV and recovers with a time constant of about 1.3 ns, so the plate is 0.59 % short of vref when p3 starts. When S_X closes, T steps and pulls bit 9's plate down by about 49 mV through C_9, and the plate is back within 0.053 mV of vref at the end of p3. At ff_hot the figure is the offset of the plates resting on vss. In a rerun of the same deck at ss_cold with every plate saved, the plates that fall through their vss switches in p2 (code 511) were within 0.14 % of their step when p3 started (bit 4 the worst), so the vss switches keep their first-cut sizes.
 
-Those plates carried 5 to 11 fF of estimated wiring. On the drawn array, with the switches sized again, plate_error_max_mv is 0.059 mV at tt, 0.52 mV at ss_cold (missed) and 0.17 mV at ff_hot, and the schematic with the extracted wire loads gives 0.66 mV at ss_cold (the note "Drawn array", section "Plate settling"). tests/faults/plate_nmos_on_bg.patch puts bg on the NMOS of every reference switch, in the schematic and in the drawn array alike, and array_blk on the faulted extraction read 405, 437 and 344 mV at tt, ss_cold and ff_hot (`signoff run signoff/verdigris.toml --only faults -j 1`, stopped once it went on to the unbroken whole-circuit benches).
+These figures are from the schematic, whose plates carried 5 to 11 fF of estimated wiring. The drawn plates carry 70 to 200 fF for bits 0 to 5, and on the extracted array plate_error_max_mv is 0.42 at tt and 9.98 at ss_cold (the note "Drawn array", section "Results").
 
 ## Feedback capacitors and top-plate switches
 

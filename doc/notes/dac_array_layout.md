@@ -22,7 +22,7 @@ The capacitors fill a grid of 51 columns and 66 rows at a pitch of 3.6 um, on th
 
 Every unit is a 2 x 2 um MIM on a Metal5 plate of 3.2 x 3.2 um, with one Vmim in a 1.6 um contact area. The top plates of a column are joined by a TopMetal1 strip 1.64 um wide, the width rule of that layer, so the strip never overhangs the MIM (R7). Between two units the strip crosses the 0.6 um edges of both Metal5 plates, which every unit sees the same way, because the strip runs on over the ring.
 
-The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the whole grid and the band of top-plate buses below it, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. A T column has six tracks at a pitch of 0.45 um, and the centre column seven at 0.41 um. Every other track runs on Metal2, so that tracks of one layer stay 0.9 um apart (0.82 um in the centre column). Each track carries one bottom net down to its bus.
+The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the whole grid and the band of top-plate buses below it, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. A T column has six tracks at a pitch of 0.45 um. The centre column has seven at 0.41 um, every other one on Metal2, so that tracks of one layer stay 0.82 um apart. Each track carries one bottom net down to its bus.
 
 The half units (1.714 x 1.14 um, as the schematic's 1.14 x 1.714) lie with their long side across the strip.
 
@@ -42,97 +42,50 @@ The ring columns are shorted dummies. Their strip and their plates are on vss, j
 | CDA_0 to CDA_31 | fax, vss | 32 |
 | CDB_0 to CDB_31 | fbx, vss | 32 |
 
-These dummies, and no estimated wire loads, are in the drawn view of the schematic, xschem/drawn/dac_array.sch, which `tools/dac_array.py --drawn` writes and LVS compares with the layout, because LVS refuses ideal elements. The whole-circuit and block benches of signoff/verdigris.toml simulate the extraction, and LVS there compares the layout with the drawn view as well, through the schematic key of the array's [[cell]] entry. xschem/dac_array.sch, without the dummies and with wire loads (the extracted ones on the bottom plates CWB*, estimates in CWT, CWX, CWO and CWF*), is what `signoff sim --schematic` runs.
+These dummies, and no estimated wire loads, are in the drawn view of the schematic, xschem/drawn/dac_array.sch, which `tools/dac_array.py --drawn` writes and LVS compares with the layout, because LVS refuses ideal elements. The whole-circuit and block benches of signoff/verdigris.toml still simulate xschem/dac_array.sch, with the estimated wire loads (CWT, CWX, CWO, CWF*, CWB*) and without the dummies, until the extracted array takes its place there (signoff/pending, dac_array_extraction).
 
 ## Switches
 
 The devices come from Magic's generators (sg13_lv_nmos, sg13_lv_pmos, rppd), one cell for each size, without guard rings, with the gates joined on Metal1. Each row has a tap strip along its foot, and the PMOS rows sit in one n-well. In every device the drain stripes rise on Metal2 to a drain bar and the source stripes fall to a source bar. The gate leaves on Metal1 to the left and climbs to a gate bar. A riser takes each bar to its bus. In the two rows whose sources are all on one supply (vss for the small NMOS, vdds for the inverter PMOS) the source bar runs the length of the row and joins the tap.
 
-A reference device of more than eight fingers is drawn as parts of eight in parallel, so that bit 9's two devices and bit 8's PMOS share one generated cell. The sizes of every bit are in the note on the array switches (section "Bottom-plate switches"). The switches of bits 0 to 5 and Cd sit in the lower rows, at their right ends, next to the array, so that their plates never reach the upper channel. Their buses keep 1.5 um of space on each side, and their risers, like those of t, x and fax, keep the slots beside them empty.
+Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one generated cell serves both bits. The switches of bits 0 to 5 and Cd sit in the lower rows, at their right ends, next to the array, so that their plates never reach the upper channel. Their buses keep 1.5 um of space on each side, and their risers, like those of t, x and fax, keep the slots beside them empty.
 
 ## Results
 
-From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, about 10.5 minutes on two cores):
+From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, 350 s on two cores):
 
 | figure | value |
 |---|---|
-| area | 204,180 um2 (602 x 339 um), of which the grid with its buses is about 190 x 250 um |
+| area | 198,363 um2 (585 x 339 um), of which the grid with its buses is about 190 x 250 um |
 | DRC, the kit's KLayout decks | no violation (density and antenna rules not run) |
 | LVS | 3390 devices and 54 ports match |
-| wiring capacitance that Magic extracts | 24,148 fF |
-| `signoff extract signoff/dac_array.toml dac_array` | 10 s |
-| extracted netlist | 357 kB, 10,815 lines: 3370 MIM units, 292 MOSFETs (fingers one by one), 2 rppd, 7146 wiring capacitors |
+| wiring capacitance that Magic extracts | 25,158 fF |
+| `signoff extract signoff/dac_array.toml dac_array` | 9 s |
+| extracted netlist | 353 kB, 10,772 lines: 3370 MIM units, 245 MOSFETs (fingers one by one), 2 rppd, 7150 wiring capacitors |
 
 The weights of array_weights on the extracted array, from the same run, without mismatch:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cu_ff | 6.630 | 7.228 | 6.032 |
-| lower_cu | 64.044 | 63.863 | 64.066 |
-| extra_weight_cu (row: 0.3 at most) | 0.044 | 0.137 | 0.066 |
-| weight9_cu | 507.51 | 507.28 | 507.43 |
-| trim_margin_cu | 2.53 | 3.14 | 2.39 |
+| cu_ff | 6.630 | 7.228 | 6.031 |
+| lower_cu | 64.059 | 63.739 | 64.081 |
+| extra_weight_cu (row: 0.3 at most) | 0.059 | 0.261 | 0.081 |
+| weight9_cu | 507.84 | 507.52 | 507.84 |
+| trim_margin_cu | 3.53 | 2.81 | 3.56 |
 
-At tt bit 7 weighs 122.96 units and needs a trim of 5.13 units, and bit 9 one of 5.22, against the 4 units of the schematic. The margin left is still 2.4 units or more. `signoff sim signoff/verdigris.toml array_weights --corner CORNER --samples 0`, through the main configuration, gives the same figures.
+At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
 
-With mismatch, `signoff sim -j 1 signoff/verdigris.toml array_weights --corner tt --samples 10`, over the ten samples of the extracted array:
-
-| figure | tt |
-|---|---|
-| trim6_cu to trim9_cu | 3.64 to 5.26 |
-| trim_margin_cu, smallest (row: 1 at least) | 2.49 |
-| extra_weight_cu, largest (row: 0.3 at most) | 0.074 |
-
-## Plate settling
-
-The first extraction left the bottom plates far from their levels at the end of p1e, because their switches had been sized for the schematic's estimated wire loads of 5 to 11 fF a plate. array_blk gave plate_error_max_mv 0.42 mV at tt and 9.98 mV at ss_cold (b6 at the end of p1e, b3 8.0, b2 6.3, bx 2.6 and b0 1.8 mV), against 0.2 mV. The plates of bits 0 to 5 carried 70 to 203 fF, and those of bits 6 to 9 1.7 to 3.2 pF, much of it coupling between the tracks of the big bits.
-
-The tracks now alternate between Metal2 and Metal3 (section "Unit cell"), and the switches were sized again (the note "Array switches", section "Bottom-plate switches"). The sizes were chosen on copies of the extracted netlist with the switches replaced, run with ngspice on the first three periods of array_blk at ss_cold (kept in build/ only). The worst plate of each trial:
-
-| trial | worst plate at ss_cold (mV) |
-|---|---|
-| first layout, first switches (the whole testbench) | 9.98 (b6) |
-| tracks on two layers, first switches | 8.11 (b3) |
-| and bits 0 to 4 and Cd at bit 5's switch, b5 with a 9.6 um PMOS, b6 at 19.25 um, trims at 10 um | 1.86 (b7) |
-| and the PMOS of bits 5 to 8 at 14.4, 38.5, 57.75 and 77 um | 0.58 (b7) |
-| and besides the NMOS of bits 6 to 8 at 28.8, 38.5 and 57.75 um | 0.30 (b6) |
-
-The drawn array has the sizes of the fourth trial, with b4's PMOS at 9.6 um as well. From the extracted array, `signoff sim signoff/verdigris.toml array_blk --corner CORNER`:
-
-| figure (limit) | tt | ss_cold | ff_hot |
+| figure (limit) | schematic, tt | extracted, tt | extracted, ss_cold |
 |---|---|---|---|
-| plate_error_max_mv (0.2 mV) | 0.059 | 0.52 (missed) | 0.17 |
-| worst plate, at the end of p1e | b7 | b7 | b6 |
-| step_residue_max_pct | 0.64 | 3.12 | 0.38 |
-| trim_error_max_mv | 0.029 | 0.39 | 0.013 |
+| plate_error_max_mv (0.2) | 0.0062 | 0.42 (b6, end of p1e) | 9.98 (b6, end of p1e) |
+| step_residue_max_pct (1) | 0.090 | 2.12 | 5.74 |
+| trim_error_max_mv | 0.0011 | 0.70 | 42.1 |
 
-Every plate is within 0.13 mV of its level at the end of p3 at every corner. At ss_cold the plates of bits 0 to 3 and Cd are 0.09 to 0.13 mV off at the end of p1e, b4 0.21, b5 0.15, b6 to b8 0.37 to 0.52, and b9, which falls in p1 for codes 0 and 511, 0.21 mV off vss. At ff_hot every plate resting on vss sits about 0.08 mV above it, the off current of its reference switch through its vss switch, as in the schematic.
-
-At ss_cold the limit is vref rather than any one switch. Fed through the testbench's 50 ohm into dac_decap, vref is still 0.7 to 0.9 mV below 0.6 V at the end of p1e in period 2 (code 511), recovering with a time constant of about 2.2 ns, and it did so in every trial above, whatever the switches. Every plate lags vref by about its own time constant times vref's slope, so even the fastest plates (bits 0 to 3, 4.8 um on 80 to 200 fF) read about 0.1 mV, and bits 6 to 8, with 1.2 to 2 pF of wiring on their units, read 0.3 to 0.5 mV. Closing the row at ss_cold needs much shorter bottom-plate wiring for the big bits (their switches along a second edge of the array, nearer their columns, or fewer columns a bit), or a stiffer vref. The switches still stand along one edge: moving them to a second edge would redo the rows, the channels and the riser slots, which did not fit in this round.
-
-The step residue, a plate that falls through its vss switch in p2 against its 0.6 V step when p3 starts, is 3.1 % at ss_cold against the 1 % of the settling timeline. It is no row, and the vss switches were not sized again.
-
-The schematic, with the same switches and each plate's extracted wiring lumped to vss as its wire load, gives plate_error_max_mv 0.66 mV at ss_cold (b7), step_residue_max_pct 2.80 and trim_error_max_mv 0.055 (`signoff sim CONFIG array_blk --corner ss_cold`, with a copy of signoff/verdigris.toml without the layout key, kept in build/ only). Plate by plate it is 1.1 to 2.1 times the extraction at the end of p1e (b0 0.10, b3 0.22, b6 0.49, b9 0.44 mV), because a lumped load also counts the coupling between plates that move together. Its trims are closer to their plates, because the schematic's trim nets carry no wiring.
-
-## Cost in a whole-circuit run
-
-The extraction adds 3370 MIM units, 7146 wiring capacitors and the fingers of 292 MOSFETs one by one to the whole circuit, against the 150 MOSFETs and 18 lumped wire loads of the schematic. The convert deck's run folder at tt (from `signoff sim signoff/verdigris.toml convert --corner tt`, stopped once it had started, and the same with a copy of the configuration without the layout key) was copied and run with ngspice for 100 ns, two periods, with `rusage all`, one run at a time on a machine shared with other runs:
-
-| figure | schematic | extracted | schematic, KLU | extracted, KLU |
-|---|---|---|---|---|
-| circuit equations | 6005 | 6707 | 6005 | 6707 |
-| total analysis time (s) | 57.1 | 133.0 | 57.3 | 76.9 |
-| accepted time points | 1198 | 1180 | 1198 | 1180 |
-| rejected time points | 114 | 96 | 114 | 96 |
-| iterations | 4475 | 4465 | 4942 | 4681 |
-| matrix load time (s) | 45.6 | 69.1 | 47.9 | 56.9 |
-| matrix factor time (s) | 6.4 | 50.5 | 4.2 | 11.9 |
-
-With ngspice's default sparse solver the extracted array costs 2.3 times the schematic, 66 CPU-s a period against 29, and most of the difference is in factoring the matrix, which the wiring capacitors fill in. With `.option klu` in the deck the extracted run takes 77 s, 1.34 times the schematic, and the schematic run does not change. The numbers of time points and iterations hardly move.
+At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is within 0.2 mV at the end of p3. The reference switches were sized against the estimated wire loads, and the drawn wiring asks for them to be sized again (or for a longer p1e).
 
 ## Planted fault
 
-tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at tt (0.459 Cu) and ff_hot (0.522 Cu) against 0.3, and the fault check passed. At ss_cold the faulted array read 0.255 Cu, because there the unbroken group is 0.137 Cu light and the fault adds weight.
+tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.449 to 0.525 Cu against 0.3 (the unbroken array gives 0.059 to 0.261 Cu in the same run, SIGNOFF PASS).
 
 ## Weights and the floating C_FB
 
@@ -153,6 +106,31 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - b1 had sat in a T column next to a B column and next to tm6, and coupled 0.18 Cu into T through the floating plates. The centre column now holds all of bits 0 to 5.
 - Once the switches of the small bits had moved, bit 7 weighed 4.4 Cu too much at tt. A riser of br7 ran beside a riser of x for about 60 um and coupled 16 fF into x, and br7 swings by vdds while bit 7 is weighed. The risers of t, x and fax now keep the slots beside them empty, which left 1.7 fF.
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
-- On the first extraction the bottom plates of bits 0 to 6 and Cd settled too slowly for the plate-level budget (array_blk plate_error_max_mv 9.98 mV at ss_cold, b6 at the end of p1e). Their switches had been sized for the 5 to 11 fF of the schematic's estimated wire loads, and the drawn plates carry 70 to 210 fF (bits 0 to 5, Cd) and 1.74 pF (bit 6). The switches were sized again on the drawn loads (see "Plate settling" above).
-- The bottom-net tracks of a T column ran side by side on Metal3, 0.25 um apart, over up to 240 um, and coupled the big bits into each other (b6 to b7 558 fF, b8 to b9 827 fF). Every other track now runs on Metal2, which brought the wiring of b6 from 1738 to 1153 fF, of b8 from 2587 to 1946 fF and of b9 from 3159 to 2706 fF.
-- The trim capacitors at code 16 trailed their plates by 42 mV at the end of p1e at ss_cold, through 2 um switches into trim nets of about 250 fF. The switches are now 10 um, and the trims are within 0.39 mV.
+
+## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
+
+On the extraction the bottom plates settle too slowly, so the switches were sized again for the drawn loads and the layout redrawn to match (kept on the branch work/ext, merged into main and taken out again): 4.8 um NMOS and 4.8 to 14.4 um PMOS to vref on bits 0 to 5 and Cd, 19.25 to 77 um on bits 6 to 9, 10 um trim switches, the bottom-net tracks alternating between Metal2 and Metal3, and the schematic carrying each plate's extracted wiring (72 fF on b0 to 2.7 pF on b9) as a lumped load. DRC stayed clean and LVS matched, and on the extracted array plate_error_max_mv came to 0.059, 0.52 and 0.17 mV at tt, ss_cold and ff_hot (`signoff sim signoff/verdigris.toml array_blk --corner CORNER` with the layout key). At ss_cold vref itself is still recovering through its 50 ohm at the end of p1e, and smaller vref decoupling in copies of the build gave 0.30 mV (10 pF), 0.22 mV (5 pF) and 0.16 mV (none) against the 0.2 mV of plate_levels; the plan asks for 20 pF or more.
+
+In the whole circuit these changes did not convert (`signoff sim signoff/verdigris.toml convert --corner CORNER`):
+
+| netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extracted array, `.option klu` in the deck | stopped at 1.39 us (timestep too small) | 410.8 LSB, alternate periods apart by up to 0.25 V | 46.9 LSB, code 1023 at 0.937 V |
+| schematic with the new switches and the drawn wiring lumped | stopped at 1.97 us (timestep too small) | 2.08 LSB | not finished before the CI run |
+| schematic as kept (for comparison) | 1.03 LSB | 1.16 LSB | 1.07 LSB |
+
+On the extracted array at ss_cold the held level alternates from one period to the next, which points at one of the two feedback capacitors, but its cause was not found in the time. The array, its switches and the benches therefore stay as drawn and sized before (the sections above the failures list), and signoff/pending keeps dac_array_extraction open.
+
+What the extraction costs was measured on the same netlist. It adds 3370 MIM units, 7146 wiring capacitors and the fingers of 292 MOSFETs one by one to the whole circuit, against the 150 MOSFETs and 18 lumped wire loads of the schematic. The convert deck's run folder at tt (from `signoff sim signoff/verdigris.toml convert --corner tt`, stopped once it had started, and the same with a copy of the configuration without the layout key) was copied and run with ngspice for 100 ns, two periods, with `rusage all`, one run at a time on a machine shared with other runs:
+
+| figure | schematic | extracted | schematic, KLU | extracted, KLU |
+|---|---|---|---|---|
+| circuit equations | 6005 | 6707 | 6005 | 6707 |
+| total analysis time (s) | 57.1 | 133.0 | 57.3 | 76.9 |
+| accepted time points | 1198 | 1180 | 1198 | 1180 |
+| rejected time points | 114 | 96 | 114 | 96 |
+| iterations | 4475 | 4465 | 4942 | 4681 |
+| matrix load time (s) | 45.6 | 69.1 | 47.9 | 56.9 |
+| matrix factor time (s) | 6.4 | 50.5 | 4.2 | 11.9 |
+
+With ngspice's default sparse solver the extracted array costs 2.3 times the schematic, 66 CPU-s a period against 29, and most of the difference is in factoring the matrix, which the wiring capacitors fill in. With `.option klu` in the deck the extracted run takes 77 s, 1.34 times the schematic, and the schematic run does not change. The numbers of time points and iterations hardly move.

@@ -87,7 +87,7 @@ Note that the level logic no longer follows the code during p1. The plates take 
 
 ### Bottom-plate gates
 
-Each output is a complex gate followed by an rppd, so the edge is set mostly by the resistor and moves less over the corners than a gate does. One copy of a driver is sized for bit 5's switch gates (about 4.8 um of NMOS at L = 0.5 um and its local inverter on br, 1 um of NMOS on bg). Bits 6 to 9 take 2 to 16 copies. Bits 0 to 4 and the dummy now have bit 5's switch and need no pad; their switches were smaller at first and had a MIM on br to bit 5's load, so that no edge was faster than 1 ns.
+Each output is a complex gate followed by an rppd, so the edge is set mostly by the resistor and moves less over the corners than a gate does. One copy of a driver is sized for bit 5's switch gates (about 4.8 um of NMOS at L = 0.5 um and its local inverter on br, 1 um of NMOS on bg). Bits 6 to 9 take 2 to 16 copies, and bits 0 to 4 and the dummy, whose switches are smaller, get a MIM on br to bit 5's load, so that no edge is faster than 1 ns.
 
 | device | size | reason |
 |---|---|---|
@@ -95,6 +95,7 @@ Each output is a complex gate followed by an rppd, so the edge is set mostly by 
 | bg rppd | 0.5 by 50 um | bg edge near 1.3 ns |
 | bg MIM | 3.5 um square | bg's own load is a 1 um switch, so the pad sets its edge |
 | gate NMOS, PMOS | 1 um, 2 um | a few kohm, small against the resistor |
+| br pads, bits 0 to 4 and dummy | 2 to 2.6 um square | bit 5's load |
 
 The stacked devices are ordered so that A and C sit next to the rail. The node between two PMOS of the NOR then cannot float while d moves, which is what pulled stack nodes below vss and above vdds in the first cut.
 
