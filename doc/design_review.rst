@@ -101,7 +101,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - convert and sfdr stopped at ff_hot with "timestep too small" at the start of a p3, and ten changes of options only moved the stop. A 1 pF pad at each feed node left the stop where it was, and the same stop was seen at tt with another code sequence.
      - blocking
      - The cause is found by bisecting the netlist, starting from the driver nodes that D5 finds below vss. A tolerance changed at any corner is checked against the numerical floor there.
-     - Found: Newton diverges at a long step across a self-timed edge, the kit's OSDI models have no limiting, and ngspice restarts a failed step from the diverged iterate, so a NaN never leaves (doc/notes/ngspice_timestep.md). The whole-circuit decks hold the step to 0.1 ns, and convert runs to its end at every corner. The tolerances are the defaults, so the numerical floor of doc/notes/numerical_floor.md was not run again; the step limit itself was not checked against a finer one on the sine.
+     - Found: Newton diverges at a long step across a self-timed edge, the kit's OSDI models have no limiting, and ngspice restarts a failed step from the diverged iterate, so a NaN never leaves (doc/notes/ngspice_timestep.md). The whole-circuit decks hold the step to 0.1 ns, and convert runs to its end at every corner. The tolerances are the defaults, so the numerical floor of doc/notes/numerical_floor.md was not run again on the sine. The step limit was checked against a finer one on convert at every corner: 0.05 ns moved the held samples by 0.26 mV at most and max_error_lsb by 0.17 to 0.23 LSB (doc/notes/numerical_floor.md, section on the step limit).
    * - D5
      - The pull-down NMOS of bit 6's plate-gate drivers saw 1.94 V from drain to gate at tt, because a node inside the driver is pulled below vss when a plate level falls. Booster pass devices saw 1.59 V against 1.5 V, and the sine at ff_hot never ran.
      - major
@@ -111,7 +111,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - Device evaluation is 81 % of a whole-circuit run and follows the 802 MOSFETs, 519 of them in dac_refdriver. A clean-clone CI run took 324 CPU-minutes, about 165 minutes on a 2-core machine against the 120-minute limit.
      - blocking
      - dac_refdriver holds 220 MOSFETs or fewer and the macro 500 or fewer, a whole-circuit period costs 10 CPU-s or less at tt, and one signoff run 200 CPU-minutes or less.
-     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 706 MOSFETs in the netlist and about 28 CPU-s a whole-circuit period at tt (signoff/pending, device_count and cpu_budget).
+     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 706 MOSFETs in the netlist and about 28 CPU-s a whole-circuit period at tt (signoff/pending, device_count and cpu_budget), with four attempts recorded in doc/notes/ngspice_timestep.md (section on the cost of a period).
    * - D7
      - Each bottom-plate reference switch was a PMOS at L = 0.13 um, 1.37 kohm for bit 9 at ss_cold against 300 ohm, so bit 9's plate was still short of vref when S_X opened and every code below 512 sat 6 to 7 mV high there.
      - blocking
