@@ -33,31 +33,33 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block. The netlist holds the rebuilt buffer and bias, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). No clean-clone CI run of this netlist was completed: the figures come from single runs at each corner, `signoff sim signoff/verdigris.toml BENCH --corner CORNER --samples 0` for psr, sfdr and settle, the convert deck run with ngspice on copies of its run folders, and the block benches' runs recorded in doc/notes/rebuilt_blocks.md. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap, and its figures here are from that bench (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md; no figure here is from the extracted array. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 523f028 (build/signoff/verdigris/spec in that clone, 78 minutes on eight cores). The netlist holds the rebuilt buffer and bias with the 4 um V+ sampling switch, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). No figure here is from the extracted array: the drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.39 | | |
-| function | convert.max_error_lsb | 2 LSB at most | 1.39 | 4.34 (missed) | 1.10 |
-| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.3012 | 0.2954 | 0.3124 |
-| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8997 | 0.8964 | 0.9075 |
-| (convert) | convert.hold_drift_lsb | | 2.77 | 3.93 | 2.55 |
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.025 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 1.025 | 1.163 | 1.068 |
+| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2944 | 0.2936 | 0.3030 |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8919 | 0.8909 | 0.8977 |
+| (convert) | convert.hold_drift_lsb | | 1.73 | 0.71 | 3.20 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 60.96 | not run | 59.94 |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 60.44 | 59.47 | 59.74 |
+| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 54.60 to 64.31 | | |
 | power | sfdr.power_mw | 2.4 mW at most, tt | 1.92 | | |
-| psr | psr.spur_dbc | -46 dBc at most | -49.01 | -54.86 | -53.99 |
-| noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 101.8 / 262 | 90.9 / 231 | 131.3 / 299 |
-| stability | stab.pm_deg | 60 deg at least | 61.5 | 61.7 | 62.4 |
+| psr | psr.spur_dbc | -46 dBc at most | -48.81 | -55.04 | -53.85 |
+| noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 91.7 / 262 | 79.2 / 231 | 122.1 / 298 |
+| stability | stab.pm_deg | 60 deg at least | 60.7 | 61.1 | 61.3 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 14.9 | 16.1 | 11.6 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | run stopped at 269 ns | 49.1 |
-| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | not printed | 149.4, 7.38, 2.22, 7.55 |
-| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | | | 1.73, 1.43, 1.89 |
+| transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 14.97 | 16.15 | 11.65 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | no step settles before its hold ends | 49.6 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | not printed | 147.1, 7.42, 2.23, 8.19 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | | | 1.73, 1.44, 1.87 |
 | plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0059 | 0.053 | 0.082 |
-| array_trim_margin, array_extra_weight | array_weights, ten samples | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | 3.17, 0.076 | 3.08, 0.074 |
+| array_trim_margin, array_extra_weight | array_weights, ten mismatch samples at tt | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | | |
 | comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
 | phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
-| handover | refdriver_blk.handover_skew_ps, the array's switches as gate loads | 50 ps at most | 103 | 201 | 53.8 |
+| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 103 | 201 | 53.8 |
+| driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
 
 The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
@@ -79,53 +81,72 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the last clean-clone CI run that finished, which simulated the previous netlist (the first blocks, ngspice's default step) and took 333.5 CPU-minutes of analysis. The netlist of the results above costs more, because its decks hold the step to 0.1 ns: the convert run took 1,484 to 1,545 s of analysis at the three corners (ngspice alone on a machine shared with twelve other runs), and a 300 ns copy of it with six runs on the machine took 28 CPU-s a period at tt, against the plan's 10. The plan's budgets (10 CPU-s a whole-circuit period, 200 CPU-minutes a run) are missed (signoff/pending, cpu_budget).
+The table is from the same clean-clone CI run as the results, which took 494.3 CPU-minutes of analysis (78 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 28 CPU-s at tt against the plan's 10, because the decks hold the step to 0.1 ns and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget).
 
-<!-- cpu: written by tools/cpu_table.py from build/signoff/verdigris/spec -->
+<!-- cpu: written by tools/cpu_table.py from /work/ci/s11/build/signoff/verdigris/spec -->
 
 | bench | corner | CPU-minutes |
 |---|---|---|
-| clockgen_blk | ff_hot | 0.79 |
-| clockgen_blk | ss_cold | 0.80 |
-| clockgen_blk | tt | 0.73 |
-| comparator_offset | tt_sample_1 | 0.80 |
-| comparator_offset | tt_sample_10 | 0.81 |
-| comparator_offset | tt_sample_2 | 0.87 |
-| comparator_offset | tt_sample_3 | 0.75 |
-| comparator_offset | tt_sample_4 | 0.77 |
-| comparator_offset | tt_sample_5 | 0.79 |
-| comparator_offset | tt_sample_6 | 0.75 |
-| comparator_offset | tt_sample_7 | 0.90 |
-| comparator_offset | tt_sample_8 | 1.02 |
-| comparator_offset | tt_sample_9 | 0.85 |
-| convert | ff_hot | 18.02 (stopped) |
-| convert | ss_cold | 18.95 |
-| convert | tt | 18.41 |
+| array_blk | ff_hot | no figure |
+| array_blk | ss_cold | no figure |
+| array_blk | tt | no figure |
+| array_weights | tt_sample_1 | no figure |
+| array_weights | tt_sample_10 | no figure |
+| array_weights | tt_sample_2 | no figure |
+| array_weights | tt_sample_3 | no figure |
+| array_weights | tt_sample_4 | no figure |
+| array_weights | tt_sample_5 | no figure |
+| array_weights | tt_sample_6 | no figure |
+| array_weights | tt_sample_7 | no figure |
+| array_weights | tt_sample_8 | no figure |
+| array_weights | tt_sample_9 | no figure |
+| buffer_step | ff_hot | no figure |
+| buffer_step | ss_cold | no figure |
+| buffer_step | tt | no figure |
+| clockgen_blk | ff_hot | 1.69 |
+| clockgen_blk | ss_cold | 1.57 |
+| clockgen_blk | tt | 1.64 |
+| comparator_offset | tt_sample_1 | 0.92 |
+| comparator_offset | tt_sample_10 | 0.98 |
+| comparator_offset | tt_sample_2 | 1.04 |
+| comparator_offset | tt_sample_3 | 1.05 |
+| comparator_offset | tt_sample_4 | 0.98 |
+| comparator_offset | tt_sample_5 | 1.02 |
+| comparator_offset | tt_sample_6 | 1.04 |
+| comparator_offset | tt_sample_7 | 1.04 |
+| comparator_offset | tt_sample_8 | 1.03 |
+| comparator_offset | tt_sample_9 | 1.05 |
+| convert | ff_hot | 23.81 |
+| convert | ss_cold | 21.99 |
+| convert | tt | 23.19 |
 | noise | ff_hot | no figure |
 | noise | ss_cold | no figure |
 | noise | tt | no figure |
-| psr | ff_hot | 21.27 |
-| psr | ss_cold | 21.89 |
-| psr | tt | 20.77 |
-| settle | ff_hot | 8.84 |
-| settle | ss_cold | 9.32 |
-| settle | tt | 8.89 |
-| sfdr | ff_hot | 10.82 (stopped) |
-| sfdr | ss_cold | 25.61 |
-| sfdr | tt | 24.88 |
-| sfdr | tt_sample_1 | 25.23 |
-| sfdr | tt_sample_2 | 24.63 |
-| sfdr | tt_sample_3 | 22.43 |
-| sfdr | tt_sample_4 | 21.40 |
-| sfdr | tt_sample_5 | 21.47 |
+| psr | ff_hot | 33.57 |
+| psr | ss_cold | 32.09 |
+| psr | tt | 32.77 |
+| refdriver_blk | ff_hot | no figure |
+| refdriver_blk | ss_cold | no figure |
+| refdriver_blk | tt | no figure |
+| settle | ff_hot | 14.88 |
+| settle | ss_cold | 12.65 |
+| settle | tt | 12.64 |
+| sfdr | ff_hot | 34.63 |
+| sfdr | ss_cold | 32.91 |
+| sfdr | tt | 34.51 |
+| sfdr | tt_sample_1 | 34.57 |
+| sfdr | tt_sample_2 | 33.93 |
+| sfdr | tt_sample_3 | 34.17 |
+| sfdr | tt_sample_4 | 33.15 |
+| sfdr | tt_sample_5 | 33.84 |
 | stab | ff_hot | no figure |
 | stab | ss_cold | no figure |
 | stab | tt | no figure |
 | startup | ff_hot | no figure |
 | startup | ss_cold | no figure |
 | startup | tt | no figure |
-| all | | 333.5 |
+| all | | 494.3 |
 
-ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ss_cold, 25.6 minutes. 9 runs print no analysis time and are not in the sum.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ff_hot, 34.6 minutes. 28 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->
