@@ -174,8 +174,9 @@ def flatten(subcircuits, top, global_nets, models=MOS_MODELS, booster=BOOSTER, b
 
 # record
 
-def read_raw(path):
-    """Time and node voltages {net: values} of an ngspice raw file, binary or ASCII."""
+def read_raw(path, currents=False):
+    """Time and node voltages {net: values} of an ngspice raw file, binary or ASCII; with currents,
+    the branch currents {name: values} as well."""
     try:
         with open(path, "rb") as handle:
             data = handle.read()
@@ -245,13 +246,15 @@ def read_raw(path):
     if np.any(np.diff(time) < 0):
         raise StressError(f"{path}: time runs backwards")
 
-    voltages = {}
+    voltages, branches = {}, {}
     for index, (name, kind) in enumerate(zip(names, kinds)):
+        if kind == "current":
+            branches[name] = values[:, index]
         if kind != "voltage":
             continue
         match = re.fullmatch(r"v\((.+)\)", name)
         voltages[match[1] if match else name] = values[:, index]
-    return time, voltages
+    return (time, voltages, branches) if currents else (time, voltages)
 
 
 def _count(path, key, value):

@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "meas"))
+from convert import read_codes  # noqa: E402
+from settle import crossing  # noqa: E402
 from stress import read_raw  # noqa: E402
 
 PERIOD = 50e-9
@@ -14,28 +16,14 @@ PLATES = [f"xdut.xarray.b{bit}" for bit in range(10)] + ["xdut.xarray.bx"]
 
 
 def raw_with_currents(path):
-    """read_raw keeps voltages only; the vref source current is read the same way from its column"""
-    time, voltages = read_raw(path)
-    with open(path, "rb") as handle:
-        data = handle.read()
-    head = data[:data.find(b"Binary:")].decode("latin-1").lower()
-    names = [line.split()[1] for line in head.split("\nvariables:")[1].strip().splitlines()]
-    count = len(names)
-    values = np.frombuffer(data, dtype="<f8", offset=data.find(b"Binary:") + 8,
-                           count=len(time) * count).reshape(len(time), count)
-    currents = {name: values[:, index] for index, name in enumerate(names) if name.startswith("i(")}
-    return time, voltages, currents
+    return read_raw(path, currents=True)
 
 
 def edges(time, value, level, rising):
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for i in index:
-        if bool(above[i + 1]) == rising:
-            found.append(np.interp(level, [value[i], value[i + 1]][::1 if rising else -1],
-                                   [time[i], time[i + 1]][::1 if rising else -1]))
-    return np.array(found)
+    return np.array([crossing(time[i], value[i], time[i + 1], value[i + 1], level)
+                     for i in index if bool(above[i + 1]) == rising])
 
 
 def at(time, value, instant):
@@ -54,8 +42,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     time, volts, currents = raw_with_currents(args.raw)
-    with open(args.codes) as handle:
-        codes = [int(word) for word in handle.read().split(":")[1].split()]
+    codes = read_codes(args.codes)
     half = 0.5 * float(np.median(volts["vdds"]))
     p1e_fall = edges(time, volts["xdut.p1e"], half, False)
     p3_rise = edges(time, volts["xdut.p3"], half, True)
