@@ -125,7 +125,7 @@ The slew at ss_cold meets 150 V/us with little to spare (150.9 V/us falling). Th
 | A tail of 2/1 um fingers (the old unit) sat at 0.115 V during a rising step at ss_cold | M2 carries the whole tail then, and its Vgs leaves little for MT | unit finger of 4/1 um in both cells; it helped the slew little, since the output of the first stage and the crossover set it |
 | Falling slew of 145 V/us with a tail of 24 units above a fold of 22 | in a falling step M1 takes more than MP1 supplies, so the mirror side starves | fold sources 2 units above the tail |
 | Middle-half slew did not follow the tail or Cc alone (115 V/us for tails of 18 units with Cc of 0.6 or 0.75 pF) | most of the step settles linearly, so the slope follows the closed-loop bandwidth | degeneration, a shorter MPO and a larger tail, each raising the slew faster than the crossover |
-| The held level crept over several periods after a code change (hold_drift_lsb 3.93 at ss_cold, 2.77 at tt), and codes 511 and 512 settled 7 LSB apart at ss_cold, where convert missed by 4.34 LSB | the plates that switch in p1 pull vref down by about 45 mV through its 50 ohm feed, and SS (0.5 um) followed vref back with a time constant near 6 ns at ss_cold, so Cs held a level 2.3 mV low for code 511 and none for 512; Chold took half of that error each period, and it reached out through the transfer's gain of 1 + C_T/C_F | SS of 4 um. In a 19-period copy of the convert deck at ss_cold (codes 1023, then 511 and 512 held six periods each, with SH at 2 um) Cs then held vref within 0.02 mV at every period, V+ stayed within 0.03 mV from period to period, and 511 and 512 landed 0.03 LSB from their line, against 3 to 10 LSB before. SH is 1 um: the stab bench ties V+ to vref through both switches, and with SH at 2 um its hold margin fell to 60.1 deg at tt (60.7, 61.1 and 61.3 deg at tt, ss_cold and ff_hot with 1 um, `signoff sim signoff/verdigris.toml stab --corner CORNER`). With both sizes in the netlist, `signoff sim signoff/verdigris.toml convert --corner CORNER` gave max_error_lsb 1.03, 1.16 and 1.07 and hold_drift_lsb 1.73, 0.71 and 3.20 at tt, ss_cold and ff_hot; what drift is left sits in the first period after a large step |
+| The held level crept over several periods after a code change (hold_drift_lsb 3.93 at ss_cold, 2.77 at tt), and codes 511 and 512 settled 7 LSB apart at ss_cold, where convert missed by 4.34 LSB | the plates that switch in p1 pull vref down by about 45 mV through its 50 ohm feed, and SS (0.5 um) followed vref back with a time constant near 6 ns at ss_cold, so Cs held a level 2.3 mV low for code 511 and none for 512; Chold took half of that error each period, and it reached out through the transfer's gain of 1 + C_T/C_F | SS of 4 um. In a 19-period copy of the convert deck at ss_cold (codes 1023, then 511 and 512 held six periods each, with SH at 2 um) Cs then held vref within 0.02 mV at every period, V+ stayed within 0.1 mV over the last twelve periods, and the average levels of 511 and 512 lay within 0.05 LSB of the line through 0 and 1023, with 0.3 mV from one period to the next, against 3 to 10 LSB before (read with a short script that was not kept). SH is 1 um: the stab bench ties V+ to vref through both switches, and with SH at 2 um its hold margin fell to 60.1 deg at tt (60.7, 61.1 and 61.3 deg at tt, ss_cold and ff_hot with 1 um, `signoff sim signoff/verdigris.toml stab --corner CORNER`). With both sizes in the netlist, `signoff sim signoff/verdigris.toml convert --corner CORNER` gave max_error_lsb 1.03, 1.16 and 1.07 and hold_drift_lsb 1.73, 0.71 and 3.20 at tt, ss_cold and ff_hot; what drift is left sits in the first period after a large step |
 
 ## Benches
 

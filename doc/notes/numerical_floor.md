@@ -11,7 +11,7 @@ The two SFDR figures agree within 0.06 dB, against the 1 dB allowed, so the defa
 
 ## The step limit of the whole-circuit decks
 
-The whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). To see what that limit leaves in the figures, the convert run of each corner (`signoff sim signoff/verdigris.toml convert --corner CORNER` on the netlist as it stands, with the 4 um V+ sampling switch) was run again on a copy of its run folder with the limit at 0.05 ns, everything else equal, directly with ngspice, and the copy's record was read with meas/convert.py.
+The whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). To see what that limit leaves in the figures, the convert run of each corner (`signoff sim signoff/verdigris.toml convert --corner CORNER` on the netlist as it stands, with the 4 um V+ sampling switch) was run again on a copy of its run folder with the limit at 0.05 ns, everything else equal, directly with ngspice, and the copy's record was read with meas/convert.py. The differences of the held samples come from a short script, not kept, that read both records at the same sample instants as meas/convert.py.
 
 | corner | max_error_lsb, 0.1 ns / 0.05 ns | largest difference of a held sample | mean difference | analysis time, 0.1 ns / 0.05 ns |
 |---|---|---|---|---|
