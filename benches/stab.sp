@@ -33,19 +33,21 @@ vload load 0 0.6
 xcload out 0 cap_cmim w=36.5u l=36.5u
 xrload out load 0 rppd w=1u l=19u b=0
 
-* feedback capacitor C_F with a switch at each plate, and the parasitic at x
-xsfo out gate_f cft 0 sg13_lv_nmos w=20u l=0.13u ng=4
-xcf cft cfb cap_cmim w=65.5u l=65.5u
-xsfx cfb gate_f xn 0 sg13_lv_nmos w=20u l=0.13u ng=4
-xcx xn 0 cap_cmim w=18.2u l=18.2u
-xsfr_o cft gate_r vref 0 sg13_lv_nmos w=10u l=0.13u ng=2
-xsfr_x cfb gate_r vref 0 sg13_lv_nmos w=10u l=0.13u ng=2
-
-* array top plate behind S_X, held at vref by S_T while S_X is open
-xsx t gate_x xn 0 sg13_lv_nmos w=20u l=0.13u ng=4
-xst vref gate_t t 0 sg13_lv_nmos w=20u l=0.13u ng=4
-xct t 0 cap_cmim w=65.5u l=65.5u
-xctp t 0 cap_cmim w=18.2u l=18.2u
+* the array as the feedback network: C_FA, C_FB, S_X, S_T and T with their drawn plate loads;
+* every bottom plate on vss and the trims at 10000
+vvdds vdds_src 0 {vdds}
+rvdds vdds_src vdds 0.5
+vgate_fb gate_fb_src 0 0
+rgate_fb gate_fb_src gate_fb 100
+vgate_rb gate_rb_src 0 {0.6+vdds}
+rgate_rb gate_rb_src gate_rb 100
+vgate_xb gate_xb_src 0 {0.6+vdds}
+rgate_xb gate_xb_src gate_xb 100
+xarray xn out gate_t gate_x gate_xb gate_f gate_r gate_fb gate_rb
++ 0 0 0 0 0 0 0 0 0 0 0
++ vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds
++ 0 0 0 0 vdds 0 0 0 0 vdds 0 0 0 0 vdds 0 0 0 0 vdds
++ vref vdds 0 dac_array
 
 * S_AZ is copied outside the cell so that the probe can sit in its loop
 xsaz out gate_az xn 0 sg13_lv_nmos w=4u l=0.13u
@@ -64,198 +66,127 @@ iprobe 0 xn dc 0 ac 0
 op
 let von = v(boost_src)
 set von = "$&von"
-let vout_op_v = v(out)
-let vx_op = v(x)
-echo "vout_op_v = $&vout_op_v"
+
+* configurations: C_FA or C_FB joined in transfer and hold, then auto-zero with S_X open and closed.
+* Transfer and hold run with out held at 0.3, 0.6 and 0.9 V; auto-zero ties out to x, so only 0.6 V.
+set names = ( transfer_a transfer_b hold_a hold_b az_open az_closed )
+set on_f = ( 1 0 1 0 0 0 )
+set on_r = ( 0 1 0 1 1 1 )
+set on_fb = ( 0 1 0 1 0 0 )
+set on_rb = ( 1 0 1 0 1 1 )
+set on_x = ( 1 1 0 0 0 1 )
+set on_t = ( 0 0 1 1 1 0 )
+set on_az = ( 0 0 0 0 1 1 )
+
+set level_names = ( low mid high )
+set level_shifts = ( -0.3 0 0.3 )
+
 set op_ok = 1
-if abs(vout_op_v - 0.6) > 0.05
-  set op_ok = 0
+* a configuration whose analysis fails leaves this value and fails the row
+set pm_min = -999
+set first = 1
+foreach index 1 2 3 4 5 6
+  set name = $names[$index]
+  let gate_f = $on_f[$index]*$von
+  let gate_r = $on_r[$index]*$von
+  let gate_fb = $on_fb[$index]*$von
+  let gate_rb = $on_rb[$index]*$von
+  let gate_x = $on_x[$index]*$von
+  let gate_xb = (1 - $on_x[$index])*$von
+  let gate_t = $on_t[$index]*$von
+  let gate_az = $on_az[$index]*$von
+  let gate_azb = (1 - $on_az[$index])*$von
+  alter vgate_f dc = $&gate_f
+  alter vgate_r dc = $&gate_r
+  alter vgate_fb dc = $&gate_fb
+  alter vgate_rb dc = $&gate_rb
+  alter vgate_x dc = $&gate_x
+  alter vgate_xb dc = $&gate_xb
+  alter vgate_t dc = $&gate_t
+  alter vgate_az dc = $&gate_az
+  alter vgate_azb dc = $&gate_azb
+  if $on_az[$index] > 0
+    set levels = ( 2 )
+  else
+    set levels = ( 1 2 3 )
+  end
+
+  foreach step $levels
+    set level = $level_names[$step]
+    set shift = $level_shifts[$step]
+    alter vshift dc = $shift
+    op
+    let held = v(out)
+    echo "vout_{$name}_{$level}_v = $&held"
+    if abs(held - 0.6 - $shift) > 0.05
+      set op_ok = 0
+    end
+    if abs(v(x) - v(xn)) > 0.001
+      set op_ok = 0
+    end
+    let czen = v(xbuffer.czen)
+    echo "czen_{$name}_{$level}_v = $&czen"
+
+    * Middlebrook's double injection: a series voltage, then a shunt current
+    alter vprobe acmag = 1
+    alter iprobe acmag = 0
+    ac dec 40 1e3 3e9
+    set injected = $curplot
+    let tv = -v(xn)/v(x)
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 40 1e3 3e9
+    let ti = (i(vprobe) + 1)/(-i(vprobe))
+    let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_ph = 180/pi*cph(loop)
+    meas ac fc_{$name}_{$level} when loop_db = 0 fall = 1 from = 1e5
+    meas ac phase_{$name}_{$level} find loop_ph when loop_db = 0 fall = 1 from = 1e5
+    let pm = 180 + phase_{$name}_{$level}
+    let fc_mhz = fc_{$name}_{$level}/1e6
+    echo "pm_{$name}_{$level}_deg = $&pm"
+    echo "fc_{$name}_{$level}_mhz = $&fc_mhz"
+    if $first = 1
+      set pm_min = "$&pm"
+      set first = 0
+    end
+    if pm < $pm_min
+      set pm_min = "$&pm"
+    end
+    alter vprobe acmag = 0
+    alter iprobe acmag = 0
+  end
 end
-if abs(vx_op - vout_op_v) > 0.001
-  set op_ok = 0
-end
-
-* a configuration whose analysis fails keeps this value and fails the row
-set pm_bias = -999
-set pm_transfer = -999
-set pm_hold = -999
-set pm_az_open = -999
-set pm_az_closed = -999
-
-* transfer
-alter vgate_f dc = $von
-alter vgate_x dc = $von
-alter vgate_az dc = 0
-alter vgate_azb dc = $von
-alter vgate_t dc = 0
-alter vgate_r dc = 0
-op
-if abs(v(out) - 0.6) > 0.05
-  set op_ok = 0
-end
-let czen_transfer = v(xbuffer.czen)
-echo "czen_transfer_v = $&czen_transfer"
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 1e3 3e9
-set injected = $curplot
-let tv = -v(xn)/v(x)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1e3 3e9
-let ti = (i(vprobe) + 1)/(-i(vprobe))
-let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac fc_transfer when loop_db = 0 fall = 1 from = 1e5
-meas ac phase_transfer find loop_ph when loop_db = 0 fall = 1 from = 1e5
-let pm_transfer = 180 + phase_transfer
-let fc_transfer_mhz = fc_transfer/1e6
-echo "pm_transfer_deg = $&pm_transfer"
-echo "fc_transfer_mhz = $&fc_transfer_mhz"
-set pm_transfer = $&pm_transfer
-
-* hold
-alter vgate_f dc = $von
-alter vgate_x dc = 0
-alter vgate_az dc = 0
-alter vgate_azb dc = $von
-alter vgate_t dc = $von
-alter vgate_r dc = 0
-op
-if abs(v(out) - 0.6) > 0.05
-  set op_ok = 0
-end
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 1e3 3e9
-set injected = $curplot
-let tv = -v(xn)/v(x)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1e3 3e9
-let ti = (i(vprobe) + 1)/(-i(vprobe))
-let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac fc_hold when loop_db = 0 fall = 1 from = 1e5
-meas ac phase_hold find loop_ph when loop_db = 0 fall = 1 from = 1e5
-let pm_hold = 180 + phase_hold
-let fc_hold_mhz = fc_hold/1e6
-echo "pm_hold_deg = $&pm_hold"
-echo "fc_hold_mhz = $&fc_hold_mhz"
-set pm_hold = $&pm_hold
-
-* az open
-alter vgate_f dc = 0
-alter vgate_x dc = 0
-alter vgate_az dc = $von
-alter vgate_azb dc = 0
-alter vgate_t dc = $von
-alter vgate_r dc = $von
-op
-if abs(v(out) - 0.6) > 0.05
-  set op_ok = 0
-end
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 1e3 3e9
-set injected = $curplot
-let tv = -v(xn)/v(x)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1e3 3e9
-let ti = (i(vprobe) + 1)/(-i(vprobe))
-let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac fc_az_open when loop_db = 0 fall = 1 from = 1e5
-meas ac phase_az_open find loop_ph when loop_db = 0 fall = 1 from = 1e5
-let pm_az_open = 180 + phase_az_open
-let fc_az_open_mhz = fc_az_open/1e6
-echo "pm_az_open_deg = $&pm_az_open"
-echo "fc_az_open_mhz = $&fc_az_open_mhz"
-set pm_az_open = $&pm_az_open
-
-* az closed
-alter vgate_f dc = 0
-alter vgate_x dc = $von
-alter vgate_az dc = $von
-alter vgate_azb dc = 0
-alter vgate_t dc = 0
-alter vgate_r dc = $von
-op
-if abs(v(out) - 0.6) > 0.05
-  set op_ok = 0
-end
-let czen_az = v(xbuffer.czen)
-echo "czen_az_v = $&czen_az"
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 1e3 3e9
-set injected = $curplot
-let tv = -v(xn)/v(x)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1e3 3e9
-let ti = (i(vprobe) + 1)/(-i(vprobe))
-let loop = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac fc_az_closed when loop_db = 0 fall = 1 from = 1e5
-meas ac phase_az_closed find loop_ph when loop_db = 0 fall = 1 from = 1e5
-let pm_az_closed = 180 + phase_az_closed
-let fc_az_closed_mhz = fc_az_closed/1e6
-echo "pm_az_closed_deg = $&pm_az_closed"
-echo "fc_az_closed_mhz = $&fc_az_closed_mhz"
-set pm_az_closed = $&pm_az_closed
-
-alter vprobe acmag = 0
-alter iprobe acmag = 0
-
-* open-loop gain over the output range, hold configuration
-alter vgate_f dc = $von
-alter vgate_x dc = 0
-alter vgate_az dc = 0
-alter vgate_azb dc = $von
-alter vgate_t dc = $von
-alter vgate_r dc = 0
 alter vshift dc = 0
+
+* open-loop gain over the output range, hold with C_FA
+alter vgate_f dc = $von
+alter vgate_r dc = 0
+alter vgate_fb dc = 0
+alter vgate_rb dc = $von
+alter vgate_x dc = 0
+alter vgate_xb dc = $von
+alter vgate_t dc = $von
+alter vgate_az dc = 0
+alter vgate_azb dc = $von
 alter vprobe acmag = 1
-op
-let vout_mid = v(out)
-echo "vout_mid_v = $&vout_mid"
-ac lin 1 1e3 1e3
-let gain_mid_db = db(-v(out)/v(x))
-echo "gain_mid_db = $&gain_mid_db"
-set gain_mid = $&gain_mid_db
-alter vshift dc = -0.3
-alter vprobe acmag = 1
-op
-let vout_low = v(out)
-echo "vout_low_v = $&vout_low"
-ac lin 1 1e3 1e3
-let gain_low_db = db(-v(out)/v(x))
-echo "gain_low_db = $&gain_low_db"
-set gain_low = $&gain_low_db
-alter vshift dc = 0.3
-alter vprobe acmag = 1
-op
-let vout_high = v(out)
-echo "vout_high_v = $&vout_high"
-ac lin 1 1e3 1e3
-let gain_high_db = db(-v(out)/v(x))
-echo "gain_high_db = $&gain_high_db"
-set gain_high = $&gain_high_db
+foreach step 1 2 3
+  set level = $level_names[$step]
+  alter vshift dc = $level_shifts[$step]
+  op
+  ac lin 1 1e3 1e3
+  let gain = db(-v(out)/v(x))
+  echo "gain_{$level}_db = $&gain"
+end
 alter vshift dc = 0
-alter vprobe acmag = 1
+op
 ac dec 40 1e5 3e9
 let open_db = db(-v(out)/v(x))
 meas ac ugb when open_db = 0 fall = 1
 let ugb_mhz = ugb/1e6
 echo "ugb_mhz = $&ugb_mhz"
 
-* supply rejection at 5 MHz, hold configuration, closed loop
+* supply rejection at 5 MHz, hold, closed loop
 alter vprobe acmag = 0
 alter vsupply acmag = 1
 ac lin 1 5e6 5e6
@@ -278,27 +209,15 @@ let bias_dc_db = bias_db[0]
 echo "pm_bias_deg = $&pm_bias"
 echo "fc_bias_mhz = $&fc_bias_mhz"
 echo "bias_loop_dc_db = $&bias_dc_db"
-set pm_bias = $&pm_bias
+if pm_bias < $pm_min
+  set pm_min = "$&pm_bias"
+end
 alter vref_src acmag = 0
 
-let pm_min = $pm_transfer
-if $pm_hold < pm_min
-  let pm_min = $pm_hold
-end
-if $pm_az_open < pm_min
-  let pm_min = $pm_az_open
-end
-* auto-zero runs with S_X closed for most of each az clock, so it counts too
-if $pm_az_closed < pm_min
-  let pm_min = $pm_az_closed
-end
-if $pm_bias < pm_min
-  let pm_min = $pm_bias
-end
 if $op_ok = 1
-  echo "pm_deg = $&pm_min"
+  echo "pm_deg = $pm_min"
 else
-  echo "operating point of out outside 0.55 to 0.65 V, pm_deg withheld"
+  echo "operating point of out more than 50 mV from its held level, pm_deg withheld"
   quit 1
 end
 .endc

@@ -131,9 +131,11 @@ def build(drawn=False):
         sch.wire_load("CWT", "t", c="250f", note="T strips over the array, estimated")
         sch.wire_load("CWX", "x", c="50f", note="x route to the buffer, estimated")
         sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
-        for name in ("a", "b"):
-            sch.wire_load(f"CWF{name}x", f"f{name}x", c="60f", note="feedback plate route, estimated")
-            sch.wire_load(f"CWF{name}o", f"f{name}o", c="60f", note="feedback plate route, estimated")
+        # the feedback plates carry what Magic extracts from the drawn array, to every net but the
+        # capacitor's other plate, lumped on vss
+        for name, net, c in (("CWFax", "fax", "612f"), ("CWFao", "fao", "2582f"),
+                             ("CWFbx", "fbx", "624f"), ("CWFbo", "fbo", "2393f")):
+            sch.wire_load(name, net, c=c, note="feedback plate, drawn")
         return sch
 
     # dummy units of the drawn array: the ends of every T and feedback column and the spare places

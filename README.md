@@ -48,7 +48,7 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | power | sfdr.power_mw | 2.4 mW at most, tt | 1.92 | | |
 | psr | psr.spur_dbc | -46 dBc at most | -48.81 | -55.04 | -53.85 |
 | noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 91.7 / 262 | 79.2 / 231 | 122.1 / 298 |
-| stability | stab.pm_deg | 60 deg at least | 60.7 | 61.1 | 61.3 |
+| stability | stab.pm_deg, with the drawn feedback plates, out at 0.3, 0.6 and 0.9 V (`signoff sim`, not the CI run) | 60 deg at least | 41.5 | 39.5 | 45.9 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 14.97 | 16.15 | 11.65 |
 | settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | no step settles before its hold ends | 49.6 |

@@ -129,7 +129,7 @@ The slew at ss_cold meets 150 V/us with little to spare (150.9 V/us falling). Th
 
 ## Benches
 
-stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over transfer, hold, both auto-zero cases and the bias loop. The run stops before pm_deg when out's operating point leaves 0.55 to 0.65 V or x differs from out by more than 1 mV.
+stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. The feedback network is dac_array itself, so C_FA, C_FB, S_X, S_T and T come with their switches and their wire loads, and the four feedback plates carry the capacitance that Magic extracts from the drawn array. Every bottom plate sits on vss and the trims at 10000. Transfer and hold are measured with each feedback capacitor and with out held at 0.3, 0.6 and 0.9 V, which a source in the probe's DC path sets. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop; out then follows x, so auto-zero runs at 0.6 V only. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at the three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over these 14 loops and the bias loop. The run stops before pm_deg when out's operating point is more than 50 mV from its held level or x differs from the probe's far side by more than 1 mV.
 
 noise runs .noise in transfer and hold with the same operating-point check, the wide-band run on v(out, x) described above, and a lone rppd of 4.9 kohm against 4kTR at 300 K (ratio 0.93, 1.01 and 1.08 at ss_cold, tt and ff_hot, as expected from temperature and sheet resistance).
 
