@@ -58,7 +58,8 @@ vshift shift xn 0
 vprobe x xn dc 0 ac 0
 iprobe 0 xn dc 0 ac 0
 
-.option method=gear itl1=500 itl6=500
+* the plain Newton start fails at every operating point here, so go to gmin stepping at once
+.option method=gear itl1=500 itl6=500 noopiter
 * out and x start at their expected level; gmin stepping alone does not always reach it
 .nodeset v(out)=0.6 v(x)=0.6 v(xn)=0.6
 
@@ -82,7 +83,7 @@ set level_names = ( low mid high )
 set level_shifts = ( -0.3 0 0.3 )
 
 set op_ok = 1
-* a configuration whose analysis fails leaves this value and fails the row
+* pm_min stays at -999, which fails the row, until the first loop is measured
 set pm_min = -999
 set first = 1
 foreach index 1 2 3 4 5 6
@@ -214,6 +215,7 @@ if pm_bias < $pm_min
 end
 alter vref_src acmag = 0
 
+rusage time
 if $op_ok = 1
   echo "pm_deg = $pm_min"
 else

@@ -101,7 +101,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - convert and sfdr stopped at ff_hot with "timestep too small" at the start of a p3, and ten changes of options only moved the stop. A 1 pF pad at each feed node left the stop where it was, and the same stop was seen at tt with another code sequence.
      - blocking
      - The cause is found by bisecting the netlist, starting from the driver nodes that D5 finds below vss. A tolerance changed at any corner is checked against the numerical floor there.
-     - Found: Newton diverges at a long step across a self-timed edge, the kit's OSDI models have no limiting, and ngspice restarts a failed step from the diverged iterate, so a NaN never leaves (doc/notes/ngspice_timestep.md). The whole-circuit decks hold the step to 0.1 ns, and convert runs to its end at every corner. The tolerances are the defaults, so the numerical floor of doc/notes/numerical_floor.md was not run again on the sine. The step limit was checked against a finer one on convert at every corner: 0.05 ns moved the held samples by 0.26 mV at most and max_error_lsb by 0.17 to 0.23 LSB (doc/notes/numerical_floor.md, section on the step limit).
+     - Found: Newton diverges at a long step across a self-timed edge, the kit's OSDI models have no limiting, and ngspice restarts a failed step from the diverged iterate, so a NaN never leaves (doc/notes/ngspice_timestep.md). The whole-circuit decks hold the step to 0.1 ns (convert to 50 ps), and convert runs to its end at every corner. The tolerances are the defaults, so the numerical floor of doc/notes/numerical_floor.md was not run again on the sine. The step limit was checked against a finer one on convert at every corner: 0.05 ns moved the held samples by 0.26 mV at most and max_error_lsb by 0.17 to 0.23 LSB (doc/notes/numerical_floor.md, section on the step limit).
    * - D5
      - The pull-down NMOS of bit 6's plate-gate drivers saw 1.94 V from drain to gate at tt, because a node inside the driver is pulled below vss when a plate level falls. Booster pass devices saw 1.59 V against 1.5 V, and the sine at ff_hot never ran.
      - major
@@ -136,11 +136,16 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With only bits 6 to 9 trimmed, DNL at every bit-5 transition is e5 less the sum of e0 to e4, so 0.1 Cu for each of bits 0 to 5 allows -0.5 LSB there before mismatch.
      - major
      - The extra weight of bits 0 to 5 and Cd together is held to 0.3 Cu (as S3 set).
-     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.059 to 0.261 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
+     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.067 to 0.212 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
    * - D12
      - A boosted gate holds up to 1.73 V at ff_hot for a whole phase, so the drain of each booster's pull-down cascode sits there against its body on vss, and a check that counts drain to body against vdds can never pass.
      - major
      - Each terminal pair is judged by its own limit: gate pairs and drain to source within vdds (bootstrapped switches 1.62 V), junctions to the body within the process's 12 V breakdown.
      - meas/stress.py judges each pair by its own limit and prints stress_max_v, stress_boot_max_v and stress_junction_max_v apart, on the sine (sfdr).
+   * - D13
+     - Hold loop at 39.5 degrees (ss_cold): the drawn feedback plates put 2.6 pF on out.
+     - major
+     - No Metal4 under the feedback units, buffer re-sized.
+     - stab, every loop at 0.3, 0.6 and 0.9 V with the drawn plates.
 
 The numerical floor of the whole-circuit runs is recorded in doc/notes/numerical_floor.md: the sine at tt gives 67.49 dB at the default tolerances and 67.55 dB at tolerances ten times tighter.

@@ -241,8 +241,8 @@ array set bus_y {}
 set y [expr {$channel_top - 0.5}]
 foreach net $channel_nets {
     set width [expr {$net in {vdds vref vss} ? 1.0 : 0.25}]
-    # the plates of the small bits keep a wider space on each side
-    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 1.5 : 0.0}]
+    # the plates of the small bits keep a wider space on each side, and fao, which loads out, some too
+    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 1.5 : ($net eq "fao" ? 0.5 : 0.0)}]
     set y [expr {$y - $width / 2.0 - $room}]
     set bus_y($net) $y
     set bus_width($net) $width
@@ -371,6 +371,20 @@ set y_high [expr {[yc [expr {$rows - 1}]] + 1.6}]
 
 # grounded Metal4 between the bottom nets and everything above them
 rect metal4 $x_left $y_low $x_right $y_high
+
+# No plane under the live units of C_FA and C_FB: their bottom plates hang on out, and a ground there
+# loads the buffer. The ring rows keep it for their grounded dummies, and beside the centre column the
+# hole stops 0.05 um short so that the Metal4 left there is 0.2 um wide.
+set live_low [expr {[yc 1] - 1.8}]
+set live_high [expr {[yc [expr {$rows - 2}]] + 1.8}]
+set centre_column [expr {($columns - 1) / 2}]
+for {set j 1} {$j < $columns - 2} {incr j} {
+    if {[column_kind $j] in {A B} && [column_kind [expr {$j - 1}]] eq "T"} {
+        set left [expr {[xc $j] - ($j - 1 == $centre_column ? 1.75 : 1.8)}]
+        set right [expr {[xc [expr {$j + 1}]] + ($j + 2 == $centre_column ? 1.75 : 1.8)}]
+        hole metal4 $left $live_low $right $live_high
+    }
+}
 
 set census [dict create]
 for {set i 0} {$i < $rows} {incr i} {
@@ -540,7 +554,16 @@ foreach device $devices {
 }
 foreach net {vss vdds} { if {[lsearch $top_nets $net] < 0} { lappend top_nets $net } }
 set join_pitch 0.6
-set row_right [expr {-31.0 - $join_pitch * [llength $top_nets]}]
+
+# joins of fao and fbo, which load out, keep a free place on each side
+set x -30.5
+foreach net $top_nets {
+    set room [expr {$net in {fao fbo} ? $join_pitch : 0.0}]
+    set join_x($net) [expr {$x - $room}]
+    set x [expr {$x - $join_pitch - 2 * $room}]
+}
+# on the riser slot grid
+set row_right [expr {$slot_pitch * floor(($x - 0.5) / $slot_pitch + 1e-6)}]
 set used(down) {}
 set used(up) {}
 set x_rows 0.0
@@ -710,9 +733,10 @@ foreach {row y pool body} $row_table {
 set y [expr {$row_top + 1.0}]
 foreach net $top_nets {
     set width $bus_width($net)
-    set y [expr {$y + $width / 2.0}]
+    set room [expr {$net in {fao fbo} ? 0.5 : 0.0}]
+    set y [expr {$y + $width / 2.0 + $room}]
     set top_y($net) $y
-    set y [expr {$y + $width / 2.0 + $bus_pitch - 0.15}]
+    set y [expr {$y + $width / 2.0 + $room + $bus_pitch - 0.15}]
 }
 foreach item $risers {
     lassign $item pool net x y
@@ -724,15 +748,13 @@ foreach item $risers {
 }
 
 set x_start [expr {$x_rows - 2.0}]
-set index 0
 foreach net $top_nets {
-    set x [expr {-30.5 - $join_pitch * $index}]
+    set x $join_x($net)
     vline metal3 $x [expr {$bus_y($net) - 0.15}] [expr {$top_y($net) + 0.15}] 0.2
     drop $net $x
     square via2 $x $top_y($net) 0.2
     set xs [lsort -real $top_reach($net)]
     hline metal2 $top_y($net) [expr {[lindex $xs 0] - 0.3}] [expr {$x + 0.3}] $bus_width($net)
-    incr index
 }
 set ports {x out gt gx gx_b gfa gfa_r gfb gfb_r}
 foreach key {0 1 2 3 4 5 6 7 8 9 x} { lappend ports br$key }

@@ -133,8 +133,8 @@ def build(drawn=False):
         sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
         # the feedback plates carry what Magic extracts from the drawn array, to every net but the
         # capacitor's other plate, lumped on vss
-        for name, net, c in (("CWFax", "fax", "612f"), ("CWFao", "fao", "2582f"),
-                             ("CWFbx", "fbx", "624f"), ("CWFbo", "fbo", "2393f")):
+        for name, net, c in (("CWFax", "fax", "580f"), ("CWFao", "fao", "1151f"),
+                             ("CWFbx", "fbx", "562f"), ("CWFbo", "fbo", "1050f")):
             sch.wire_load(name, net, c=c, note="feedback plate, drawn")
         return sch
 

@@ -9,20 +9,20 @@ from schematic import Schematic  # noqa: E402
 
 # currents in units of the 10 uA that dac_bias copies into every 4 um by 1 um NMOS finger
 SIZES = dict(
-    tail=22,          # MT fingers
-    fold=24,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
+    tail=24,          # MT fingers
+    fold=26,          # MP1, MP2 fingers of MPB1 (3 um by 2 um)
     pair_w=48, pair_ng=12, pair_l=0.7,
     casp_ng=15,       # MP3, MP4 5 um fingers
     casn_ng=15,       # MN5, MN6 4.8 um fingers
     mirror_ng=10,     # MN3, MN4 fingers
-    mirror_fw=3.0, mirror_l=0.7,
-    out_n=36,         # MNO fingers of MNB4
-    out_p_ng=16,      # MPO 5 um fingers
+    mirror_fw=2.0, mirror_l=0.5,
+    out_n=48,         # MNO fingers of MNB4
+    out_p_ng=21,      # MPO 5 um fingers
     out_p_l=0.18,
-    cc=20.3,          # Cc side in um
+    cc=21.8,          # Cc side in um
     cb=26.0,
     unit_w=4.0,       # width of the nbias finger, L 1 um
-    rc_l=6.0,         # RC length in um, 0 for none
+    rc_l=5.0,         # RC length in um, 0 for none
     rc_w=4.0,
     rd_l=2.0,         # source degeneration of the pair, length in um, 0 for none
     rd_w=4.0,
@@ -66,17 +66,17 @@ def build(s):
     sch.nmos("MN5", "d3", "ncb", "s5", **casn, note="mirror cascode")
     sch.nmos("MN6", "g1", "ncb", "s6", **casn, note="mirror cascode; it carries the Cc current, so its gm sets the zero")
     mirror = dict(w=um(s["mirror_fw"] * s["mirror_ng"]), l=um(s["mirror_l"]), ng=s["mirror_ng"])
-    sch.nmos("MN3", "s5", "d3", "vss", **mirror, note="low-voltage cascode mirror; 3 by 0.7 um fingers put its pole above the hold crossover, a smaller gate adds 1/f noise")
+    sch.nmos("MN3", "s5", "d3", "vss", **mirror, note="low-voltage cascode mirror; 2 by 0.5 um fingers keep its pole well above the hold crossover")
     sch.nmos("MN4", "s6", "d3", "vss", **mirror, note="low-voltage cascode mirror")
     if s["rc_l"] > 0:
-        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 400 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R")
-    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.62 pF, sets the crossover with gm1 (about 102 MHz in transfer)")
+        sch.rppd("RC", "out", "cc", w=um(s["rc_w"]), l=um(s["rc_l"]), note="about 340 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R")
+    sch.cmim("CC", "cc" if s["rc_l"] > 0 else "out", "s6", w=um(s["cc"]), l=um(s["cc"]), note="Cc 0.71 pF, sets the crossover with gm1 (about 95 MHz in transfer)")
 
     # class-AB output
     sch.pmos("MPO", "out", "g1", "vdda", w=um(5 * s["out_p_ng"]), l=um(s["out_p_l"]), ng=s["out_p_ng"], b="vdda",
              note="L 0.18 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot")
     sch.nmos("MNO", "out", "gn", "vss", w=um(4.5 * s["out_n"]), l="0.3u", ng=s["out_n"],
-             note=f"{s['out_n']} fingers of MNB4, about 720 uA; its gm sets the hold margin")
+             note=f"{s['out_n']} fingers of MNB4, about 1 mA; with MPO its gm sets the output pole, which the feedback plates load")
     sch.cmim("CB", "g1", "gn", w=um(s["cb"]), l=um(s["cb"]), note="1 pF, couples g1 into gn, so MNO also pulls on fast edges")
     sch.rppd("RB", "gnb", "gn", w="0.5u", l="192u", note="100 kohm, DC level of gn")
 

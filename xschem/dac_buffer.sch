@@ -38,19 +38,19 @@ C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RD2 w=4u l=2u model=rppd body=vss b=0 m=1
 C {lab_pin.sym} 0 450 0 0 {name=l11 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 0 510 0 0 {name=l12 sig_type=std_logic lab=ns}
 T {same as RD1} 45 515 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MT l=1u w=88u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MT l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l13 sig_type=std_logic lab=ns}
 C {lab_pin.sym} -20 640 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 670 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {tail, 22 units} 45 675 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP1 l=2u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 24 units} 45 675 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP1 l=2u w=78u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l17 sig_type=std_logic lab=f1}
 C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 20 770 0 0 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 800 0 0 {name=l20 sig_type=std_logic lab=vdda}
-T {fold source, 24 units, 2 more than the tail, so the mirror side keeps some current in a falling step; L 2 um keeps its gm and noise low} 45 835 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MP2 l=2u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold source, 26 units, 2 more than the tail, so the mirror side keeps some current in a falling step; L 2 um keeps its gm and noise low} 45 835 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MP2 l=2u w=78u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l21 sig_type=std_logic lab=f2}
 C {lab_pin.sym} -20 960 0 0 {name=l22 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 20 930 0 0 {name=l23 sig_type=std_logic lab=vdda}
@@ -80,38 +80,38 @@ C {lab_pin.sym} -20 1600 0 0 {name=l38 sig_type=std_logic lab=ncb}
 C {lab_pin.sym} 20 1630 0 0 {name=l39 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 20 1600 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {mirror cascode; it carries the Cc current, so its gm sets the zero} 45 1635 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MN3 l=0.7u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MN3 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l41 sig_type=std_logic lab=s5}
 C {lab_pin.sym} -20 1760 0 0 {name=l42 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 20 1790 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1760 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {low-voltage cascode mirror; 3 by 0.7 um fingers put its pole above the hold crossover, a smaller gate adds 1/f noise} 45 1795 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MN4 l=0.7u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low-voltage cascode mirror; 2 by 0.5 um fingers keep its pole well above the hold crossover} 45 1795 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MN4 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l45 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 340 0 0 0 {name=l46 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 380 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {low-voltage cascode mirror} 405 35 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 360 160 0 0 {name=RC w=4u l=6u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 360 160 0 0 {name=RC w=4u l=5u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 0 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 190 0 0 {name=l50 sig_type=std_logic lab=cc}
-T {about 400 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R} 405 195 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 360 320 0 0 {name=CC model=cap_cmim w=20.3u l=20.3u m=1 spiceprefix=X}
+T {about 340 ohm: a lead zero with Cc near 0.65 GHz; much more lets the loop gain flatten at gm1 R} 405 195 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 360 320 0 0 {name=CC model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 290 0 0 {name=l51 sig_type=std_logic lab=cc}
 C {lab_pin.sym} 360 350 0 0 {name=l52 sig_type=std_logic lab=s6}
-T {Cc 0.62 pF, sets the crossover with gm1 (about 102 MHz in transfer)} 405 355 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 480 0 0 {name=MPO l=0.18u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Cc 0.71 pF, sets the crossover with gm1 (about 95 MHz in transfer)} 405 355 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 480 0 0 {name=MPO l=0.18u w=105u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 510 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 480 0 0 {name=l54 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 450 0 0 {name=l55 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 480 0 0 {name=l56 sig_type=std_logic lab=vdda}
 T {L 0.18 um: less gate on g1, so the output pole and the slew rise; at 0.13 um MP4 left saturation at ff_hot} 405 515 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 640 0 0 {name=MNO l=0.3u w=162u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 640 0 0 {name=MNO l=0.3u w=216u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 610 0 0 {name=l57 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 640 0 0 {name=l58 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 380 670 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 640 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {36 fingers of MNB4, about 720 uA; its gm sets the hold margin} 405 675 0 0 0.2 0.2 {layer=8}
+T {48 fingers of MNB4, about 1 mA; with MPO its gm sets the output pole, which the feedback plates load} 405 675 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=CB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 770 0 0 {name=l61 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 360 830 0 0 {name=l62 sig_type=std_logic lab=gn}

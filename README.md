@@ -33,33 +33,33 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 523f028 (build/signoff/verdigris/spec in that clone, 78 minutes on eight cores). The netlist holds the rebuilt buffer and bias with the 4 um V+ sampling switch, the transmission-gate array and the first cut of the drivers timed from the clk rise, and its whole-circuit decks hold the step to 0.1 ns (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). No figure here is from the extracted array: the drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block. The rows of the buffer, the array and the whole circuit come from `signoff sim signoff/verdigris.toml BENCH --corner CORNER` on the netlist as it stands, one run for each bench and corner, up to fifteen at a time on eight cores. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates, and the first cut of the drivers timed from the clk rise; its whole-circuit decks hold the step to 0.1 ns, convert to 50 ps (doc/notes/ngspice_timestep.md). The rows of the clock generator, the reference driver and the comparator, whose cells and benches did not change, and the five mismatch samples of the sine, come from the clean-clone run of `.ci/run` on commit 523f028, which ended in SIGNOFF OPEN with every failed row on the pending list. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, where `signoff run signoff/dac_array.toml` gives SIGNOFF PASS. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.025 | | |
-| function | convert.max_error_lsb | 2 LSB at most | 1.025 | 1.163 | 1.068 |
-| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2944 | 0.2936 | 0.3030 |
-| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8919 | 0.8909 | 0.8977 |
-| (convert) | convert.hold_drift_lsb | | 1.73 | 0.71 | 3.20 |
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.017 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 1.017 | 0.775 | 1.276 |
+| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2945 | 0.2928 | 0.3025 |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8922 | 0.8902 | 0.8963 |
+| (convert) | convert.hold_drift_lsb | | 3.34 | 2.59 | 3.78 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 60.44 | 59.47 | 59.74 |
-| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 54.60 to 64.31 | | |
-| power | sfdr.power_mw | 2.4 mW at most, tt | 1.92 | | |
-| psr | psr.spur_dbc | -46 dBc at most | -48.81 | -55.04 | -53.85 |
-| noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 91.7 / 262 | 79.2 / 231 | 122.1 / 298 |
-| stability | stab.pm_deg, with the drawn feedback plates, out at 0.3, 0.6 and 0.9 V (`signoff sim`, not the CI run) | 60 deg at least | 41.5 | 39.5 | 45.9 |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 63.83 | 60.95 | 59.52 |
+| (sfdr, five mismatch samples at tt, 523f028) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 54.60 to 64.31 | | |
+| power | sfdr.power_mw | 2.4 mW at most, tt | 2.29 | | |
+| psr | psr.spur_dbc | -46 dBc at most | -52.35 | -49.07 | -51.41 |
+| noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 98.6 / 251 | 85.0 / 222 | 128.7 / 289 |
+| stability | stab.pm_deg, with the drawn feedback plates and out at 0.3, 0.6 and 0.9 V | 60 deg at least | 62.4 | 62.4 | 63.2 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 14.97 | 16.15 | 11.65 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | no step settles before its hold ends | 49.6 |
-| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | not printed | 147.1, 7.42, 2.23, 8.19 |
-| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | | | 1.73, 1.44, 1.87 |
-| plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0059 | 0.053 | 0.082 |
+| transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 15.93 | 16.84 | 13.45 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | 49.1 | 48.5 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | 147.7, 4.38, 1.72, 2.77 | 145.4, 7.20, 1.29, 5.22 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.66, 1.36, 1.77 | 1.58, 1.26, 1.66 | 1.73, 1.44, 1.87 |
+| plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0071 | 0.058 | 0.082 |
 | array_trim_margin, array_extra_weight | array_weights, ten mismatch samples at tt | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | | |
-| comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
-| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
-| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 103 | 201 | 53.8 |
-| driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
+| comparator_offset | comparator_offset.offset_abs_mv, ten samples (523f028) | 15 mV at most | 0.25 to 4.00 | | |
+| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns (523f028) | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
+| handover | refdriver_blk.handover_skew_ps (523f028) | 50 ps at most | 103 | 201 | 53.8 |
+| driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v (523f028) | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
 
 The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
@@ -81,7 +81,7 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the same clean-clone CI run as the results, which took 494.3 CPU-minutes of analysis (78 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 28 CPU-s at tt against the plan's 10, because the decks hold the step to 0.1 ns and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget).
+The table is from the clean-clone CI run of 523f028, which took 494.3 CPU-minutes of analysis (78 minutes on eight cores), against the plan's 200. Two benches have changed since. stab places the whole array as its feedback network and measures fourteen loops, 44 to 59 CPU-s a corner (it printed no time before), and convert holds the step to 50 ps, 1,122 to 1,151 s of analysis a corner with three runs on eight cores, against 1,380 to 1,545 s at 0.1 ns in earlier runs on a busier machine (`signoff sim`, one run a bench and corner). A whole-circuit period costs about 28 CPU-s at tt against the plan's 10, because the decks hold the step to 0.1 ns and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget).
 
 <!-- cpu: written by tools/cpu_table.py from /work/ci/s11/build/signoff/verdigris/spec -->
 

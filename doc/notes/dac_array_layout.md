@@ -22,7 +22,7 @@ The capacitors fill a grid of 51 columns and 66 rows at a pitch of 3.6 um, on th
 
 Every unit is a 2 x 2 um MIM on a Metal5 plate of 3.2 x 3.2 um, with one Vmim in a 1.6 um contact area. The top plates of a column are joined by a TopMetal1 strip 1.64 um wide, the width rule of that layer, so the strip never overhangs the MIM (R7). Between two units the strip crosses the 0.6 um edges of both Metal5 plates, which every unit sees the same way, because the strip runs on over the ring.
 
-The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the whole grid and the band of top-plate buses below it, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. A T column has six tracks at a pitch of 0.45 um. The centre column has seven at 0.41 um, every other one on Metal2, so that tracks of one layer stay 0.82 um apart. Each track carries one bottom net down to its bus.
+The bottom plate goes down through Via4 and Via3 to its own Metal3 track under the column. Metal4 is a grounded plane over the T columns, the ring and the band of top-plate buses below the grid, with a hole of 0.8 um around the pad of each live unit, so the bottom nets meet T only through their own plates. The live units of C_FA and C_FB have no plane under them. Their bottom plates (fao and fbo) hang on out through the closed out-side switch, and a ground under them would load the buffer (see below). A T column has six tracks at a pitch of 0.45 um. The centre column has seven at 0.41 um, every other one on Metal2, so that tracks of one layer stay 0.82 um apart. Each track carries one bottom net down to its bus.
 
 The half units (1.714 x 1.14 um, as the schematic's 1.14 x 1.714) lie with their long side across the strip.
 
@@ -42,7 +42,7 @@ The ring columns are shorted dummies. Their strip and their plates are on vss, j
 | CDA_0 to CDA_31 | fax, vss | 32 |
 | CDB_0 to CDB_31 | fbx, vss | 32 |
 
-These dummies, and no estimated wire loads, are in the drawn view of the schematic, xschem/drawn/dac_array.sch, which `tools/dac_array.py --drawn` writes and LVS compares with the layout, because LVS refuses ideal elements. The whole-circuit and block benches of signoff/verdigris.toml still simulate xschem/dac_array.sch, with the estimated wire loads (CWT, CWX, CWO, CWF*, CWB*) and without the dummies, until the extracted array takes its place there (signoff/pending, dac_array_extraction).
+These dummies, and no estimated wire loads, are in the drawn view of the schematic, xschem/drawn/dac_array.sch, which `tools/dac_array.py --drawn` writes and LVS compares with the layout, because LVS refuses ideal elements. The whole-circuit and block benches of signoff/verdigris.toml still simulate xschem/dac_array.sch, with the estimated wire loads (CWT, CWX, CWO, CWB*), the four feedback plates' extracted capacitance lumped on vss (CWF*), and without the dummies, until the extracted array takes its place there (signoff/pending, dac_array_extraction).
 
 ## Switches
 
@@ -52,26 +52,30 @@ Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one g
 
 ## Results
 
-From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, 350 s on two cores):
+From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, about 6 minutes on two cores), and the capacitances from the netlist of `signoff extract signoff/dac_array.toml dac_array`:
 
 | figure | value |
 |---|---|
-| area | 198,363 um2 (585 x 339 um), of which the grid with its buses is about 190 x 250 um |
+| area | 199,900 um2 (588 x 340 um), of which the grid with its buses is about 190 x 250 um |
 | DRC, the kit's KLayout decks | no violation (density and antenna rules not run) |
 | LVS | 3390 devices and 54 ports match |
-| wiring capacitance that Magic extracts | 25,158 fF |
+| wiring capacitance that Magic extracts | 22,193 fF |
+| fao, fbo to every net but their own capacitor's x-side plate | 1151 fF, 1050 fF (449 and 430 fF of it to vss, about 370 fF to the bit plates beside them) |
+| fax, fbx to every net but their own capacitor's out-side plate | 580 fF, 562 fF (285 and 269 fF of it to T) |
 | `signoff extract signoff/dac_array.toml dac_array` | 9 s |
-| extracted netlist | 353 kB, 10,772 lines: 3370 MIM units, 245 MOSFETs (fingers one by one), 2 rppd, 7150 wiring capacitors |
+| extracted netlist | 353 kB, 10,773 lines: 3370 MIM units, 245 MOSFETs (fingers one by one), 2 rppd, 7151 wiring capacitors |
 
 The weights of array_weights on the extracted array, from the same run, without mismatch:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cu_ff | 6.630 | 7.228 | 6.031 |
-| lower_cu | 64.059 | 63.739 | 64.081 |
-| extra_weight_cu (row: 0.3 at most) | 0.059 | 0.261 | 0.081 |
-| weight9_cu | 507.84 | 507.52 | 507.84 |
-| trim_margin_cu | 3.53 | 2.81 | 3.56 |
+| cu_ff | 6.633 | 7.231 | 6.034 |
+| lower_cu | 64.067 | 63.788 | 64.089 |
+| extra_weight_cu (row: 0.3 at most) | 0.067 | 0.212 | 0.089 |
+| weight9_cu | 510.31 | 509.75 | 510.60 |
+| trim_margin_cu | 1.80 | 0.46 | 1.49 |
+
+The four MSBs read 0.5 (bit 6) to 2.5 Cu (bit 9) heavier than they did with Metal4 under the feedback columns, about 0.01 Cu for each fF that a bit's plate couples into fbo. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.46 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
 
 At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
 
@@ -85,7 +89,7 @@ At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is 
 
 ## Planted fault
 
-tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.449 to 0.525 Cu against 0.3 (the unbroken array gives 0.059 to 0.261 Cu in the same run, SIGNOFF PASS).
+tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.481 to 0.545 Cu against 0.3 (the unbroken array gives 0.067 to 0.212 Cu in the same run, SIGNOFF PASS).
 
 ## Weights and the floating C_FB
 
@@ -106,6 +110,7 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - b1 had sat in a T column next to a B column and next to tm6, and coupled 0.18 Cu into T through the floating plates. The centre column now holds all of bits 0 to 5.
 - Once the switches of the small bits had moved, bit 7 weighed 4.4 Cu too much at tt. A riser of br7 ran beside a riser of x for about 60 um and coupled 16 fF into x, and br7 swings by vdds while bit 7 is weighed. The risers of t, x and fax now keep the slots beside them empty, which left 1.7 fF.
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
+- The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
 
 ## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
 

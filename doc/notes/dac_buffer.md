@@ -27,17 +27,17 @@ Every current is a whole number of the unit. Mirrors are drawn from equal finger
 
 | device | size (W/L, fingers) | current (units) | why |
 |---|---|---|---|
-| M1, M2 | 48/0.7 um, 12 | 11 each | wide for weak inversion: gm1 costs little tail current, and the tail keeps about 0.14 V at ss_cold even while M2 carries all of it |
+| M1, M2 | 48/0.7 um, 12 | 12 each | wide for weak inversion: gm1 costs little tail current, and the tail keeps about 0.14 V at ss_cold even while M2 carries all of it |
 | RD1, RD2 | rppd 4/2 um, about 150 ohm | | degeneration lowers gm1 by about a fifth against the tail current, so Cc can be smaller for the same crossover and the slew rises |
-| MT | 88/1 um, 22 | 22 | tail |
-| MP1, MP2 | 72/2 um, 24 | 24 | fold sources, 2 units above the tail so the mirror side keeps some current in a falling step; L of 2 um keeps their gm and noise down |
-| MP3, MP4 | 75/0.3 um, 15 | 13 | PMOS cascodes, short for a fast fold node |
-| MN5, MN6 | 72/0.3 um, 15 | 13 | NMOS cascodes; MN6 carries the Cc current |
-| MN3, MN4 | 30/0.7 um, 10 | 13 | low-voltage cascode mirror; see below |
-| MPO | 80/0.18 um, 16 | 72 | L of 0.18 um puts less gate on g1 than 0.3 um, which raises the output pole and the slew; at 0.13 um MP4 left saturation at ff_hot |
-| MNO | 162/0.3 um, 36 | 72 | 36 fingers of MNB4, which carries 2 units; its gm sets the hold margin |
-| Cc | 0.62 pF | | sets the crossover with gm1 |
-| RC | rppd 4/6 um, about 410 ohm | | a lead zero with Cc near 0.6 GHz |
+| MT | 96/1 um, 24 | 24 | tail |
+| MP1, MP2 | 78/2 um, 26 | 26 | fold sources, 2 units above the tail so the mirror side keeps some current in a falling step; L of 2 um keeps their gm and noise down |
+| MP3, MP4 | 75/0.3 um, 15 | 14 | PMOS cascodes, short for a fast fold node |
+| MN5, MN6 | 72/0.3 um, 15 | 14 | NMOS cascodes; MN6 carries the Cc current |
+| MN3, MN4 | 20/0.5 um, 10 | 14 | low-voltage cascode mirror; see below |
+| MPO | 105/0.18 um, 21 | 96 | L of 0.18 um puts less gate on g1 than 0.3 um, which raises the output pole and the slew; at 0.13 um MP4 left saturation at ff_hot |
+| MNO | 216/0.3 um, 48 | 96 | 48 fingers of MNB4, which carries 2 units; with MPO it sets the output pole, which the feedback plates load in hold |
+| Cc | 0.71 pF | | sets the crossover with gm1 |
+| RC | rppd 4/5 um, about 340 ohm | | a lead zero with Cc near 0.65 GHz |
 | Cb, RB | 1 pF, 98 kohm | | couple g1 into gn above about 1 MHz |
 | S_AZ, dummy | 4/0.13 um, 2/0.13 um | | as before, see below |
 | CCZ, SCZ | 2 pF, 4/0.13 um | | extra Cc in auto-zero, see below |
@@ -48,12 +48,18 @@ The cascode gates come from self-cascode pairs (a long device under one cascode 
 
 ### Compensation in transfer and hold
 
-The hold loop (feedback factor near 0.93) crosses about 2.2 times higher than the transfer loop (about 0.47), so its margin sets how high the transfer crossover may go. At 200 MHz and above, three things cost phase: the mirror's pole at d3, the output pole, and the feedback switches with C_F (a pole near 470 MHz). The changes below bought the margin back at this power.
+The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.1 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V, and at ss_cold also at 0.9 V, where the output stage has the least headroom.
 
-- MN3 and MN4 were 40/1 um in fingers of 4 um. We estimate their gate at about 0.6 pF on d3, which puts the mirror's pole-zero pair near 400 MHz. Fingers of 3/0.7 um halve the gate area and raised the hold margin by 2 to 3 degrees. Fingers of 2/0.5 um gave another 1.5 degrees but raised vn_uv at ff_hot from 137 to 144 uV, mostly as 1/f noise of the mirror.
-- RC puts a zero at 1/(RC Cc). Above it Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. An rppd of 1/3.5 um (about 900 ohm) let the hold loop cross at 350 MHz with 23 degrees. Going from about 100 to 250 ohm added 2.6 degrees in hold, and from 250 to 400 ohm another 1.9.
+- The output stage carries 96 units (48 fingers of MNB4 in MNO, and MPO of 21 fingers), which puts the output pole well above the hold crossover with the plate on out. It costs about 0.33 mW at tt, and the macro stays below 2.4 mW.
+- Cc is 0.71 pF with RC at about 340 ohm. RC puts a zero at 1/(RC Cc), above which Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. With the plate on out, 340 ohm gave more margin at ss_cold than 410 ohm and about the same at tt.
+- MN3 and MN4 are drawn from fingers of 2/0.5 um. Their gate on d3 sets the mirror's pole-zero pair, and these fingers put it further above the hold crossover than 3/0.7 um did, for about 2.5 degrees in hold. The smaller gate raises the 1/f noise of the mirror, so vn_uv at ff_hot is 128.7 uV against 150.
+- The tail is 24 units with the fold sources at 26. With the degeneration gm1 grows more slowly than the tail current, so the extra current buys slew and a shorter transfer at ss_cold for little margin.
 
-Cb of 1 pF rather than 0.5 pF gave half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing. MPO at L of 0.18 um rather than 0.3 um raised the hold margin, which was spent on a higher crossover. Last, the tail went from 18 to 22 units with the fold sources from 22 to 24. With the degeneration gm1 grows more slowly than the tail current, so the slew rose at the same hold margin, for 0.05 mW more at tt. Together the two took the slew at ss_cold from 135 and 132 V/us to 156 and 151 V/us.
+Cb of 1 pF rather than 0.5 pF gives half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing; 1.5 pF gave nothing more. MPO at L of 0.18 um rather than 0.3 um raises the output pole.
+
+stab carries the drawn plates as lumped capacitors in the array's schematic. A copy of each stab run with the netlist that `signoff extract signoff/dac_array.toml dac_array` writes in place of the schematic array gave 62.4, 63.1 and 62.4 degrees at tt, ss_cold and ff_hot, each the hold loop's with out at 0.3 or 0.9 V (read once, not kept).
+
+A wider out-side feedback switch (80 um) gave less than a degree with out at 0.3 V, and a wider x-side switch the same, so both stay as drawn. A capacitor of 1 to 3 pF on x lowers the hold loop's crossover much more than Cc does for the same loss in transfer, but it also puts a pole in the feedback network with the x-side switch, and gave at most 5 degrees for 3 pF.
 
 ### Compensation in auto-zero
 
@@ -65,9 +71,9 @@ S_AZ is 4 um wide. Its half-size dummy cancels the channel charge: with out held
 
 ## Noise
 
-vn_uv is the larger of the transfer and hold .noise figures from 1 kHz to 10 MHz, with V+ tied to vref through its two switches so that it has a DC level. It is what the specification limits. At ff_hot, where it is highest (131 uV), a copy of the transfer run that prints each device's term gives as the largest terms MN3 and MN4 (about 47 uV each), MP1 and MP2 (about 45 uV each), the two V+ switches and the bench's S_X and feedback switch (about 44 uV each), and the pair (32 uV each). RD1 and RD2 give about 15 uV each.
+vn_uv is the larger of the transfer and hold .noise figures from 1 kHz to 10 MHz, with V+ tied to vref through its two switches so that it has a DC level. It is what the specification limits. At ff_hot it is highest (128.7 uV). In the buffer before its last re-sizing (131 uV there), a copy of the transfer run that printed each device's term gave as the largest terms MN3 and MN4 (about 47 uV each), MP1 and MP2 (about 45 uV each), the two V+ switches and the bench's S_X and feedback switch (about 44 uV each), and the pair (32 uV each). RD1 and RD2 gave about 15 uV each. The mirror's fingers are smaller now, so its share has grown.
 
-vn_sampled_uv estimates the noise that a held sample carries. When S_X opens, C_F keeps the charge that sets out - x, so we run .noise on v(out, x) in transfer from 1 kHz to 3 GHz, which covers the whole loop bandwidth. The terms of SS and SH are taken out of that sum, because V+ is held on Chold during transfer and its noise is counted as a sampled term instead. To this we add three kT/C terms at out, each at the corner's temperature: T sampled when S_T opens, sqrt(kT C_T)/C_F with C_T = 7.1 pF and C_F = 6.6 pF; the reset of C_F, sqrt(kT/C_F); and V+, whose variance on Chold settles at kT/C for Cs equal to Chold and reaches out with the transfer's noise gain 1 + C_T/C_F. The four add in power. The loop term (196 to 255 uV) and the V+ term (118 to 150 uV) dominate, which gives 231 to 299 uV.
+vn_sampled_uv estimates the noise that a held sample carries. When S_X opens, C_F keeps the charge that sets out - x, so we run .noise on v(out, x) in transfer from 1 kHz to 3 GHz, which covers the whole loop bandwidth. The terms of SS and SH are taken out of that sum, because V+ is held on Chold during transfer and its noise is counted as a sampled term instead. To this we add three kT/C terms at out, each at the corner's temperature: T sampled when S_T opens, sqrt(kT C_T)/C_F with C_T = 7.1 pF and C_F = 6.6 pF; the reset of C_F, sqrt(kT/C_F); and V+, whose variance on Chold settles at kT/C for Cs equal to Chold and reaches out with the transfer's noise gain 1 + C_T/C_F. The four add in power. The loop term (185 to 244 uV) and the V+ term (118 to 150 uV) dominate, which gives 222 to 289 uV.
 
 ## Figures
 
@@ -75,35 +81,37 @@ Power is the average supply current of the periods 100 to 200 ns in buffer_step 
 
 | figure | bench | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 61.5 | 61.7 | 62.4 | 60 or more |
-| margin in transfer (deg) | stab | 68.8 | 70.0 | 69.7 | 65 or more |
-| crossover in transfer (MHz) | stab | 105.4 | 102.0 | 102.6 | 80 or more at ss_cold |
-| margin in hold (deg) | stab | 61.5 | 61.7 | 62.4 | 60 or more |
-| crossover in hold (MHz) | stab | 234 | 245 | 227 | 150 or more at ss_cold |
-| margin in auto-zero, S_X open / closed (deg) | stab | 95.7 / 68.8 | 99.1 / 67.6 | 100.1 / 73.9 | 60 or more |
-| crossover in auto-zero, S_X closed (MHz) | stab | 57.5 | 52.2 | 58.3 | |
-| czen in transfer / auto-zero (V) | stab | 0.057 / 1.165 | 0.042 / 1.050 | 0.075 / 1.281 | |
-| unity-gain frequency, hold load (MHz) | stab | 264 | 281 | 257 | |
-| open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.9 / 59.0 / 56.7 | 59.4 / 60.7 / 52.8 | 44.3 / 51.7 / 54.2 | 60 (budget) |
-| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 43.1 | 41.0 | 43.4 | 32 or more |
-| bias loop margin / crossover (deg / MHz) | stab | 74.2 / 16.6 | 72.5 / 18.7 | 75.5 / 14.2 | 60 or more |
-| t_transfer_ns, rising / falling (ns) | buffer_step | 14.0 / 14.9 | 10.2 / 16.1 | 11.6 / 11.3 | 17 or less |
-| slew, rising / falling (V/us) | buffer_step | 173.5 / 167.2 | 155.6 / 150.9 | 183.4 / 170.6 | 150 or more at ss_cold |
-| buffer power / bias power (mW) | buffer_step | 1.576 / 0.036 | 1.118 / 0.028 | 2.128 / 0.044 | 1.65 together at tt |
-| vn_uv, larger of transfer and hold (uV rms) | noise | 101.8 | 90.9 | 131.3 | 150 or less |
-| noise in hold (uV rms) | noise | 52.3 | 46.1 | 74.1 | |
-| vn_sampled_uv (uV rms) | noise | 262 | 231 | 299 | reported |
+| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 62.4 | 62.4 | 63.2 | 60 or more |
+| margin in transfer, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 73.5 / 74.7 / 73.3 | 75.3 / 76.3 / 69.3 | 73.5 / 74.6 / 74.6 | 65 or more |
+| crossover in transfer, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 96 / 97 / 93 | 94 / 94 / 82 | 93 / 96 / 95 | 80 or more at ss_cold |
+| margin in hold, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 62.4 / 65.0 / 65.1 | 62.8 / 66.0 / 62.4 | 63.2 / 65.2 / 66.0 | 60 or more |
+| crossover in hold, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 203 / 205 / 195 | 209 / 209 / 174 | 192 / 200 / 198 | 150 or more at ss_cold |
+| margin in auto-zero, S_X open / closed (deg) | stab | 98.4 / 72.1 | 101.9 / 71.0 | 100.7 / 75.1 | 60 or more |
+| crossover in auto-zero, S_X closed (MHz) | stab | 58.2 | 52.6 | 59.5 | |
+| czen in transfer / auto-zero (V) | stab | 0.057 / 1.165 | 0.042 / 1.049 | 0.075 / 1.280 | |
+| unity-gain frequency, hold load (MHz) | stab | 239 | 248 | 233 | |
+| open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.6 / 58.6 / 56.0 | 58.8 / 59.9 / 51.7 | 45.0 / 51.8 / 53.9 | 60 (budget) |
+| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 44.2 | 42.2 | 44.3 | 32 or more |
+| bias loop margin / crossover (deg / MHz) | stab | 74.4 / 16.5 | 72.8 / 18.7 | 75.7 / 14.2 | 60 or more |
+| t_transfer_ns, rising / falling (ns) | buffer_step | 15.0 / 15.9 | 12.9 / 16.8 | 13.5 / 12.8 | 17 or less |
+| slew, rising / falling (V/us) | buffer_step | 142.8 / 141.2 | 130.6 / 127.2 | 152.0 / 141.9 | 150 or more at ss_cold (budget) |
+| buffer power / bias power (mW) | buffer_step | 1.943 / 0.036 | 1.374 / 0.028 | 2.627 / 0.044 | 1.65 together at tt (budget) |
+| vn_uv, larger of transfer and hold (uV rms) | noise | 98.6 | 85.0 | 128.7 | 150 or less |
+| noise in hold (uV rms) | noise | 50.8 | 43.1 | 73.1 | |
+| vn_sampled_uv (uV rms) | noise | 251 | 222 | 289 | reported |
 | start_ratio | startup | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
 | unit current i_ref_ua (uA) | startup | 10.63 | 9.55 | 11.83 | within 1.3 over the corners |
 | force_ratio, v(r)/vref after the ramp | startup | 1.011 | 1.009 | 1.017 | |
 
+Every margin in stab is taken with the feedback plates as drawn. The transfer and hold rows list C_FA; C_FB, whose out-side plate carries about 0.1 pF less, gives 0.2 to 0.7 degrees more.
+
 The power rises faster than the unit current from ss_cold to ff_hot (1.9 against 1.24). Most of the difference is vdda (1.08 against 1.32 V) and the output stage, whose quiescent current follows MNB4's copy into MNO with 0.6 V on MNO's drain.
 
-The slew at ss_cold meets 150 V/us with little to spare (150.9 V/us falling). The step is only partly slew-limited, so the middle-half slope follows the transfer crossover, which the hold margin caps. The tt power (1.612 mW) leaves 0.04 mW for more current.
+The transfer time at ss_cold (16.8 ns falling) has little to spare. Most of it is linear settling into 0.3 mV, and the falling step, which ends at 0.3 V, settles more slowly than the rising one. The larger Cc lowers the slew below the plan's 150 V/us, and the larger output stage puts the buffer above the plan's 1.65 mW at tt. Both budgets are listed in signoff/pending (buffer_budgets). buffer_step models each feedback capacitor as one bare MIM, so its transfer time leaves out the drawn plate on out; the whole-circuit benches carry it through the array's schematic.
 
 ### Limits not met
 
-- Open-loop gain is 44 to 61 dB. The second stage gives only gm(MPO) against the 5 kohm load. The gain is lowest with out at 0.3 V at ff_hot and at 0.9 V at ss_cold, where the output stage has the least headroom. The shorter MPO took the ff_hot figure at 0.3 V from 51 to 44 dB.
+- Open-loop gain is 45 to 60 dB. The second stage gives only gm(MPO) against the 5 kohm load. The gain is lowest with out at 0.3 V at ff_hot and at 0.9 V at ss_cold, where the output stage has the least headroom.
 
 ## Design failures met on the way
 
@@ -120,12 +128,13 @@ The slew at ss_cold meets 150 V/us with little to spare (150.9 V/us falling). Th
 | Transfer crossover 46 MHz and slew 54 V/us at ss_cold; with the new bias and the old sizes the transfer took 17.6 to 18.5 ns on the new timeline | the constant-gm unit was 6 uA at ss_cold against 10 uA at tt | dac_bias forces vref across an rppd (9.6 to 11.8 uA), and the buffer's currents rose by about 1.8 |
 | Hold margin of 55 to 58 degrees once the hold loop crossed above 150 MHz | the mirror's pole at d3 (4/1 um fingers, about 0.6 pF of gate) near 400 MHz, and the output pole | MN3 and MN4 of 3/0.7 um fingers, RC in series with Cc, Cb of 1 pF; more output current also helped but took tt power to 2.0 mW |
 | RC of about 900 ohm left 23 degrees in hold at a 350 MHz crossover | the loop gain flattens at gm1 RC above the zero | RC of about 400 ohm (4/6 um) |
-| Mirror of 2/0.5 um fingers raised vn_uv at ff_hot from 137 to 144 uV | 1/f noise of MN3 and MN4 grows as their gate area falls | 3/0.7 um fingers |
+| Mirror of 2/0.5 um fingers raised vn_uv at ff_hot from 137 to 144 uV | 1/f noise of MN3 and MN4 grows as their gate area falls | 3/0.7 um fingers, until the drawn feedback plates asked for the margin (2/0.5 um again, see the last row) |
 | MPO at L of 0.13 um lost the operating point at ff_hot (gain 36 dB with out at 0.3 V, and buffer_step found out more than 20 mV from its level) | the low threshold of a short PMOS at ff_hot lifts g1 until MP4 leaves saturation | MPO at L of 0.18 um (44 dB there) |
 | A tail of 2/1 um fingers (the old unit) sat at 0.115 V during a rising step at ss_cold | M2 carries the whole tail then, and its Vgs leaves little for MT | unit finger of 4/1 um in both cells; it helped the slew little, since the output of the first stage and the crossover set it |
 | Falling slew of 145 V/us with a tail of 24 units above a fold of 22 | in a falling step M1 takes more than MP1 supplies, so the mirror side starves | fold sources 2 units above the tail |
 | Middle-half slew did not follow the tail or Cc alone (115 V/us for tails of 18 units with Cc of 0.6 or 0.75 pF) | most of the step settles linearly, so the slope follows the closed-loop bandwidth | degeneration, a shorter MPO and a larger tail, each raising the slew faster than the crossover |
 | The held level crept over several periods after a code change (hold_drift_lsb 3.93 at ss_cold, 2.77 at tt), and codes 511 and 512 settled 7 LSB apart at ss_cold, where convert missed by 4.34 LSB | the plates that switch in p1 pull vref down by about 45 mV through its 50 ohm feed, and SS (0.5 um) followed vref back with a time constant near 6 ns at ss_cold, so Cs held a level 2.3 mV low for code 511 and none for 512; Chold took half of that error each period, and it reached out through the transfer's gain of 1 + C_T/C_F | SS of 4 um. In a 19-period copy of the convert deck at ss_cold (codes 1023, then 511 and 512 held six periods each, with SH at 2 um) Cs then held vref within 0.02 mV at every period, V+ stayed within 0.1 mV over the last twelve periods, and the average levels of 511 and 512 lay within 0.05 LSB of the line through 0 and 1023, with 0.3 mV from one period to the next, against 3 to 10 LSB before (read with a short script that was not kept). SH is 1 um: the stab bench ties V+ to vref through both switches, and with SH at 2 um its hold margin fell to 60.1 deg at tt (60.7, 61.1 and 61.3 deg at tt, ss_cold and ff_hot with 1 um, `signoff sim signoff/verdigris.toml stab --corner CORNER`). With both sizes in the netlist, `signoff sim signoff/verdigris.toml convert --corner CORNER` gave max_error_lsb 1.03, 1.16 and 1.07 and hold_drift_lsb 1.73, 0.71 and 3.20 at tt, ss_cold and ff_hot; what drift is left sits in the first period after a large step |
+| Hold margin of 41.5, 39.5 and 45.9 degrees at tt, ss_cold and ff_hot once stab placed the array with its drawn feedback plates and held out at 0.3, 0.6 and 0.9 V (60.7 to 61.3 degrees before, with a bare C_F and out at 0.6 V only) | the out-side plates of C_FA and C_FB are the Metal5 bottom plates, and in the drawn array they sat over grounded Metal4, which put 1.76 pF of each on vss, 2.58 pF in all on C_FA's plate; through the closed out-side switch that loaded out; apart from it, the margin is 3 to 4 degrees lower with out at 0.3 V than at 0.6 V | the Metal4 is taken out from under the live feedback units (about 1.1 pF left on each plate, doc/notes/dac_array_layout.md), and the buffer re-sized against it: output stage 72 to 96 units, Cc 0.62 to 0.71 pF, RC 410 to 340 ohm, mirror fingers 3/0.7 to 2/0.5 um, tail and fold 22 and 24 to 24 and 26 units; 62.4, 62.4 and 63.2 degrees. In copies of the stab and buffer_step runs with the sizes edited (read once, not kept), the plate cut alone gave 48.0 degrees at ss_cold with out at 0.3 V, Cc of 0.73 pF with the old output stage 57.8 degrees there and a transfer of 17.08 ns, and an output stage of 108 units with Cc of 0.66 pF 60.3 degrees for 0.49 mW more at tt |
 
 ## Benches
 
