@@ -33,7 +33,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block. The rows of the buffer, the array and the whole circuit come from `signoff sim signoff/verdigris.toml BENCH --corner CORNER` on the netlist as it stands, one run for each bench and corner, up to fifteen at a time on eight cores. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates, and the first cut of the drivers timed from the clk rise; its whole-circuit decks hold the step to 0.1 ns, convert to 50 ps (doc/notes/ngspice_timestep.md). The rows of the clock generator, the reference driver and the comparator, whose cells and benches did not change, and the five mismatch samples of the sine, come from the clean-clone run of `.ci/run` on commit 523f028, which ended in SIGNOFF OPEN with every failed row on the pending list. refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, where `signoff run signoff/dac_array.toml` gives SIGNOFF PASS. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 391d36c (build/signoff/verdigris/spec in that clone, 51 minutes on eight cores). The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates, and the first cut of the drivers timed from the clk rise; its whole-circuit decks hold the step to 0.1 ns, convert to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | (convert) | convert.hold_drift_lsb | | 3.34 | 2.59 | 3.78 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
 | (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 63.83 | 60.95 | 59.52 |
-| (sfdr, five mismatch samples at tt, 523f028) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 54.60 to 64.31 | | |
+| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 57.10 to 63.10 in samples 1, 2, 4 and 5; sample 3 stopped at 173 ns (timestep too small) | | |
 | power | sfdr.power_mw | 2.4 mW at most, tt | 2.29 | | |
 | psr | psr.spur_dbc | -46 dBc at most | -52.35 | -49.07 | -51.41 |
 | noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 98.6 / 251 | 85.0 / 222 | 128.7 / 289 |
@@ -56,10 +56,10 @@ Every figure below is from the schematic (the kit's device models, estimated wir
 | (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.66, 1.36, 1.77 | 1.58, 1.26, 1.66 | 1.73, 1.44, 1.87 |
 | plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0071 | 0.058 | 0.082 |
 | array_trim_margin, array_extra_weight | array_weights, ten mismatch samples at tt | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | | |
-| comparator_offset | comparator_offset.offset_abs_mv, ten samples (523f028) | 15 mV at most | 0.25 to 4.00 | | |
-| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns (523f028) | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
-| handover | refdriver_blk.handover_skew_ps (523f028) | 50 ps at most | 103 | 201 | 53.8 |
-| driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v (523f028) | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
+| comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
+| phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
+| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 103 | 201 | 53.8 |
+| driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
 
 The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
 
@@ -81,9 +81,9 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the clean-clone CI run of 523f028, which took 494.3 CPU-minutes of analysis (78 minutes on eight cores), against the plan's 200. Two benches have changed since. stab places the whole array as its feedback network and measures fourteen loops, 44 to 59 CPU-s a corner (it printed no time before), and convert holds the step to 50 ps, 1,122 to 1,151 s of analysis a corner with three runs on eight cores, against 1,380 to 1,545 s at 0.1 ns in earlier runs on a busier machine (`signoff sim`, one run a bench and corner). A whole-circuit period costs about 28 CPU-s at tt against the plan's 10, because the decks hold the step to 0.1 ns and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget).
+The table is from the same clean-clone CI run as the results, which took 341.6 CPU-minutes of analysis (51 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 21 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert), against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). stab places the whole array as its feedback network and measures fourteen loops, about 0.8 CPU-minutes a corner. The run before, on commit 523f028 with a busier machine, took 494.3 CPU-minutes, so the seconds of two runs compare only roughly.
 
-<!-- cpu: written by tools/cpu_table.py from /work/ci/s11/build/signoff/verdigris/spec -->
+<!-- cpu: written by tools/cpu_table.py from /work/ci/s12/build/signoff/verdigris/spec -->
 
 | bench | corner | CPU-minutes |
 |---|---|---|
@@ -103,50 +103,50 @@ The table is from the clean-clone CI run of 523f028, which took 494.3 CPU-minute
 | buffer_step | ff_hot | no figure |
 | buffer_step | ss_cold | no figure |
 | buffer_step | tt | no figure |
-| clockgen_blk | ff_hot | 1.69 |
-| clockgen_blk | ss_cold | 1.57 |
-| clockgen_blk | tt | 1.64 |
-| comparator_offset | tt_sample_1 | 0.92 |
-| comparator_offset | tt_sample_10 | 0.98 |
-| comparator_offset | tt_sample_2 | 1.04 |
-| comparator_offset | tt_sample_3 | 1.05 |
-| comparator_offset | tt_sample_4 | 0.98 |
-| comparator_offset | tt_sample_5 | 1.02 |
-| comparator_offset | tt_sample_6 | 1.04 |
-| comparator_offset | tt_sample_7 | 1.04 |
-| comparator_offset | tt_sample_8 | 1.03 |
-| comparator_offset | tt_sample_9 | 1.05 |
-| convert | ff_hot | 23.81 |
-| convert | ss_cold | 21.99 |
-| convert | tt | 23.19 |
+| clockgen_blk | ff_hot | 0.91 |
+| clockgen_blk | ss_cold | 0.81 |
+| clockgen_blk | tt | 0.83 |
+| comparator_offset | tt_sample_1 | 0.47 |
+| comparator_offset | tt_sample_10 | 0.50 |
+| comparator_offset | tt_sample_2 | 0.52 |
+| comparator_offset | tt_sample_3 | 0.60 |
+| comparator_offset | tt_sample_4 | 0.45 |
+| comparator_offset | tt_sample_5 | 0.44 |
+| comparator_offset | tt_sample_6 | 0.45 |
+| comparator_offset | tt_sample_7 | 0.54 |
+| comparator_offset | tt_sample_8 | 0.42 |
+| comparator_offset | tt_sample_9 | 0.46 |
+| convert | ff_hot | 23.09 |
+| convert | ss_cold | 23.17 |
+| convert | tt | 23.06 |
 | noise | ff_hot | no figure |
 | noise | ss_cold | no figure |
 | noise | tt | no figure |
-| psr | ff_hot | 33.57 |
-| psr | ss_cold | 32.09 |
-| psr | tt | 32.77 |
+| psr | ff_hot | 21.89 |
+| psr | ss_cold | 20.94 |
+| psr | tt | 21.85 |
 | refdriver_blk | ff_hot | no figure |
 | refdriver_blk | ss_cold | no figure |
 | refdriver_blk | tt | no figure |
-| settle | ff_hot | 14.88 |
-| settle | ss_cold | 12.65 |
-| settle | tt | 12.64 |
-| sfdr | ff_hot | 34.63 |
-| sfdr | ss_cold | 32.91 |
-| sfdr | tt | 34.51 |
-| sfdr | tt_sample_1 | 34.57 |
-| sfdr | tt_sample_2 | 33.93 |
-| sfdr | tt_sample_3 | 34.17 |
-| sfdr | tt_sample_4 | 33.15 |
-| sfdr | tt_sample_5 | 33.84 |
-| stab | ff_hot | no figure |
-| stab | ss_cold | no figure |
-| stab | tt | no figure |
+| settle | ff_hot | 9.97 |
+| settle | ss_cold | 9.76 |
+| settle | tt | 9.58 |
+| sfdr | ff_hot | 24.78 |
+| sfdr | ss_cold | 24.26 |
+| sfdr | tt | 23.79 |
+| sfdr | tt_sample_1 | 24.72 |
+| sfdr | tt_sample_2 | 23.38 |
+| sfdr | tt_sample_3 | 1.67 (stopped) |
+| sfdr | tt_sample_4 | 22.89 |
+| sfdr | tt_sample_5 | 23.09 |
+| stab | ff_hot | 0.64 |
+| stab | ss_cold | 0.93 |
+| stab | tt | 0.79 |
 | startup | ff_hot | no figure |
 | startup | ss_cold | no figure |
 | startup | tt | no figure |
-| all | | 494.3 |
+| all | | 341.6 |
 
-ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ff_hot, 34.6 minutes. 28 runs print no analysis time and are not in the sum.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ff_hot, 24.8 minutes. 25 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->

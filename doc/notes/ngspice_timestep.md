@@ -84,7 +84,7 @@ The whole-circuit decks limit the step to 0.1 ns (`.tran 1n ... 0 0.1n uic`). On
 | 0.1 ns | runs to its end | 634 | 2,570 |
 | 1 ns, reltol 3e-4 | runs to its end | 603 | 3,415 |
 
-A 600 ns copy is not proof enough. With 0.2 ns in the decks, the convert runs stopped at 621 ns (tt), 626 ns (ss_cold) and 922 ns (ff_hot), each at a p3 start or a p2 end, and settle stopped at tt at 672 ns (`signoff sim signoff/verdigris.toml convert --corner CORNER` and the same for settle). With 0.1 ns the three convert runs ran to their ends, taking 1,484 to 1,545 s of analysis for 48 periods on a machine shared with twelve other runs, but settle at ss_cold stopped at 269 ns. A copy of that settle run, 450 ns long, ran to its end with 50 ps (9,350 accepted points and 207 rejected, 31,499 Newton iterations), with 0.1 ns and trtol 1 (7,960 and 2,227, 35,367) and with 0.1 ns and reltol 3e-4 (6,645 and 1,456, 29,431). 50 ps rejects the fewest steps and so leaves Newton the fewest chances to leave, but it costs about 40 CPU-s a period at tt against 28 CPU-s for 0.1 ns (300 ns copies of the convert run, six at a time on the machine), and with 50 ps a clean-clone CI run would not finish within its two hours. The decks therefore keep 0.1 ns, all but convert. The stops seen with it are settle at ss_cold, whose rows stand in signoff/pending for reasons of their own (doc/notes/settling.md), and a stop there fails those rows, as it should, and convert at ss_cold once the buffer's output stage and Cc had grown (96 units and 0.71 pF, doc/notes/dac_buffer.md): it stopped at 1.126 us with 0.1 ns (`signoff sim signoff/verdigris.toml convert --corner ss_cold`), and a copy of that run with 50 ps ran to its end in 1,364 s of analysis, 49,710 points, with max_error_lsb 0.775. convert therefore holds the step to 50 ps at every corner. sfdr, psr and settle ran to their ends with 0.1 ns at every corner on the same netlist. The 0.1 ns limit takes fewer Newton iterations a period than reltol 3e-4 and fewer than the default limit spent before its stop, most of which went into failed attempts, so its cost over the default is mostly the extra accepted points. The iteration counts above compare, the seconds do not, because every run shared the machine.
+A 600 ns copy is not proof enough. With 0.2 ns in the decks, the convert runs stopped at 621 ns (tt), 626 ns (ss_cold) and 922 ns (ff_hot), each at a p3 start or a p2 end, and settle stopped at tt at 672 ns (`signoff sim signoff/verdigris.toml convert --corner CORNER` and the same for settle). With 0.1 ns the three convert runs ran to their ends, taking 1,484 to 1,545 s of analysis for 48 periods on a machine shared with twelve other runs, but settle at ss_cold stopped at 269 ns. A copy of that settle run, 450 ns long, ran to its end with 50 ps (9,350 accepted points and 207 rejected, 31,499 Newton iterations), with 0.1 ns and trtol 1 (7,960 and 2,227, 35,367) and with 0.1 ns and reltol 3e-4 (6,645 and 1,456, 29,431). 50 ps rejects the fewest steps and so leaves Newton the fewest chances to leave, but it costs about 40 CPU-s a period at tt against 28 CPU-s for 0.1 ns (300 ns copies of the convert run, six at a time on the machine), and with 50 ps in every deck a clean-clone CI run would not finish within its two hours. The decks therefore keep 0.1 ns, all but convert. The stops seen with it are settle at ss_cold, whose rows stand in signoff/pending for reasons of their own (doc/notes/settling.md), and a stop there fails those rows, as it should, and convert at ss_cold once the buffer's output stage and Cc had grown (96 units and 0.71 pF, doc/notes/dac_buffer.md): it stopped at 1.126 us with 0.1 ns (`signoff sim signoff/verdigris.toml convert --corner ss_cold`), and a copy of that run with 50 ps ran to its end in 1,364 s of analysis, 49,710 points, with max_error_lsb 0.775. convert therefore holds the step to 50 ps at every corner. sfdr, psr and settle ran to their ends with 0.1 ns at every corner on the same netlist, but in the clean-clone CI run of 391d36c the third mismatch sample of the sine at tt stopped at 173 ns; its row stands in signoff/pending for the model's calibration anyway. The 0.1 ns limit takes fewer Newton iterations a period than reltol 3e-4 and fewer than the default limit spent before its stop, most of which went into failed attempts, so its cost over the default is mostly the extra accepted points. The iteration counts above compare, the seconds do not, because every run shared the machine.
 
 Note that a shorter step only makes a divergent Newton step rarer; it does not make one impossible. A run that stops still fails its rows, as it should.
 
