@@ -116,7 +116,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - Each bottom-plate reference switch was a PMOS at L = 0.13 um, 1.37 kohm for bit 9 at ss_cold against 300 ohm, so bit 9's plate was still short of vref when S_X opened and every code below 512 sat 6 to 7 mV high there.
      - blocking
      - A transmission gate of an NMOS at L = 0.5 um and a PMOS at L = 0.25 um (doc/devices.rst), scaled by bit, with every plate within 0.2 mV of its level at the end of p1e and of p3.
-     - array_blk's plate_error_max_mv (plate_levels row, 0.2 mV at most) on the schematic at every corner, with the transmission-gate array in the netlist. On the extracted array the plates of bits 0 to 5 settle too slowly (signoff/pending, dac_array_extraction).
+     - array_blk's plate_error_max_mv (plate_levels row, 0.2 mV at most) on the schematic at every corner, with the transmission-gate array in the netlist. On the extracted array the plates of bits 0 to 5 settle too slowly, and the whole circuit does not convert on it (signoff/pending, dac_array_extraction).
    * - D8
      - With p3 ending on the next clk rise, p3 lasted 21.0 to 22.5 ns at 48 % duty, longer than the 21 ns a late S_X step can afford.
      - major

@@ -6,7 +6,7 @@ No current is steered. A binary-weighted MIM array samples the code onto its bot
 
     out = V+ + (vref / C_F) (sum of d_i C_i - C_9)
 
-which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four MSBs carry 5-bit trim capacitors in 0.25-unit steps, which a calibration state machine sets at start-up with a StrongARM comparator; in transistor runs the trim words are pins.
+which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four MSBs carry 5-bit trim capacitors, which a calibration state machine sets at start-up with a StrongARM comparator; in transistor runs the trim words are pins. The trims step by 0.25 units in the schematic. The drawn array does not keep that step, because the middle node of each series pair of half units, which makes the 0.25-unit bit, carries wiring capacitance of its own.
 
 ```
  d[9:0] dx ofs[9:6] swap cal az --> dac_refdriver --> bottom plates -------------+
@@ -18,7 +18,7 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml; the other benches still simulate its schematic. The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, and the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it, range_low holds only just, and psr, missed on the drawing before its feedback plates lost their Metal4, has not been run on it since. Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|

@@ -133,7 +133,7 @@ The top level is hand-written SPICE (spice/verdigris_dac.spice). Its ports, in o
 | vdda | supply | analog rail (buffer, bias, comparator) |
 | vdds | supply | switch-driver rail (clock generator, reference driver, latches) |
 | vss | ground | |
-| vref | in | 0.6 V reference |
+| vref | in | 0.6 V reference, from a source of 50 ohm or less |
 | clk | in | 20 MHz, duty 48 to 52 % |
 | d9 to d0 | in | offset-binary code |
 | dx | in | dummy-unit level, 0 in normal operation |
