@@ -75,7 +75,7 @@ The weights of array_weights on the extracted array, from the same run, without 
 | weight9_cu | 510.31 | 509.75 | 510.60 |
 | trim_margin_cu | 1.80 | 0.46 | 1.49 |
 
-The four MSBs read 0.5 (bit 6) to 2.5 Cu (bit 9) heavier than they did with Metal4 under the feedback columns, about 0.01 Cu for each fF that a bit's plate couples into fbo. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.46 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
+The four MSBs read 0.5 (bit 6) to 2.5 Cu (bit 9) heavier than in the same configuration's run on the drawing with Metal4 under the feedback columns (weight9_cu 507.5 to 507.8, trim_margin_cu 2.81 to 3.56), about 0.01 Cu for each fF that a bit's plate couples into fbo. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.46 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
 
 At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
 
@@ -110,7 +110,7 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - b1 had sat in a T column next to a B column and next to tm6, and coupled 0.18 Cu into T through the floating plates. The centre column now holds all of bits 0 to 5.
 - Once the switches of the small bits had moved, bit 7 weighed 4.4 Cu too much at tt. A riser of br7 ran beside a riser of x for about 60 um and coupled 16 fF into x, and br7 swings by vdds while bit 7 is weighed. The risers of t, x and fax now keep the slots beside them empty, which left 1.7 fF.
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
-- The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
+- The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF in the same kind of extraction, `signoff extract signoff/dac_array.toml dac_array` on a variant of the script that was not kept, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
 
 ## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
 
