@@ -1,19 +1,21 @@
 * verdigris-dac: loop gain of dac_buffer in transfer, hold and auto-zero
 
 * supply, reference and bias
+.param boosted = {(0.6 + vdds)*10/11}
 vsupply vdda_src 0 dc {vdd} ac 0
 rsupply vdda_src vdda_l 0.5
 lsupply vdda_l vdda 1n
 vref_src vref_src 0 dc 0.6 ac 0
 rref vref_src vref 50
-vboost boost_src 0 {0.6+vdds}
+vboost boost_src 0 {boosted}
 rboost boost_src boost 100
 xbias nbias vref vdda 0 dac_bias
 
-* switch gates, each through 100 ohm
-vgate_f gate_f_src 0 {0.6+vdds}
+* switch gates, each through 100 ohm. A boosted gate that is on sits where a booster whose capacitor is ten
+* times its load leaves it, 10/11 of vref + vdds, and never at vref + vdds itself.
+vgate_f gate_f_src 0 {boosted}
 rgate_f gate_f_src gate_f 100
-vgate_x gate_x_src 0 {0.6+vdds}
+vgate_x gate_x_src 0 {boosted}
 rgate_x gate_x_src gate_x 100
 vgate_az gate_az_src 0 0
 rgate_az gate_az_src gate_az 100
@@ -21,11 +23,11 @@ vgate_t gate_t_src 0 0
 rgate_t gate_t_src gate_t 100
 vgate_r gate_r_src 0 0
 rgate_r gate_r_src gate_r 100
-vgate_azb gate_azb_src 0 {0.6+vdds}
+vgate_azb gate_azb_src 0 {vdds}
 rgate_azb gate_azb_src gate_azb 100
 
-* buffer with V+ tied to vref through both sampler switches; its own S_AZ stays off, and gaz_b
-* goes low in auto-zero to switch in the extra compensation as in calibration
+* buffer with V+ tied to vref through both sampler switches; its own S_AZ stays off, and gaz_b, which
+* swings to vdds and is not boosted, goes low in auto-zero to switch in the extra compensation as in calibration
 xbuffer x out 0 gate_azb boost boost vref nbias vdda 0 dac_buffer
 
 * output load
@@ -39,9 +41,9 @@ vvdds vdds_src 0 {vdds}
 rvdds vdds_src vdds 0.5
 vgate_fb gate_fb_src 0 0
 rgate_fb gate_fb_src gate_fb 100
-vgate_rb gate_rb_src 0 {0.6+vdds}
+vgate_rb gate_rb_src 0 {boosted}
 rgate_rb gate_rb_src gate_rb 100
-vgate_xb gate_xb_src 0 {0.6+vdds}
+vgate_xb gate_xb_src 0 {boosted}
 rgate_xb gate_xb_src gate_xb 100
 xarray xn out gate_t gate_x gate_xb gate_f gate_r gate_fb gate_rb
 + 0 0 0 0 0 0 0 0 0 0 0
@@ -67,6 +69,8 @@ iprobe 0 xn dc 0 ac 0
 op
 let von = v(boost_src)
 set von = "$&von"
+let vlogic = v(vdds_src)
+set vlogic = "$&vlogic"
 
 * configurations: C_FA or C_FB joined in transfer and hold, then auto-zero with S_X open and closed.
 * Transfer and hold run with out held at 0.3, 0.6 and 0.9 V; auto-zero ties out to x, so only 0.6 V.
@@ -96,7 +100,7 @@ foreach index 1 2 3 4 5 6
   let gate_xb = (1 - $on_x[$index])*$von
   let gate_t = $on_t[$index]*$von
   let gate_az = $on_az[$index]*$von
-  let gate_azb = (1 - $on_az[$index])*$von
+  let gate_azb = (1 - $on_az[$index])*$vlogic
   alter vgate_f dc = $&gate_f
   alter vgate_r dc = $&gate_r
   alter vgate_fb dc = $&gate_fb
@@ -169,7 +173,7 @@ alter vgate_x dc = 0
 alter vgate_xb dc = $von
 alter vgate_t dc = $von
 alter vgate_az dc = 0
-alter vgate_azb dc = $von
+alter vgate_azb dc = $vlogic
 alter vprobe acmag = 1
 foreach step 1 2 3
   set level = $level_names[$step]

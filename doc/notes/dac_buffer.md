@@ -48,7 +48,7 @@ The cascode gates come from self-cascode pairs (a long device under one cascode 
 
 ### Compensation in transfer and hold
 
-The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.1 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V, and at ss_cold also at 0.9 V, where the output stage has the least headroom.
+The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.1 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V, and at 0.9 V, where the out-side feedback switch, an NMOS whose gate the booster leaves at about 10/11 of vref + vdds, has little drive: at ss_cold the hold loop there has 39.5 degrees, against 60.
 
 - The output stage carries 96 units (48 fingers of MNB4 in MNO, and MPO of 21 fingers), which puts the output pole well above the hold crossover with the plate on out. It costs about 0.33 mW at tt, and the macro stays below 2.4 mW.
 - Cc is 0.71 pF with RC at about 340 ohm. RC puts a zero at 1/(RC Cc), above which Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. With the plate on out, 340 ohm gave more margin at ss_cold than 410 ohm and about the same at tt.
@@ -57,7 +57,7 @@ The hold loop (feedback factor about 0.87 with the drawn feedback network) cross
 
 Cb of 1 pF rather than 0.5 pF gives half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing; 1.5 pF gave nothing more. MPO at L of 0.18 um rather than 0.3 um raises the output pole.
 
-stab carries the drawn plates as lumped capacitors in the array's schematic. A copy of each stab run with the netlist that `signoff extract signoff/dac_array.toml dac_array` writes in place of the schematic array gave 62.4, 63.1 and 62.4 degrees at tt, ss_cold and ff_hot, each the hold loop's with out at 0.3 or 0.9 V (read once, not kept).
+stab carries the drawn plates as lumped capacitors in the array's schematic. A copy of each stab run with the netlist that `signoff extract signoff/dac_array.toml dac_array` writes in place of the schematic array gave 62.4, 63.1 and 62.4 degrees at tt, ss_cold and ff_hot, each the hold loop's with out at 0.3 or 0.9 V, when stab still drove every switch gate at vref + vdds (read once, not kept).
 
 A wider out-side feedback switch (80 um) gave less than a degree with out at 0.3 V, and a wider x-side switch the same, so both stay as drawn. A capacitor of 1 to 3 pF on x lowers the hold loop's crossover much more than Cc does for the same loss in transfer, but it also puts a pole in the feedback network with the x-side switch, and gave at most 5 degrees for 3 pF.
 
@@ -81,17 +81,17 @@ Power is the average supply current of the periods 100 to 200 ns in buffer_step 
 
 | figure | bench | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 62.4 | 62.4 | 63.2 | 60 or more |
-| margin in transfer, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 73.5 / 74.7 / 73.3 | 75.3 / 76.3 / 69.3 | 73.5 / 74.6 / 74.6 | 65 or more |
-| crossover in transfer, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 96 / 97 / 93 | 94 / 94 / 82 | 93 / 96 / 95 | 80 or more at ss_cold |
-| margin in hold, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 62.4 / 65.0 / 65.1 | 62.8 / 66.0 / 62.4 | 63.2 / 65.2 / 66.0 | 60 or more |
-| crossover in hold, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 203 / 205 / 195 | 209 / 209 / 174 | 192 / 200 / 198 | 150 or more at ss_cold |
-| margin in auto-zero, S_X open / closed (deg) | stab | 98.4 / 72.1 | 101.9 / 71.0 | 100.7 / 75.1 | 60 or more |
-| crossover in auto-zero, S_X closed (MHz) | stab | 58.2 | 52.6 | 59.5 | |
+| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 60.8 | 39.5 | 63.1 | 60 or more |
+| margin in transfer, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 73.4 / 74.1 / 68.6 | 75.4 / 75.0 / 45.7 | 73.4 / 74.2 / 73.0 | 65 or more |
+| crossover in transfer, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 95 / 96 / 89 | 92 / 91 / 58 | 92 / 95 / 94 | 80 or more at ss_cold |
+| margin in hold, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 62.4 / 64.5 / 60.8 | 62.5 / 64.4 / 39.5 | 63.1 / 64.9 / 64.7 | 60 or more |
+| crossover in hold, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 201 / 203 / 188 | 207 / 205 / 125 | 191 / 198 / 196 | 150 or more at ss_cold |
+| margin in auto-zero, S_X open / closed (deg) | stab | 97.8 / 67.6 | 100.8 / 63.4 | 100.3 / 72.3 | 60 or more |
+| crossover in auto-zero, S_X closed (MHz) | stab | 54.4 | 45.8 | 57.3 | |
 | czen in transfer / auto-zero (V) | stab | 0.057 / 1.165 | 0.042 / 1.049 | 0.075 / 1.280 | |
-| unity-gain frequency, hold load (MHz) | stab | 239 | 248 | 233 | |
+| unity-gain frequency, hold load (MHz) | stab | 237 | 244 | 231 | |
 | open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.6 / 58.6 / 56.0 | 58.8 / 59.9 / 51.7 | 45.0 / 51.8 / 53.9 | 60 (budget) |
-| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 44.2 | 42.2 | 44.3 | 32 or more |
+| supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 43.8 | 41.5 | 44.1 | 32 or more |
 | bias loop margin / crossover (deg / MHz) | stab | 74.4 / 16.5 | 72.8 / 18.7 | 75.7 / 14.2 | 60 or more |
 | t_transfer_ns, rising / falling (ns) | buffer_step | 15.0 / 15.9 | 12.9 / 16.8 | 13.5 / 12.8 | 17 or less |
 | slew, rising / falling (V/us) | buffer_step | 142.8 / 141.2 | 130.6 / 127.2 | 152.0 / 141.9 | 150 or more at ss_cold (budget) |
@@ -138,7 +138,7 @@ The transfer time at ss_cold (16.8 ns falling) has little to spare. Most of it i
 
 ## Benches
 
-stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. The feedback network is dac_array itself, so C_FA, C_FB, S_X, S_T and T come with their switches and their wire loads, and the four feedback plates carry the capacitance that Magic extracts from the drawn array. Every bottom plate sits on vss and the trims at 10000. Transfer and hold are measured with each feedback capacitor and with out held at 0.3, 0.6 and 0.9 V, which a source in the probe's DC path sets. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop; out then follows x, so auto-zero runs at 0.6 V only. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at the three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over these 14 loops and the bias loop. The run stops before pm_deg when out's operating point is more than 50 mV from its held level or x differs from the probe's far side by more than 1 mV.
+stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. The feedback network is dac_array itself, so C_FA, C_FB, S_X, S_T and T come with their switches and their wire loads, and the four feedback plates carry the capacitance that Magic extracts from the drawn array. Every bottom plate sits on vss and the trims at 10000. Every boosted switch gate that is on sits at 10/11 of vref + vdds, where a booster whose capacitor is ten times its load leaves it (doc/cells.md), and gaz_b, which is not boosted, at vdds. Transfer and hold are measured with each feedback capacitor and with out held at 0.3, 0.6 and 0.9 V, which a source in the probe's DC path sets. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop; out then follows x, so auto-zero runs at 0.6 V only. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at the three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over these 14 loops and the bias loop. The run stops before pm_deg when out's operating point is more than 50 mV from its held level or x differs from the probe's far side by more than 1 mV.
 
 noise runs .noise in transfer and hold with the same operating-point check, the wide-band run on v(out, x) described above, and a lone rppd of 4.9 kohm against 4kTR at 300 K (ratio 0.93, 1.01 and 1.08 at ss_cold, tt and ff_hot, as expected from temperature and sheet resistance).
 
