@@ -82,12 +82,17 @@ vgfa gfa_src 0 pwl(0 {0.9*(0.6+vdds)} 22n {0.9*(0.6+vdds)} 22.3n 0 72n 0 72.3n {
 rgfa gfa_src gfa 100
 vgfb gfb_src 0 pwl(0 0 22n 0 22.3n {0.9*(0.6+vdds)} 72n {0.9*(0.6+vdds)} 72.3n 0 122n 0 122.3n {0.9*(0.6+vdds)} 172n {0.9*(0.6+vdds)} 172.3n 0 222n 0 222.3n {0.9*(0.6+vdds)} 272n {0.9*(0.6+vdds)} 272.3n 0)
 rgfb gfb_src gfb 100
+* complements of gfa and gfb at vdds swing, for the PMOS halves of the out-side switches
+vgfa_b gfa_b_src 0 pwl(0 0 22n 0 22.3n {vdds} 72n {vdds} 72.3n 0 122n 0 122.3n {vdds} 172n {vdds} 172.3n 0 222n 0 222.3n {vdds})
+rgfa_b gfa_b_src gfa_b 100
+vgfb_b gfb_b_src 0 pwl(0 {vdds} 22n {vdds} 22.3n 0 72n 0 72.3n {vdds} 122n {vdds} 122.3n 0 172n 0 172.3n {vdds} 222n {vdds} 222.3n 0 272n 0 272.3n {vdds})
+rgfb_b gfb_b_src gfb_b 100
 vgfa_r gfa_r_src 0 pwl(0 0 50.5n 0 50.8n {0.9*(0.6+vdds)} 66n {0.9*(0.6+vdds)} 66.3n 0 150.5n 0 150.8n {0.9*(0.6+vdds)} 166n {0.9*(0.6+vdds)} 166.3n 0)
 rgfa_r gfa_r_src gfa_r 100
 vgfb_r gfb_r_src 0 pwl(0 0 0.5n 0 0.8n {0.9*(0.6+vdds)} 16n {0.9*(0.6+vdds)} 16.3n 0 100.5n 0 100.8n {0.9*(0.6+vdds)} 116n {0.9*(0.6+vdds)} 116.3n 0 200.5n 0 200.8n {0.9*(0.6+vdds)} 216n {0.9*(0.6+vdds)} 216.3n 0)
 rgfb_r gfb_r_src gfb_r 100
 
-xdut x out gt gx gx_b gfa gfa_r gfb gfb_r br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 brx
+xdut x out gt gx gx_b gfa gfa_b gfa_r gfb gfb_b gfb_r br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 brx
 + bg0 bg1 bg2 bg3 bg4 bg5 bg6 bg7 bg8 bg9 bgx
 + 0 0 0 0 trim_on 0 0 0 0 trim_on 0 0 0 0 trim_on 0 0 0 0 trim_on
 + vref vdds 0 dac_array

@@ -23,7 +23,8 @@ rx x_src x 10
 vout out_src 0 pwl(0 0.6 8n 0.6 9n 0.3)
 rout out_src out 10
 
-* boosted gates held: S_X and C_FA's switches on, everything else off
+* boosted gates held: S_X and C_FA's switches on, everything else off; gfa_b low puts the PMOS of
+* C_FA's out-side switch on too, and gfb_b on vdds keeps C_FB's off
 vgx gx 0 {0.9*(0.6+vdds)}
 vgfa gfa 0 {0.9*(0.6+vdds)}
 
@@ -73,7 +74,7 @@ rbrx brx_src brx 100
 vbgx bgx_src 0 pwl(0 {vdds} 20n {vdds} 21.25n 0 33.45n 0 34.7n {vdds})
 rbgx bgx_src bgx 100
 
-xdut x out 0 gx 0 gfa 0 0 0 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 brx
+xdut x out 0 gx 0 gfa 0 0 0 vdds 0 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 brx
 + bg0 bg1 bg2 bg3 bg4 bg5 bg6 bg7 bg8 bg9 bgx
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vref vdds 0 dac_array

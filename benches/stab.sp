@@ -45,7 +45,12 @@ vgate_rb gate_rb_src 0 {boosted}
 rgate_rb gate_rb_src gate_rb 100
 vgate_xb gate_xb_src 0 {boosted}
 rgate_xb gate_xb_src gate_xb 100
-xarray xn out gate_t gate_x gate_xb gate_f gate_r gate_fb gate_rb
+* complements of the feedback gates at vdds swing, for the PMOS halves of the out-side switches
+vgate_fab gate_fab_src 0 0
+rgate_fab gate_fab_src gate_fab 100
+vgate_fbb gate_fbb_src 0 {vdds}
+rgate_fbb gate_fbb_src gate_fbb 100
+xarray xn out gate_t gate_x gate_xb gate_f gate_fab gate_r gate_fb gate_fbb gate_rb
 + 0 0 0 0 0 0 0 0 0 0 0
 + vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds
 + 0 0 0 0 vdds 0 0 0 0 vdds 0 0 0 0 vdds 0 0 0 0 vdds
@@ -96,6 +101,8 @@ foreach index 1 2 3 4 5 6
   let gate_r = $on_r[$index]*$von
   let gate_fb = $on_fb[$index]*$von
   let gate_rb = $on_rb[$index]*$von
+  let gate_fab = (1 - $on_f[$index])*$vlogic
+  let gate_fbb = (1 - $on_fb[$index])*$vlogic
   let gate_x = $on_x[$index]*$von
   let gate_xb = (1 - $on_x[$index])*$von
   let gate_t = $on_t[$index]*$von
@@ -105,6 +112,8 @@ foreach index 1 2 3 4 5 6
   alter vgate_r dc = $&gate_r
   alter vgate_fb dc = $&gate_fb
   alter vgate_rb dc = $&gate_rb
+  alter vgate_fab dc = $&gate_fab
+  alter vgate_fbb dc = $&gate_fbb
   alter vgate_x dc = $&gate_x
   alter vgate_xb dc = $&gate_xb
   alter vgate_t dc = $&gate_t
@@ -169,6 +178,8 @@ alter vgate_f dc = $von
 alter vgate_r dc = 0
 alter vgate_fb dc = 0
 alter vgate_rb dc = $von
+alter vgate_fab dc = 0
+alter vgate_fbb dc = $vlogic
 alter vgate_x dc = 0
 alter vgate_xb dc = $von
 alter vgate_t dc = $von

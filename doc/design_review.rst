@@ -111,7 +111,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - Device evaluation is 81 % of a whole-circuit run and follows the 802 MOSFETs, 519 of them in dac_refdriver. A clean-clone CI run took 324 CPU-minutes, about 165 minutes on a 2-core machine against the 120-minute limit.
      - blocking
      - dac_refdriver holds 220 MOSFETs or fewer and the macro 500 or fewer, a whole-circuit period costs 10 CPU-s or less at tt, and one signoff run 200 CPU-minutes or less.
-     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 706 MOSFETs in the netlist and about 28 CPU-s a whole-circuit period at tt (signoff/pending, device_count and cpu_budget), with four attempts recorded in doc/notes/ngspice_timestep.md (section on the cost of a period).
+     - The CPU table in README.md, written by tools/cpu_table.py from ngspice's own analysis time in the CI run's logs, one row per bench and corner with the sum. Open: 712 MOSFETs in the netlist and about 28 CPU-s a whole-circuit period at tt (signoff/pending, device_count and cpu_budget), with four attempts recorded in doc/notes/ngspice_timestep.md (section on the cost of a period).
    * - D7
      - Each bottom-plate reference switch was a PMOS at L = 0.13 um, 1.37 kohm for bit 9 at ss_cold against 300 ohm, so bit 9's plate was still short of vref when S_X opened and every code below 512 sat 6 to 7 mV high there.
      - blocking
@@ -136,7 +136,7 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - With only bits 6 to 9 trimmed, DNL at every bit-5 transition is e5 less the sum of e0 to e4, so 0.1 Cu for each of bits 0 to 5 allows -0.5 LSB there before mismatch.
      - major
      - The extra weight of bits 0 to 5 and Cd together is held to 0.3 Cu (as S3 set).
-     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.067 to 0.212 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
+     - array_extra_weight and array_trim_margin on the schematic at every corner and ten samples, and the extra_weight row of signoff/dac_array.toml on the extracted array at every corner (0.019 to 0.256 Cu), with a planted layout fault that it catches. Later: dnl_mismatch.
    * - D12
      - A boosted gate holds up to 1.73 V at ff_hot for a whole phase, so the drain of each booster's pull-down cascode sits there against its body on vss, and a check that counts drain to body against vdds can never pass.
      - major
@@ -147,5 +147,10 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - major
      - No Metal4 under the feedback units, buffer re-sized.
      - stab, every loop at 0.3, 0.6 and 0.9 V with the drawn plates.
+   * - D14
+     - Boosted gates leave the out-side feedback NMOS weak: 39.5 degrees in hold at ss_cold, out at 0.9 V.
+     - major
+     - A 60 um PMOS beside it.
+     - stab, boosted gates at 10/11 of vref + vdds.
 
 The numerical floor of the whole-circuit runs is recorded in doc/notes/numerical_floor.md: the sine at tt gives 67.49 dB at the default tolerances and 67.55 dB at tolerances ten times tighter.

@@ -236,7 +236,7 @@ foreach key {0 1 2 3 4 5 6 7 8 9 x} {
 foreach bit {6 7 8 9} {
     foreach index {0 1 2 3 4} { lappend channel_nets trim${bit}_$index trim_n${bit}_$index }
 }
-lappend channel_nets gfa gfa_o gfa_r gfb gfb_o gfb_r gt gx gx_b out vss t x fax
+lappend channel_nets gfa gfa_o gfa_b gfa_r gfb gfb_o gfb_b gfb_r gt gx gx_b out vss t x fax
 array set bus_y {}
 set y [expr {$channel_top - 0.5}]
 foreach net $channel_nets {
@@ -309,6 +309,7 @@ foreach side {a b} {
     lappend devices [list no MF${side}x sg13_lv_nmos 5 0.13 4 f${side}x gf$side x]
     lappend devices [list no RF${side}o rppd 0.5 20 1 gf$side - gf${side}_o]
     lappend devices [list no MF${side}o sg13_lv_nmos 5 0.13 8 f${side}o gf${side}_o out]
+    lappend devices [list pd MF${side}p sg13_lv_pmos 5 0.13 12 f${side}o gf${side}_b out]
     lappend devices [list nr MF${side}rx sg13_lv_nmos 5 0.13 4 f${side}x gf${side}_r vref]
     lappend devices [list nr MF${side}ro sg13_lv_nmos 5 0.13 4 f${side}o gf${side}_r vref]
 }
@@ -756,7 +757,7 @@ foreach net $top_nets {
     set xs [lsort -real $top_reach($net)]
     hline metal2 $top_y($net) [expr {[lindex $xs 0] - 0.3}] [expr {$x + 0.3}] $bus_width($net)
 }
-set ports {x out gt gx gx_b gfa gfa_r gfb gfb_r}
+set ports {x out gt gx gx_b gfa gfa_b gfa_r gfb gfb_b gfb_r}
 foreach key {0 1 2 3 4 5 6 7 8 9 x} { lappend ports br$key }
 foreach key {0 1 2 3 4 5 6 7 8 9 x} { lappend ports bg$key }
 foreach bit {6 7 8 9} {

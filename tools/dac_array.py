@@ -75,7 +75,7 @@ def trim_switches(sch, bit, index, plate):
 
 def build(drawn=False):
     sch = Schematic("dac_array", "dac_array: binary MIM array, trims, feedback capacitors and their switches")
-    ports = ["x", "out", "gt", "gx", "gx_b", "gfa", "gfa_r", "gfb", "gfb_r"]
+    ports = ["x", "out", "gt", "gx", "gx_b", "gfa", "gfa_b", "gfa_r", "gfb", "gfb_b", "gfb_r"]
     ports += [f"br{i}" for i in range(10)] + ["brx"] + [f"bg{i}" for i in range(10)] + ["bgx"]
     ports += [f"trim{bit}_{index}" for bit in TRIM_BITS for index in range(5)]
     ports += ["vref", "vdds", "vss"]
@@ -117,7 +117,9 @@ def build(drawn=False):
         sch.nmos(f"MF{name}x", f"f{name}x", gate, "x", w="20u", note="joins x: 55 ohm at ss_cold, boosted gate")
         sch.rppd(f"RF{name}o", gate, f"{gate}_o", w="0.5u", l="20u",
                  note="10 kohm with the switch gate: out side opens 0.5 ns after the x side")
-        sch.nmos(f"MF{name}o", f"f{name}o", f"{gate}_o", "out", w="40u", note="joins out: 135 ohm at 0.9 V, ss_cold")
+        sch.nmos(f"MF{name}o", f"f{name}o", f"{gate}_o", "out", w="40u", note="joins out: carries it at the low end of its range")
+        sch.pmos(f"MF{name}p", f"f{name}o", f"{gate}_b", "out", b="vdds", w="60u",
+                 note="joins out beside the NMOS, which a boosted gate leaves with little drive near 0.9 V")
         sch.nmos(f"MF{name}rx", f"f{name}x", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
         sch.nmos(f"MF{name}ro", f"f{name}o", reset, "vref", w="20u", note="reset to vref within p1 to 1e-6")
 
@@ -133,8 +135,8 @@ def build(drawn=False):
         sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
         # the feedback plates carry what Magic extracts from the drawn array, to every net but the
         # capacitor's other plate, lumped on vss
-        for name, net, c in (("CWFax", "fax", "580f"), ("CWFao", "fao", "1151f"),
-                             ("CWFbx", "fbx", "562f"), ("CWFbo", "fbo", "1050f")):
+        for name, net, c in (("CWFax", "fax", "580f"), ("CWFao", "fao", "1211f"),
+                             ("CWFbx", "fbx", "562f"), ("CWFbo", "fbo", "1100f")):
             sch.wire_load(name, net, c=c, note="feedback plate, drawn")
         return sch
 

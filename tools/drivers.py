@@ -258,7 +258,7 @@ def refdriver():
         sch.port(f"br{bit}", "out")
     for bit in list(BITS) + ["x"]:
         sch.port(f"bg{bit}", "out")
-    for port in ("gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh", "gx_b"):
+    for port in ("gt", "gx", "gfa", "gfb", "gfa_b", "gfb_b", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh", "gx_b"):
         sch.port(port, "out")
     sch.port("vref")
     sch.port("vdds")
@@ -325,6 +325,12 @@ def refdriver():
     # booster enables
     sch.nor("gfa", "gfa_en", ["cal", "r_b"], wn="1.5u", wp="4.8u", note="hand-over: same depth from p3 as gx, twice its strength for twice the load")
     sch.nor("gfb", "gfb_en", ["cal", "r"], wn="1.5u", wp="4.8u")
+    sch.inv("gfab", "gfa_bn", "gfa_en", wn="0.5u", wp="1u",
+            note="gfa_b: vdds-swing complement for the PMOS of C_FA's out-side switch")
+    sch.rppd("Rgfab", "gfa_bn", "gfa_b", l="20u",
+             note="10 kohm into the PMOS gate, as on the NMOS beside it, so that the out side opens after the x side")
+    sch.inv("gfbb", "gfb_bn", "gfb_en", wn="0.5u", wp="1u")
+    sch.rppd("Rgfbb", "gfb_bn", "gfb_b", l="20u")
     sch.oai21("gfar", "gfa_r_en", "r", "p1_b", "cal_b", note="gfa_r = cal or p1 and C_FA idle")
     sch.oai21("gfbr", "gfb_r_en", "r_b", "p1_b", "cal_b")
     sch.nor("gt", "gt_en", ["p1e_b", "cal"], note="gt = p1e and not cal")

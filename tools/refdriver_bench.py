@@ -120,7 +120,7 @@ def main():
     w("")
     ports = ("p1 p1_b p1e p1e_b p2 p2_b p3 p3_b " + " ".join(f"d{b}" for b in range(10)) + " dx ofs6 ofs7 ofs8 ofs9 swap cal az "
              + " ".join(f"br{k}" for k in KEYS) + " " + " ".join(f"bg{k}" for k in KEYS)
-             + " gt gx gfa gfb gfa_r gfb_r gaz gaz_b gvs gvh gx_b vref vdds vss")
+             + " gt gx gfa gfb gfa_b gfb_b gfa_r gfb_r gaz gaz_b gvs gvh gx_b vref vdds vss")
     w(f"xdrv {ports} dac_refdriver")
     w("")
     w("* the array's plate switches: a transmission gate to vref (NMOS at L = 0.5 um on br, PMOS at L = 0.25 um through")
@@ -150,6 +150,10 @@ def main():
     for gate in ("gfa", "gfb"):
         w(f"xr{gate}o {gate} {gate}_o vss rppd w=0.5u l=20u m=1 b=0")
         w(f"xl{gate}o q {gate}_o q vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1")
+    w("* the PMOS halves of the out-side feedback switches, 60 um, on gfa_b and gfb_b")
+    for gate in ("gfa_b", "gfb_b"):
+        w(f"xl{gate}p q {gate} q vdds sg13_lv_pmos w=60u l=0.13u ng=12 m=1")
+        w(f"cwire_{gate} {gate} vss 10f")
     for gate, load in (("gaz", 10), ("gaz_b", 10), ("gvs", 10), ("gvh", 10)):
         w(f"c{gate} {gate} vss {load}f")
     for gate in ("gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gx_b"):
@@ -196,7 +200,7 @@ def main():
         az = period in AZ
         for sample, offset in (("p1", P1_SAMPLE), ("p3", P3_SAMPLE)):
             values = {}
-            for gate in ("gt", "gx", "gaz", "gaz_b", "gvs", "gvh", "gx_b", "gfa", "gfb", "gfa_r", "gfb_r"):
+            for gate in ("gt", "gx", "gaz", "gaz_b", "gvs", "gvh", "gx_b", "gfa", "gfb", "gfa_b", "gfb_b", "gfa_r", "gfb_r"):
                 name = f"gv_{period}_{sample}_{gate}"
                 find(name, f"v({gate})", clk_rise(period) + offset)
                 values[gate] = f"({name} > 0.5*vdds)"
@@ -210,12 +214,15 @@ def main():
                 gerrors.append(f"abs({values[gate]} - {value})")
             if not cal:
                 gerrors.append(f"abs({values['gfa']} + {values['gfb']} - 1)")
+                gerrors.append(f"abs({values['gfa_b']} + {values['gfa']} - 1)")
+                gerrors.append(f"abs({values['gfb_b']} + {values['gfb']} - 1)")
                 gerrors.append(f"abs({values['gfa_r']} - {int(p1)}*{values['gfb']})")
                 gerrors.append(f"abs({values['gfb_r']} - {int(p1)}*{values['gfa']})")
                 if period > 1:
                     gerrors.append(f"(1 - abs({values['gfa']} - (gv_{period - 1}_{sample}_gfa > 0.5*vdds)))")
             else:
-                gerrors += [f"{values['gfa']}", f"{values['gfb']}", f"abs({values['gfa_r']} - 1)", f"abs({values['gfb_r']} - 1)"]
+                gerrors += [f"{values['gfa']}", f"{values['gfb']}", f"abs({values['gfa_r']} - 1)", f"abs({values['gfb_r']} - 1)",
+                            f"abs({values['gfa_b']} - 1)", f"abs({values['gfb_b']} - 1)"]
     chunks = [gerrors[i:i + 24] for i in range(0, len(gerrors), 24)]
     for index, chunk in enumerate(chunks):
         let(f"gerr{index}", " + ".join(chunk))
@@ -231,6 +238,15 @@ def main():
         let(f"lead_a{period}", f"(ha{period} - hx{period})*1e12")
         let(f"lead_b{period}", f"(hb{period} - hx{period})*1e12")
     let(f"handover_skew_ps", f"max(hand3, hand4)*1e12")
+    # the PMOS half of each out-side switch against its boosted x-side gate: gfa_b (gfb_b) should cross half
+    # of vdds after gfa (gfb) crosses 1.1 V, on leaving and on joining
+    for period in (3, 4):
+        start = clk_rise(period) + 18
+        for side in ("a", "b"):
+            when(f"hp{side}{period}", f"v(gf{side}_b)", "{0.5*vdds}", "cross", start)
+            let(f"plag_{side}{period}", f"(hp{side}{period} - h{side}{period})*1e12")
+    let("pmos_lag_min_ps", "min(min(plag_a3, plag_b3), min(plag_a4, plag_b4))")
+    let("pmos_lag_max_ps", "max(max(plag_a3, plag_b3), max(plag_a4, plag_b4))")
 
     # gx and its dummy
     for label, period, offset in (("n", 4, 30), ("c", 9, -2)):
@@ -332,7 +348,7 @@ def main():
     w("quit 1")
     w("end")
     saved = ["p1", "p1e", "p2", "p3", "clk", "az"] + [f"b{k}" for k in KEYS] + [f"br{k}" for k in KEYS] + [f"bg{k}" for k in KEYS] \
-        + ["gt", "gx", "gfa", "gfb", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh", "gx_b"]
+        + ["gt", "gx", "gfa", "gfb", "gfa_b", "gfb_b", "gfa_r", "gfb_r", "gaz", "gaz_b", "gvs", "gvh", "gx_b"]
     w("save " + " ".join(f"v({net})" for net in saved) + " i(vdrv) i(vclkgen) $stress_nets")
     w("run")
     w("write stress.raw")

@@ -81,7 +81,7 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the same clean-clone CI run as the results, which took 341.6 CPU-minutes of analysis (51 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 21 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert), against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 706 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). stab places the whole array as its feedback network and measures fourteen loops, about 0.8 CPU-minutes a corner. The run before, on commit 523f028 with a busier machine, took 494.3 CPU-minutes, so the seconds of two runs compare only roughly.
+The table is from the same clean-clone CI run as the results, which took 341.6 CPU-minutes of analysis (51 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 21 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert), against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). stab places the whole array as its feedback network and measures fourteen loops, about 0.8 CPU-minutes a corner. The run before, on commit 523f028 with a busier machine, took 494.3 CPU-minutes, so the seconds of two runs compare only roughly.
 
 <!-- cpu: written by tools/cpu_table.py from /work/ci/s12/build/signoff/verdigris/spec -->
 

@@ -41,6 +41,7 @@ The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timer
 | gt | out | boosted gate of S_T: p1e, off in calibration |
 | gx | out | boosted gate of S_X: p3; in calibration on, except while az and p1 are both high so that its booster recharges |
 | gfa gfb | out | boosted gates that join C_FA (C_FB) to X and out; they swap at the start of p3, together with gx |
+| gfa_b gfb_b | out | complements of gfa and gfb, vss to vdds through 10 kohm each, for the PMOS half of the out-side switch of C_FA (C_FB); both high in calibration |
 | gfa_r gfb_r | out | boosted gates that reset both plates of the idle C_FA (C_FB) to vref during p1; both high in calibration |
 | gaz gaz_b | out | gate of S_AZ (boosted) and of its dummy (vdds swing): cal and az, and its complement |
 | gvs | out | boosted gate of the V+ sampling capacitor's switch to vref: p1e, and cal and az |
@@ -50,7 +51,7 @@ The gaps and widths are taken at vdds/2. p1, p2 and p3 end on rsil and MIM timer
 
 Bottom plates take their phase-1 level while p1e is high and their phase-3 level otherwise. They reach the phase-1 level 2.5 ns after p1e rises, once the code is valid, and leave it as p1e falls. In calibration they take the phase-1 level while az is high, and move to the phase-3 level at least 1 ns after gaz falls. With swap high the two levels are exchanged.
 
-br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b is not boosted: it swings from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
+br and bg are never above 0.3 V together. The gate that turns off starts as p1e falls (or rises), and the gate that turns on starts about 1.2 ns later. Every edge is 1 ns or slower (10 to 90 %), with the array's switches as the load: for bit 9 a transmission gate of 77 um NMOS (L = 0.5 um, on br) and 77 um PMOS (L = 0.25 um, through a local inverter), and 16 um of NMOS on bg, scaled by bit. A boosted gate is at 0 V when off and near (vref + vdds) Cb/(Cb + Cload) when on, with Cb ten times the load it was sized for (gt, gx, gfa_r and gfb_r 60 fF, gfa and gfb 120 fF, gx_b 20 fF, gaz, gvs and gvh 10 fF, the last three on a booster sized for 20 fF). gaz_b, gfa_b and gfb_b are not boosted: they swing from vss to vdds. The toggle that picks the active feedback capacitor starts in either state.
 
 At the start of p3 the leaving feedback gate falls, gx rises and the joining gate rises, and the three cross 1.1 V within 50 ps of each other. gx_b rises as gx falls, at the end of p3 and in calibration, with the same load per booster copy as gx (20 fF), and the two edges cross 1.1 V together.
 
@@ -60,7 +61,8 @@ At the start of p3 the leaving feedback gate falls, gx rises and the joining gat
 |---|---|---|
 | x | inout | buffer's inverting input |
 | out | inout | buffer output |
-| gt gx gfa gfa_r gfb gfb_r | in | boosted switch gates |
+| gt gx gx_b | in | boosted gates of S_T, S_X and the S_X dummy |
+| gfa gfa_b gfa_r gfb gfb_b gfb_r | in | for C_FA (C_FB): the boosted gate of its x-side switch and of the NMOS of its out-side switch, the vdds-swing gate of the out-side switch's PMOS (low to close), and the boosted reset gate |
 | br0 to br9, brx, bg0 to bg9, bgx | in | bottom-plate switch gates |
 | trim6_0 to trim6_4, ..., trim9_0 to trim9_4 | in | static trim words, LSB first in each group |
 | vref vdds vss | supply | |

@@ -46,7 +46,7 @@ These dummies, and no estimated wire loads, are in the drawn view of the schemat
 
 ## Switches
 
-The devices come from Magic's generators (sg13_lv_nmos, sg13_lv_pmos, rppd), one cell for each size, without guard rings, with the gates joined on Metal1. Each row has a tap strip along its foot, and the PMOS rows sit in one n-well. In every device the drain stripes rise on Metal2 to a drain bar and the source stripes fall to a source bar. The gate leaves on Metal1 to the left and climbs to a gate bar. A riser takes each bar to its bus. In the two rows whose sources are all on one supply (vss for the small NMOS, vdds for the inverter PMOS) the source bar runs the length of the row and joins the tap.
+The devices come from Magic's generators (sg13_lv_nmos, sg13_lv_pmos, rppd), one cell for each size, without guard rings, with the gates joined on Metal1. Each row has a tap strip along its foot, and the PMOS rows sit in one n-well. The PMOS halves of the out-side feedback switches stand in the lower PMOS row, beside the small bits' reference PMOS, so that fao, fbo, out and their gates gfa_b and gfb_b stay in the lower channel; with them in the upper PMOS row, out ran beside fax in the upper channel and coupled 63 fF into C_FA's x-side plate alone, which would have made the two feedback capacitors differ (`signoff extract signoff/dac_array.toml dac_array` on that variant of the script, not kept). In every device the drain stripes rise on Metal2 to a drain bar and the source stripes fall to a source bar. The gate leaves on Metal1 to the left and climbs to a gate bar. A riser takes each bar to its bus. In the two rows whose sources are all on one supply (vss for the small NMOS, vdds for the inverter PMOS) the source bar runs the length of the row and joins the tap.
 
 Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one generated cell serves both bits. The switches of bits 0 to 5 and Cd sit in the lower rows, at their right ends, next to the array, so that their plates never reach the upper channel. Their buses keep 1.5 um of space on each side, and their risers, like those of t, x and fax, keep the slots beside them empty.
 
@@ -56,26 +56,26 @@ From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (S
 
 | figure | value |
 |---|---|
-| area | 199,900 um2 (588 x 340 um), of which the grid with its buses is about 190 x 250 um |
+| area | 200,500 um2 (588 x 341 um), of which the grid with its buses is about 190 x 250 um |
 | DRC, the kit's KLayout decks | no violation (density and antenna rules not run) |
-| LVS | 3390 devices and 54 ports match |
-| wiring capacitance that Magic extracts | 22,193 fF |
-| fao, fbo to every net but their own capacitor's x-side plate | 1151 fF, 1050 fF (449 and 430 fF of it to vss, about 370 fF to the bit plates beside them) |
+| LVS | 3392 devices and 56 ports match |
+| wiring capacitance that Magic extracts | 22,510 fF |
+| fao, fbo to every net but their own capacitor's x-side plate | 1211 fF, 1100 fF (450 and 430 fF of it to vss, 466 and 447 fF to the bit plates beside them, 73 and 54 fF to out) |
 | fax, fbx to every net but their own capacitor's out-side plate | 580 fF, 562 fF (285 and 269 fF of it to T) |
 | `signoff extract signoff/dac_array.toml dac_array` | 9 s |
-| extracted netlist | 353 kB, 10,773 lines: 3370 MIM units, 245 MOSFETs (fingers one by one), 2 rppd, 7151 wiring capacitors |
+| extracted netlist | 362 kB, 11,025 lines: 3370 MIM units, 269 MOSFETs (fingers one by one), 2 rppd, 7379 wiring capacitors |
 
 The weights of array_weights on the extracted array, from the same run, without mismatch:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cu_ff | 6.633 | 7.231 | 6.034 |
-| lower_cu | 64.067 | 63.788 | 64.089 |
-| extra_weight_cu (row: 0.3 at most) | 0.067 | 0.212 | 0.089 |
-| weight9_cu | 510.31 | 509.75 | 510.60 |
-| trim_margin_cu | 1.80 | 0.46 | 1.49 |
+| cu_ff | 6.638 | 7.236 | 6.039 |
+| lower_cu | 64.019 | 63.744 | 64.037 |
+| extra_weight_cu (row: 0.3 at most) | 0.019 | 0.256 | 0.037 |
+| weight9_cu | 509.66 | 509.16 | 509.88 |
+| trim_margin_cu | 2.85 | 0.50 | 2.04 |
 
-The four MSBs read 0.5 (bit 6) to 2.5 Cu (bit 9) heavier than in the same configuration's run on the drawing with Metal4 under the feedback columns (weight9_cu 507.5 to 507.8, trim_margin_cu 2.81 to 3.56), about 0.01 Cu for each fF that a bit's plate couples into fbo. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.46 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
+The four MSBs read heavier than in the same configuration's run on the drawing with Metal4 under the feedback columns, bit 9 by 1.4 to 2.1 Cu (weight9_cu 507.5 to 507.8 there, trim_margin_cu 2.81 to 3.56), about 0.01 Cu for each fF that a bit's plate couples into fbo. Before the PMOS halves of the out-side feedback switches were drawn, weight9_cu read 509.75 to 510.60 and trim_margin_cu 0.46 to 1.80; their drain junctions put part of fbo on the n-well at vdds, which keeps back some of the charge described next. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.50 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
 
 At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
 
@@ -89,7 +89,7 @@ At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is 
 
 ## Planted fault
 
-tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.481 to 0.545 Cu against 0.3 (the unbroken array gives 0.067 to 0.212 Cu in the same run, SIGNOFF PASS).
+tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In `signoff run signoff/dac_array.toml -j 2` the row caught it at every corner, with 0.433 to 0.492 Cu against 0.3 (the unbroken array gives 0.019 to 0.256 Cu in the same run, SIGNOFF PASS).
 
 ## Weights and the floating C_FB
 

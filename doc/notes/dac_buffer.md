@@ -48,7 +48,7 @@ The cascode gates come from self-cascode pairs (a long device under one cascode 
 
 ### Compensation in transfer and hold
 
-The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.1 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V, and at 0.9 V, where the out-side feedback switch, an NMOS whose gate the booster leaves at about 10/11 of vref + vdds, has little drive: at ss_cold the hold loop there has 39.5 degrees, against 60.
+The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.2 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V. At 0.9 V the NMOS of the out-side feedback switch, whose gate a booster leaves at about 10/11 of vref + vdds, has little drive, and the 60 um PMOS beside it carries out there (doc/notes/dac_array.md).
 
 - The output stage carries 96 units (48 fingers of MNB4 in MNO, and MPO of 21 fingers), which puts the output pole well above the hold crossover with the plate on out. It costs about 0.33 mW at tt, and the macro stays below 2.4 mW.
 - Cc is 0.71 pF with RC at about 340 ohm. RC puts a zero at 1/(RC Cc), above which Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. With the plate on out, 340 ohm gave more margin at ss_cold than 410 ohm and about the same at tt.
@@ -57,7 +57,7 @@ The hold loop (feedback factor about 0.87 with the drawn feedback network) cross
 
 Cb of 1 pF rather than 0.5 pF gives half a degree and a rising transfer 1 ns shorter at ss_cold, because MNO then follows more of g1's swing; 1.5 pF gave nothing more. MPO at L of 0.18 um rather than 0.3 um raises the output pole.
 
-stab carries the drawn plates as lumped capacitors in the array's schematic. A copy of each stab run with the netlist that `signoff extract signoff/dac_array.toml dac_array` writes in place of the schematic array gave 62.4, 63.1 and 62.4 degrees at tt, ss_cold and ff_hot, each the hold loop's with out at 0.3 or 0.9 V, when stab still drove every switch gate at vref + vdds (read once, not kept).
+stab carries the drawn plates as lumped capacitors in the array's schematic. A copy of each stab run with the netlist that `signoff extract signoff/dac_array.toml dac_array` writes in place of the schematic array, and with gfa and gfb at 0.85 of vref + vdds, about what the joined feedback gate holds in a whole-circuit run on the drawn array, gave 61.1, 59.9 and 61.3 degrees at tt, ss_cold and ff_hot (read once, not kept). The hold loops there kept 61.1 degrees or more and the transfer loops 70.1 or more. The 59.9 degrees at ss_cold are the auto-zero loop's with S_X closed, which has 63.4 degrees on the schematic: the drawn T carries about 1.2 pF of wiring against the 250 fF estimated in the schematic, and S_AZ puts it on out (signoff/pending, dac_array_extraction).
 
 A wider out-side feedback switch (80 um) gave less than a degree with out at 0.3 V, and a wider x-side switch the same, so both stay as drawn. A capacitor of 1 to 3 pF on x lowers the hold loop's crossover much more than Cc does for the same loss in transfer, but it also puts a pole in the feedback network with the x-side switch, and gave at most 5 degrees for 3 pF.
 
@@ -81,15 +81,15 @@ Power is the average supply current of the periods 100 to 200 ns in buffer_step 
 
 | figure | bench | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 60.8 | 39.5 | 63.1 | 60 or more |
-| margin in transfer, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 73.4 / 74.1 / 68.6 | 75.4 / 75.0 / 45.7 | 73.4 / 74.2 / 73.0 | 65 or more |
-| crossover in transfer, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 95 / 96 / 89 | 92 / 91 / 58 | 92 / 95 / 94 | 80 or more at ss_cold |
-| margin in hold, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 62.4 / 64.5 / 60.8 | 62.5 / 64.4 / 39.5 | 63.1 / 64.9 / 64.7 | 60 or more |
-| crossover in hold, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 201 / 203 / 188 | 207 / 205 / 125 | 191 / 198 / 196 | 150 or more at ss_cold |
-| margin in auto-zero, S_X open / closed (deg) | stab | 97.8 / 67.6 | 100.8 / 63.4 | 100.3 / 72.3 | 60 or more |
+| pm_deg, smallest over every configuration and the bias loop (deg) | stab | 61.5 | 61.6 | 62.4 | 60 or more |
+| margin in transfer, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 73.0 / 73.9 / 73.5 | 75.0 / 74.8 / 72.6 | 73.1 / 74.1 / 74.8 | 65 or more |
+| crossover in transfer, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 95 / 96 / 93 | 92 / 91 / 82 | 92 / 95 / 95 | 80 or more at ss_cold |
+| margin in hold, out at 0.3 / 0.6 / 0.9 V (deg) | stab | 61.5 / 63.7 / 64.6 | 61.6 / 63.5 / 64.3 | 62.4 / 64.3 / 65.8 | 60 or more |
+| crossover in hold, out at 0.3 / 0.6 / 0.9 V (MHz) | stab | 201 / 204 / 194 | 207 / 205 / 176 | 190 / 199 / 197 | 150 or more at ss_cold |
+| margin in auto-zero, S_X open / closed (deg) | stab | 97.8 / 67.6 | 100.8 / 63.4 | 100.2 / 72.2 | 60 or more |
 | crossover in auto-zero, S_X closed (MHz) | stab | 54.4 | 45.8 | 57.3 | |
 | czen in transfer / auto-zero (V) | stab | 0.057 / 1.165 | 0.042 / 1.049 | 0.075 / 1.280 | |
-| unity-gain frequency, hold load (MHz) | stab | 237 | 244 | 231 | |
+| unity-gain frequency, hold load (MHz) | stab | 237 | 244 | 232 | |
 | open-loop gain at out = 0.3 / 0.6 / 0.9 V (dB) | stab | 56.6 / 58.6 / 56.0 | 58.8 / 59.9 / 51.7 | 45.0 / 51.8 / 53.9 | 60 (budget) |
 | supply rejection, vdda to out at 5 MHz, hold (dB) | stab | 43.8 | 41.5 | 44.1 | 32 or more |
 | bias loop margin / crossover (deg / MHz) | stab | 74.4 / 16.5 | 72.8 / 18.7 | 75.7 / 14.2 | 60 or more |
@@ -135,6 +135,7 @@ The transfer time at ss_cold (16.8 ns falling) has little to spare. Most of it i
 | Middle-half slew did not follow the tail or Cc alone (115 V/us for tails of 18 units with Cc of 0.6 or 0.75 pF) | most of the step settles linearly, so the slope follows the closed-loop bandwidth | degeneration, a shorter MPO and a larger tail, each raising the slew faster than the crossover |
 | The held level crept over several periods after a code change (hold_drift_lsb 3.93 at ss_cold, 2.77 at tt), and codes 511 and 512 settled 7 LSB apart at ss_cold, where convert missed by 4.34 LSB | the plates that switch in p1 pull vref down by about 45 mV through its 50 ohm feed, and SS (0.5 um) followed vref back with a time constant near 6 ns at ss_cold, so Cs held a level 2.3 mV low for code 511 and none for 512; Chold took half of that error each period, and it reached out through the transfer's gain of 1 + C_T/C_F | SS of 4 um. In a 19-period copy of the convert deck at ss_cold (codes 1023, then 511 and 512 held six periods each, with SH at 2 um) Cs then held vref within 0.02 mV at every period, V+ stayed within 0.1 mV over the last twelve periods, and the average levels of 511 and 512 lay within 0.05 LSB of the line through 0 and 1023, with 0.3 mV from one period to the next, against 3 to 10 LSB before (read with a short script that was not kept). SH is 1 um: the stab bench ties V+ to vref through both switches, and with SH at 2 um its hold margin fell to 60.1 deg at tt (60.7, 61.1 and 61.3 deg at tt, ss_cold and ff_hot with 1 um, `signoff sim signoff/verdigris.toml stab --corner CORNER`). With both sizes in the netlist, `signoff sim signoff/verdigris.toml convert --corner CORNER` gave max_error_lsb 1.03, 1.16 and 1.07 and hold_drift_lsb 1.73, 0.71 and 3.20 at tt, ss_cold and ff_hot; what drift is left sits in the first period after a large step |
 | Hold margin of 41.5, 39.5 and 45.9 degrees at tt, ss_cold and ff_hot once stab placed the array with its drawn feedback plates and held out at 0.3, 0.6 and 0.9 V (60.7 to 61.3 degrees before, with a bare C_F and out at 0.6 V only) | the out-side plates of C_FA and C_FB are the Metal5 bottom plates, and in the drawn array they sat over grounded Metal4, which put 1.76 pF of each on vss, 2.58 pF in all on C_FA's plate; through the closed out-side switch that loaded out; apart from it, the margin is 3 to 4 degrees lower with out at 0.3 V than at 0.6 V | the Metal4 is taken out from under the live feedback units (about 1.1 pF left on each plate, doc/notes/dac_array_layout.md), and the buffer re-sized against it: output stage 72 to 96 units, Cc 0.62 to 0.71 pF, RC 410 to 340 ohm, mirror fingers 3/0.7 to 2/0.5 um, tail and fold 22 and 24 to 24 and 26 units; 62.4, 62.4 and 63.2 degrees. In copies of the stab and buffer_step runs with the sizes edited (read once, not kept), the plate cut alone gave 48.0 degrees at ss_cold with out at 0.3 V, Cc of 0.73 pF with the old output stage 57.8 degrees there and a transfer of 17.08 ns, and an output stage of 108 units with Cc of 0.66 pF 60.3 degrees for 0.49 mW more at tt |
+| Hold margin of 39.5 degrees and transfer margin of 45.7 degrees at ss_cold with out at 0.9 V once stab drove every boosted gate at 10/11 of vref + vdds, where a booster leaves it (62.4 and 69.3 degrees with the gates at vref + vdds) | the out-side switch of each feedback capacitor was one 40 um NMOS: with its source at 0.9 V a gate near 1.53 V leaves it about 0.6 V against a threshold that the body effect raises, and its resistance with the out-side plate, about 1.1 pF in the drawing, put a pole near the hold crossover | a 60 um PMOS beside the NMOS in dac_array, on a vdds-swing complement (gfa_b, gfb_b) that dac_refdriver makes from the booster enable through 10 kohm, so that it opens after the x side; 61.5, 61.6 and 62.4 degrees, the least with out at 0.3 V. In copies of the ss_cold stab run (read once, not kept), a PMOS of 24 and 40 um gave the hold loop at 0.9 V 58.5 and 62.4 degrees, against 65.0 for 60 um, which costs about 0.1 degree with out at 0.3 V |
 
 ## Benches
 

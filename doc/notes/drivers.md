@@ -101,7 +101,7 @@ The stacked devices are ordered so that A and C sit next to the rail. The node b
 
 ### Bootstrapped gates
 
-Nine of the eleven gates are bootstrapped. gaz_b is a plain inverter output on vdds. It drives only the dummy of S_AZ and the switch of the auto-zero compensation capacitor, which needs gaz_b low (more than 0.6 V below vdda) to add the capacitor and high to leave it out. Both switches on x and T stay off at 0 V, that is -0.6 V from their terminals, so no gate lost its hold-off.
+Ten of the thirteen gates are bootstrapped. gfa_b and gfb_b are inverters of the booster enables of gfa and gfb, each through a 10 kohm rppd, and close the PMOS halves of the out-side feedback switches; the rppd makes the PMOS, like the NMOS beside it, open after the x side. gaz_b is a plain inverter output on vdds. It drives only the dummy of S_AZ and the switch of the auto-zero compensation capacitor, which needs gaz_b low (more than 0.6 V below vdda) to add the capacitor and high to leave it out. Both switches on x and T stay off at 0 V, that is -0.6 V from their terminals, so no gate lost its hold-off.
 
 Every boosted gate uses the same booster cell, sized for 20 fF of switch gate with a 200 fF bootstrap capacitor. Larger gates take copies: gt, gx, gfa_r and gfb_r three (60 fF), gfa and gfb six (120 fF), gaz, gvs, gvh and gx_b one. Because a copy carries its share of the load, every boosted edge has the same shape, which is what the hand-over needs.
 
@@ -131,6 +131,7 @@ gx_b is the booster output of not gx. It has the same load per copy as gx (20 fF
 | gt | p1e and not cal |
 | gx | p3 in normal operation, and in calibration always except while az and p1 are both high |
 | gfa, gfb | the toggle names this capacitor active; the leaving one falls and the joining one rises as p3 starts |
+| gfa_b, gfb_b | low while gfa (gfb) is on; high in calibration, not boosted |
 | gfa_r, gfb_r | p1 while this capacitor is idle, and always in calibration |
 | gaz | cal and az |
 | gaz_b | not (cal and az), not boosted |
@@ -146,7 +147,7 @@ Counted with `python3 tools/mos_count.py dac_refdriver build/xschem/dac_refdrive
 
 | cell | MOSFET lines, children included | devices with copies |
 |---|---|---|
-| dac_refdriver | 416 | 1220 |
+| dac_refdriver | 420 | 1224 |
 | dac_clockgen | 74 | 74 |
 
 The first cut had 519 and 62. The aim of 220 for dac_refdriver is missed by almost a factor of two. The ten boosters take 100 lines, the latches 60, the plate-gate drivers 128 and the control logic the rest. Each code bit costs 14 lines (bits 6 to 9: 24), and keeping the logic of every gate as it was (the ofs levels, swap and the calibration states) leaves no cheaper level logic that we found.
@@ -188,16 +189,17 @@ From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out bui
 | lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
 | highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
-The table above is from the earlier bench, which loaded each boosted gate with a plain capacitor (10 to 120 fF) and fed vref into 20 pF. refdriver_blk now loads every boosted gate with the array's own switches (S_T, S_X and its dummy, the x-side feedback switches, the out-side ones behind their 20 um rppd, and the reset switches), with their channels held at 0.6 V and 10 fF of wiring, and places the macro's decoupling (dac_decap) on vdds and vref. A switch gate holds little charge below its threshold and much above it, so a falling gate crosses 1.1 V later and a rising one sooner than into a capacitor, as in the whole circuit (section on the second cut below). The first cut in the present bench, `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd11_CORNER`:
+The table above is from the earlier bench, which loaded each boosted gate with a plain capacitor (10 to 120 fF) and fed vref into 20 pF. refdriver_blk now loads every boosted gate with the array's own switches (S_T, S_X and its dummy, the x-side feedback switches, the out-side ones behind their 20 um rppd, and the reset switches), with their channels held at 0.6 V and 10 fF of wiring, and places the macro's decoupling (dac_decap) on vdds and vref. A switch gate holds little charge below its threshold and much above it, so a falling gate crosses 1.1 V later and a rising one sooner than into a capacitor, as in the whole circuit (section on the second cut below). The first cut in the present bench, whose loads also hold the PMOS halves of the out-side feedback switches (60 um on each of gfa_b and gfb_b, channel at 0.6 V), `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER`:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hand-over skew at 1.1 V, largest of the three pairs (ps) | 103 | 201 | 53.8 |
-| leaving gate after gx at 1.1 V, periods 3 and 4 (ps) | -50.9, -66.4 | -139.0, -94.9 | -17.8, -26.8 |
-| joining gate after gx at 1.1 V, periods 3 and 4 (ps) | 25.2, 36.8 | 61.9, 55.6 | 18.6, 27.0 |
-| gate errors | 0 | 3 | 0 |
-| lowest internal node (V) | -0.533 | -0.576 | -0.505 |
-| highest internal node above vdds (V) | 0.198 | 0.211 | 0.153 |
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 105 | 200 | 54.3 |
+| leaving gate after gx at 1.1 V, periods 3 and 4 (ps) | -46.4, -61.0 | -137.6, -90.3 | -15.8, -24.8 |
+| joining gate after gx at 1.1 V, periods 3 and 4 (ps) | 30.0, 43.6 | 62.8, 61.2 | 21.9, 29.5 |
+| gfa_b or gfb_b at half of vdds after its boosted gate at 1.1 V, leaving and joining (ps) | 397 to 511 | 380 to 525 | 396 to 489 |
+| gate errors | 0 | 4 | 0 |
+| lowest internal node (V) | -0.532 | -0.575 | -0.505 |
+| highest internal node above vdds (V) | 0.198 | 0.209 | 0.153 |
 | largest voltage between two terminals, ordinary pairs (V) | 1.73 | 1.66 | 1.82 |
 
 In the whole circuit at tt the first cut's leaving gate leads gx by 15 to 41 ps and its joining gate trails by 39 to 52 ps (short deck c1_tt), which the present bench comes closer to than the earlier one (118 to 131 ps and 63 to 75 ps).
@@ -212,7 +214,7 @@ What misses:
 - Bit 9's plate is 1.15 to 4.13 % short of 0.6 V when p3 starts. Against vref it is within 0.26 % at tt and 0.09 % at ff_hot, so most of the error is vref itself, which the bench feeds through 50 ohm into 20 pF and which has not recovered from the plate's charge. At ss_cold the plate is also 1.24 % short of vref, because the move starts 2.5 ns after p1e falls there (the break-before-make RC and the gates ahead of it) and the switches are slowest.
 - The pass gate of a booster falls to -0.50 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.67 to 1.85 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
 - Stack nodes of a few complex gates (the latch enable NOR, gfa_en) float 0.16 to 0.22 V above vdds while an input moves.
-- At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (3 gate errors, all in period 1). From the second period on every gate is right.
+- At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (4 gate errors, all in period 1: the fourth is gfb_b, which is low as its logic asks while gfb is not yet boosted). From the second period on every gate is right.
 
 
 ## Comparator
