@@ -18,7 +18,7 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, and the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it, range_low holds only just, and psr, missed on the drawing before its feedback plates lost their Metal4, has not been run on it since. Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, and the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it at both corners and range_low at ss_cold, and psr, missed on the drawing before its feedback plates lost their Metal4, has not been run on it since. Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|
@@ -33,32 +33,32 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 391d36c (build/signoff/verdigris/spec in that clone, 51 minutes on eight cores). The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates, and the first cut of the drivers timed from the clk rise; its whole-circuit decks hold the step to 0.1 ns, convert to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit b5fac2c (build/signoff/verdigris/spec in that clone, 76 minutes on eight cores). The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates and CMOS out-side feedback switches, and the first cut of the drivers timed from the clk rise; its whole-circuit decks hold the step to 0.1 ns, convert to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.017 | | |
-| function | convert.max_error_lsb | 2 LSB at most | 1.017 | 0.775 | 1.276 |
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 1.023 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 1.023 | 0.721 | 1.246 |
 | range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2945 | 0.2928 | 0.3025 |
-| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8922 | 0.8902 | 0.8963 |
-| (convert) | convert.hold_drift_lsb | | 3.34 | 2.59 | 3.78 |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8920 | 0.8902 | 0.8962 |
+| (convert) | convert.hold_drift_lsb | | 3.20 | 2.46 | 3.83 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 63.83 | 60.95 | 59.52 |
-| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 57.10 to 63.10 in samples 1, 2, 4 and 5; sample 3 stopped at 173 ns (timestep too small) | | |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 63.68 | stopped at 3.126 us (timestep too small) | 61.33 |
+| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 56.87 to 63.31 | | |
 | power | sfdr.power_mw | 2.4 mW at most, tt | 2.29 | | |
-| psr | psr.spur_dbc | -46 dBc at most | -52.35 | -49.07 | -51.41 |
+| psr | psr.spur_dbc | -46 dBc at most | -52.24 | -49.06 | -51.20 |
 | noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 98.6 / 251 | 85.0 / 222 | 128.7 / 289 |
-| stability | stab.pm_deg, with the drawn feedback plates and out at 0.3, 0.6 and 0.9 V | 60 deg at least | 62.4 | 62.4 | 63.2 |
+| stability | stab.pm_deg, with the drawn feedback plates, boosted gates at 10/11 of vref + vdds and out at 0.3, 0.6 and 0.9 V | 60 deg at least | 61.5 | 61.6 | 62.4 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 15.93 | 16.84 | 13.45 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | 49.1 | 48.5 |
-| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | 147.7, 4.38, 1.72, 2.77 | 145.4, 7.20, 1.29, 5.22 |
-| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.66, 1.36, 1.77 | 1.58, 1.26, 1.66 | 1.73, 1.44, 1.87 |
-| plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0071 | 0.058 | 0.082 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | 49.2 | 48.6 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | 128.0, 4.54, 1.72, 2.92 | 143.3, 7.82, 1.25, 5.71 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.66, 1.36, 1.77 | not printed (the sine stopped) | 1.73, 1.44, 1.87 |
+| plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0072 | 0.059 | 0.082 |
 | array_trim_margin, array_extra_weight | array_weights, ten mismatch samples at tt | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | | |
 | comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
 | phase_gaps | clockgen_blk.gap_min_ns and gap_max_ns | 0.3 to 1 ns | 0.50 to 0.52 | 0.83 to 0.97 | 0.32 to 0.34 |
-| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 103 | 201 | 53.8 |
+| handover | refdriver_blk.handover_skew_ps | 50 ps at most | 105 | 200 | 54.3 |
 | driver_nodes_low, driver_nodes_high | refdriver_blk.node_min_v, node_over_rail_v | -0.05 V at least, 0.05 V at most | -0.53, 0.20 | -0.58, 0.21 | -0.51, 0.15 |
 
 The rows of the model (sfdr_mismatch, model_agreement, sfdr_long, dnl, dnl_mismatch, dnl_raw, cal_time) and of the calibration logic (cal_bench, cal_reset, cal_routing, cal_setup, cal_hold, cal_derate) have no bench yet.
@@ -81,9 +81,9 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the same clean-clone CI run as the results, which took 341.6 CPU-minutes of analysis (51 minutes on eight cores), against the plan's 200. A whole-circuit period costs about 21 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert), against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). stab places the whole array as its feedback network and measures fourteen loops, about 0.8 CPU-minutes a corner. The run before, on commit 523f028 with a busier machine, took 494.3 CPU-minutes, so the seconds of two runs compare only roughly.
+The table is from the same clean-clone CI run as the results, which took 499.1 CPU-minutes of analysis (76 minutes on eight cores), against the plan's 200. A whole-circuit period cost about 29 CPU-s at tt with the 0.1 ns step (sfdr) and 40 CPU-s with 50 ps (convert) in this run, against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). stab places the whole array as its feedback network and measures fourteen loops, about 1.3 CPU-minutes a corner. The run before, on commit 391d36c, took 341.6 CPU-minutes, with 21 and 28 CPU-s a period. Most of the rise is the host's: clockgen_blk, whose circuit is the same in both runs, took 1.7 times as long in this one, and stab at ss_cold on the circuit of 391d36c took 75.6 s of analysis on this machine on the day of this run, alone on it, against 55.8 s in that run. The sums of two runs therefore compare only roughly.
 
-<!-- cpu: written by tools/cpu_table.py from /work/ci/s12/build/signoff/verdigris/spec -->
+<!-- cpu: written by tools/cpu_table.py from /work/ci/s19/build/signoff/verdigris/spec -->
 
 | bench | corner | CPU-minutes |
 |---|---|---|
@@ -103,50 +103,50 @@ The table is from the same clean-clone CI run as the results, which took 341.6 C
 | buffer_step | ff_hot | no figure |
 | buffer_step | ss_cold | no figure |
 | buffer_step | tt | no figure |
-| clockgen_blk | ff_hot | 0.91 |
-| clockgen_blk | ss_cold | 0.81 |
-| clockgen_blk | tt | 0.83 |
-| comparator_offset | tt_sample_1 | 0.47 |
-| comparator_offset | tt_sample_10 | 0.50 |
-| comparator_offset | tt_sample_2 | 0.52 |
-| comparator_offset | tt_sample_3 | 0.60 |
-| comparator_offset | tt_sample_4 | 0.45 |
-| comparator_offset | tt_sample_5 | 0.44 |
-| comparator_offset | tt_sample_6 | 0.45 |
-| comparator_offset | tt_sample_7 | 0.54 |
-| comparator_offset | tt_sample_8 | 0.42 |
-| comparator_offset | tt_sample_9 | 0.46 |
-| convert | ff_hot | 23.09 |
-| convert | ss_cold | 23.17 |
-| convert | tt | 23.06 |
+| clockgen_blk | ff_hot | 1.41 |
+| clockgen_blk | ss_cold | 1.38 |
+| clockgen_blk | tt | 1.40 |
+| comparator_offset | tt_sample_1 | 0.91 |
+| comparator_offset | tt_sample_10 | 0.88 |
+| comparator_offset | tt_sample_2 | 0.84 |
+| comparator_offset | tt_sample_3 | 0.80 |
+| comparator_offset | tt_sample_4 | 0.86 |
+| comparator_offset | tt_sample_5 | 0.89 |
+| comparator_offset | tt_sample_6 | 0.77 |
+| comparator_offset | tt_sample_7 | 0.79 |
+| comparator_offset | tt_sample_8 | 0.95 |
+| comparator_offset | tt_sample_9 | 1.02 |
+| convert | ff_hot | 32.09 |
+| convert | ss_cold | 31.79 |
+| convert | tt | 31.89 |
 | noise | ff_hot | no figure |
 | noise | ss_cold | no figure |
 | noise | tt | no figure |
-| psr | ff_hot | 21.89 |
-| psr | ss_cold | 20.94 |
-| psr | tt | 21.85 |
+| psr | ff_hot | 30.79 |
+| psr | ss_cold | 29.56 |
+| psr | tt | 30.89 |
 | refdriver_blk | ff_hot | no figure |
 | refdriver_blk | ss_cold | no figure |
 | refdriver_blk | tt | no figure |
-| settle | ff_hot | 9.97 |
-| settle | ss_cold | 9.76 |
-| settle | tt | 9.58 |
-| sfdr | ff_hot | 24.78 |
-| sfdr | ss_cold | 24.26 |
-| sfdr | tt | 23.79 |
-| sfdr | tt_sample_1 | 24.72 |
-| sfdr | tt_sample_2 | 23.38 |
-| sfdr | tt_sample_3 | 1.67 (stopped) |
-| sfdr | tt_sample_4 | 22.89 |
-| sfdr | tt_sample_5 | 23.09 |
-| stab | ff_hot | 0.64 |
-| stab | ss_cold | 0.93 |
-| stab | tt | 0.79 |
+| settle | ff_hot | 13.36 |
+| settle | ss_cold | 11.85 |
+| settle | tt | 12.23 |
+| sfdr | ff_hot | 33.85 |
+| sfdr | ss_cold | 28.33 (stopped) |
+| sfdr | tt | 33.35 |
+| sfdr | tt_sample_1 | 33.06 |
+| sfdr | tt_sample_2 | 33.25 |
+| sfdr | tt_sample_3 | 32.55 |
+| sfdr | tt_sample_4 | 31.33 |
+| sfdr | tt_sample_5 | 32.14 |
+| stab | ff_hot | 1.08 |
+| stab | ss_cold | 1.55 |
+| stab | tt | 1.23 |
 | startup | ff_hot | no figure |
 | startup | ss_cold | no figure |
 | startup | tt | no figure |
-| all | | 341.6 |
+| all | | 499.1 |
 
-ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ff_hot, 24.8 minutes. 25 runs print no analysis time and are not in the sum.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sfdr at ff_hot, 33.9 minutes. 25 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->

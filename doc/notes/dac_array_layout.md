@@ -111,6 +111,7 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - Once the switches of the small bits had moved, bit 7 weighed 4.4 Cu too much at tt. A riser of br7 ran beside a riser of x for about 60 um and coupled 16 fF into x, and br7 swings by vdds while bit 7 is weighed. The risers of t, x and fax now keep the slots beside them empty, which left 1.7 fF.
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
 - The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF in the same kind of extraction, `signoff extract signoff/dac_array.toml dac_array` on a variant of the script that was not kept, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
+- The PMOS halves of the out-side feedback switches first had their 10 kohm rppd in the array. In the row of the out-side NMOS it widened every row, and the array, by 12 %; in the row of the small vss switches, whose source bar is vss, LVS found the rppd's far end and the PMOS gate on vss; and with PMOS and rppd in the upper rows, out ran beside fax (see Switches). The rppd now sits in dac_refdriver and the PMOS in the lower PMOS row, which left the area within 0.3 % of what it was (`make layout` and `signoff run signoff/dac_array.toml --only drc,lvs` on each variant of the script, not kept).
 
 ## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
 

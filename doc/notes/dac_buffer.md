@@ -65,7 +65,7 @@ A wider out-side feedback switch (80 um) gave less than a degree with out at 0.3
 
 In calibration S_X is closed while az is high, so x carries the array's top plate (C_T, about 7.5 pF with parasitics) and S_AZ puts nearly all of it on out. With Cc alone the loop had 31 to 33 degrees in the first version of the buffer. A wider S_AZ does not fix this, because the trouble is the load on out and not the switch resistance: 12 and 48 um switches gave 37.8 and 41.9 degrees at tt. Instead CCZ, 2 pF from out to s6 beside Cc, is in for as long as gaz_b is low. Speed does not matter here, because a vote integrates over eight clocks after a whole clock of auto-zero. With the present first stage the auto-zero loop crosses at 52 to 58 MHz with S_X closed and keeps 68 to 74 degrees.
 
-SCZ joins CCZ to s6, where the source sits near 0.15 V, so its gate only needs vdda. The gate (czen) is made from gaz_b by MPZ1 and MPZ2 against the 2 uA pull-down MNZ. gaz_b is boosted to about vref + vdds, so MPZ1's drain (zm) must not fall to 0 V while it is off. MPZ2 has its gate at vss and the 0.5 uA keeper MPZK holds zm at MPZ2's source level, so MPZ1 saw at most 1.47 V from gate to drain at ff_hot in an earlier buffer_step run with zm saved. This was not rerun with the present sizes. gaz_b is not boosted until the first auto-zero pulse, so in a run without calibration it sits near 1.07 V at tt. With L of 1 um, MPZ1 pulls czen up only once gaz_b is 0.62 V below vdda, so the unboosted level leaves czen low (czen is 0.04 to 0.08 V in transfer in stab). When az ends, SCZ releases its channel charge into s6 and kz, which we expect to act as a small offset step in the integration with the same sign in both polarities of a vote. It has not been simulated in a calibration run yet.
+SCZ joins CCZ to s6, where the source sits near 0.15 V, so its gate only needs vdda. The gate (czen) is made from gaz_b by MPZ1 and MPZ2 against the 2 uA pull-down MNZ. In the macro gaz_b swings from vss to vdds (doc/cells.md), but buffer_step drives it to vref + vdds, so MPZ1's drain (zm) must not fall to 0 V while it is off. MPZ2 has its gate at vss and the 0.5 uA keeper MPZK holds zm at MPZ2's source level, so MPZ1 saw at most 1.47 V from gate to drain at ff_hot in an earlier buffer_step run with zm saved. This was not rerun with the present sizes. Outside auto-zero gaz_b sits at vdds, and stab drives it there. With L of 1 um, MPZ1 pulls czen up only once gaz_b is 0.62 V below vdda, so that level leaves czen low (czen is 0.04 to 0.08 V in transfer in stab). When az ends, SCZ releases its channel charge into s6 and kz, which we expect to act as a small offset step in the integration with the same sign in both polarities of a vote. It has not been simulated in a calibration run yet.
 
 S_AZ is 4 um wide. Its half-size dummy cancels the channel charge: with out held at 0.6 V, 7 pF on x and the two gates switched in opposite directions with 200 ps edges, x moved by 0.001 fC at tt, -0.008 fC at ss_cold and 0.026 fC at ff_hot in the first version of the buffer. This was not rerun, since neither switch changed.
 
@@ -139,7 +139,7 @@ The transfer time at ss_cold (16.8 ns falling) has little to spare. Most of it i
 
 ## Benches
 
-stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. The feedback network is dac_array itself, so C_FA, C_FB, S_X, S_T and T come with their switches and their wire loads, and the four feedback plates carry the capacitance that Magic extracts from the drawn array. Every bottom plate sits on vss and the trims at 10000. Every boosted switch gate that is on sits at 10/11 of vref + vdds, where a booster whose capacitor is ten times its load leaves it (doc/cells.md), and gaz_b, which is not boosted, at vdds. Transfer and hold are measured with each feedback capacitor and with out held at 0.3, 0.6 and 0.9 V, which a source in the probe's DC path sets. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop; out then follows x, so auto-zero runs at 0.6 V only. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at the three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over these 14 loops and the bias loop. The run stops before pm_deg when out's operating point is more than 50 mV from its held level or x differs from the probe's far side by more than 1 mV.
+stab measures the loop gain by injecting a voltage and a current at x (Middlebrook's double injection), with an inductor of 1 MH in the probe's DC path. The feedback network is dac_array itself, so C_FA, C_FB, S_X, S_T and T come with their switches and their wire loads, and the four feedback plates carry the capacitance that Magic extracts from the drawn array. Every bottom plate sits on vss and the trims at 10000. Every boosted switch gate that is on sits at 10/11 of vref + vdds, where a booster whose capacitor is ten times its load leaves it (doc/cells.md), and gaz_b, which is not boosted, at vdds. gfa_b and gfb_b, the gates of the PMOS halves of the out-side feedback switches, sit at 0 V while their capacitor is joined and at vdds otherwise. Transfer and hold are measured with each feedback capacitor and with out held at 0.3, 0.6 and 0.9 V, which a source in the probe's DC path sets. For auto-zero the bench opens the cell's own S_AZ and closes a copy of it outside the cell, so that the probe can sit in the loop; out then follows x, so auto-zero runs at 0.6 V only. gaz_b is driven low in both auto-zero cases and high otherwise, as in calibration. The bench also prints the open-loop gain at the three output levels, the supply rejection in hold, and the bias loop's margin from an AC run on vref. pm_deg is the smallest margin over these 14 loops and the bias loop. The run stops before pm_deg when out's operating point is more than 50 mV from its held level or x differs from the probe's far side by more than 1 mV.
 
 noise runs .noise in transfer and hold with the same operating-point check, the wide-band run on v(out, x) described above, and a lone rppd of 4.9 kohm against 4kTR at 300 K (ratio 0.93, 1.01 and 1.08 at ss_cold, tt and ff_hot, as expected from temperature and sheet resistance).
 

@@ -88,6 +88,8 @@ A 600 ns copy is not proof enough. With 0.2 ns in the decks, the convert runs st
 
 Note that a shorter step only makes a divergent Newton step rarer; it does not make one impossible. A run that stops still fails its rows, as it should.
 
+Such stops still come, and where they fall moves with the netlist. In the clean-clone CI run of 391d36c the third mismatch sample of the sine at tt stopped at 173 ns. In that of b5fac2c, whose array has PMOS halves on its out-side feedback switches, that sample ran to its end and the sine at ss_cold stopped at 3.126 us instead, at a p3 start, where the run before had finished it. A copy of that sfdr run at ss_cold with the step held to 50 ps, as in convert, ran to its end (sfdr_mid_trim_db 63.04, 2,865 s of analysis on a host running two other simulations; `signoff sim signoff/verdigris.toml sfdr --corner ss_cold --samples 0` on a copy of the build with the deck edited, not kept). The sine keeps 0.1 ns: 50 ps would cost about twice its analysis time at every corner and sample, and its row waits on the calibration in any case.
+
 ## What did not help
 
 Newton's iteration limit did not move anything: itl4 of 5 and of 30 gave the same stop and the same iteration count as the default, which fits the floor of 100 iterations that ngspice's Newton loop puts on every limit. A diverging attempt therefore always has 100 iterations in which to reach NaN. cshunt of 1 fF on every node left the stop where it was, and 10 fF moved it to 316 ns at no extra cost a nanosecond, but it also loads every inner node of the MIM units and so changes the array's weights, so it was not kept.
