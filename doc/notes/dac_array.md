@@ -59,7 +59,7 @@ These figures are from the schematic, whose plates carried 5 to 11 fF of estimat
 
 ## Feedback capacitors and top-plate switches
 
-Each feedback capacitor joins x through a 20 um NMOS and out through a 40 um NMOS, both on its boosted gate, the out-side one behind 10 kohm, and two 20 um NMOS reset its plates to vref. Beside the out-side NMOS a 60 um PMOS on gfa_b (gfb_b) closes the same switch: near the top of the output range the boosted gate, about 10/11 of vref + vdds, leaves the NMOS 0.6 V or less of gate drive above a source at 0.9 V, too little for the buffer's hold loop with the out-side plate (about 1.2 pF) behind the switch (doc/notes/dac_buffer.md). gfa_b reaches the PMOS through 10 kohm in dac_refdriver, so the PMOS, like the NMOS, opens after the x side: in refdriver_blk gfa_b and gfb_b cross half of vdds 0.38 to 0.53 ns after their boosted gates cross 1.1 V at tt, ss_cold and ff_hot. S_T, S_X and the S_X dummy are unchanged. Two things seen in reruns of the array_blk deck at tt and ss_cold with more nodes saved (period 0, C_FB joining) bear on the settling timeline:
+Each feedback capacitor joins x through a 20 um NMOS and out through a 40 um NMOS, both on its boosted gate, the out-side one behind 10 kohm, and two 20 um NMOS reset its plates to vref. Beside the out-side NMOS a 60 um PMOS on gfa_b (gfb_b) closes the same switch: near the top of the output range the boosted gate, about 10/11 of vref + vdds, leaves the NMOS about 0.6 V of gate drive above a source at 0.9 V at ss_cold, too little for the buffer's hold loop with the out-side plate (about 1.2 pF) behind the switch (doc/notes/dac_buffer.md). gfa_b reaches the PMOS through 10 kohm in dac_refdriver, so the PMOS, like the NMOS, opens after the x side: in refdriver_blk gfa_b and gfb_b cross half of vdds 0.38 to 0.53 ns after their boosted gates cross 1.1 V at tt, ss_cold and ff_hot (`signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER`). S_T, S_X and the S_X dummy are unchanged. Two things seen in reruns of the array_blk deck at tt and ss_cold with more nodes saved (period 0, C_FB joining) bear on the settling timeline:
 
 - The idle capacitor's plates float from the end of its reset (16 ns) to p3 (22 ns), with only about 60 fF each to ground. Both plates are at 0.600 V during the reset (ss_cold) and at 0.47 V when p3 starts (tt and ss_cold). The likely cause is the channel charge and gate coupling of the 20 um reset switches as they open. The capacitor still joins empty (its two plates are within 0.1 mV of each other), but by our estimate its x-side plate takes about 8 fC from x as it comes up to 0.6 V. That charge does not depend on the code, so it is an offset near 1 mV on out, and any difference between the A and B reset switches would show at half the sample rate.
 - The out-side switch of the joining capacitor closes 0.24 ns (tt) to 0.26 ns (ss_cold) after its x-side one, at 50 % of the gate swing, because the 10 kohm rppd that delays the opening of the out-side switch also delays its closing. The x-side plate meets the array's charge with the out side still floating, and x, held only through 100 ohm in the block run, jumps by 0.08 V (ss_cold) to 0.12 V (tt) before the out side closes. In the macro, x is the buffer's input and has no such hold.

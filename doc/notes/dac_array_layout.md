@@ -52,7 +52,7 @@ Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one g
 
 ## Results
 
-From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, about 6 minutes on two cores), and the capacitances from the netlist of `signoff extract signoff/dac_array.toml dac_array`:
+From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, about 9 minutes on two cores of a host running four other simulations), and the capacitances from the netlist of `signoff extract signoff/dac_array.toml dac_array`:
 
 | figure | value |
 |---|---|
@@ -125,7 +125,7 @@ In the whole circuit these changes did not convert (`signoff sim signoff/verdigr
 | schematic with the new switches and the drawn wiring lumped | stopped at 1.97 us (timestep too small) | 2.08 LSB | not finished before the CI run |
 | schematic as kept (for comparison) | 1.03 LSB | 1.16 LSB | 1.07 LSB |
 
-On the extracted array at ss_cold the held level alternates from one period to the next, which points at one of the two feedback capacitors, but its cause was not found in the time. The array, its switches and the benches therefore stay as drawn and sized before (the sections above the failures list), and signoff/pending keeps dac_array_extraction open.
+On the extracted array at ss_cold the held level alternates from one period to the next, which points at one of the two feedback capacitors, but its cause was not found in the time. The array as drawn now, with the PMOS halves of the out-side feedback switches, converts worse still: max_error_lsb 112.6 at tt and 661.3 at ss_cold, where two held periods of one code lie up to 0.45 V apart (`signoff sim CONFIG convert --corner CORNER` through a copy of signoff/verdigris.toml with the layout key; 85.7 and 418.5 on the drawing before). The buses of gfa_b and gfb_b run beside those of gfa_r and gfb_r in the channel and add 29 and 30 fF to reset gates that already carry several times the load their boosters were sized for; the channel order was not changed. The array, its switches and the benches therefore stay as drawn and sized before (the sections above the failures list), and signoff/pending keeps dac_array_extraction open.
 
 What the extraction costs was measured on the same netlist. It adds 3370 MIM units, 7146 wiring capacitors and the fingers of 292 MOSFETs one by one to the whole circuit, against the 150 MOSFETs and 18 lumped wire loads of the schematic. The convert deck's run folder at tt (from `signoff sim signoff/verdigris.toml convert --corner tt`, stopped once it had started, and the same with a copy of the configuration without the layout key) was copied and run with ngspice for 100 ns, two periods, with `rusage all`, one run at a time on a machine shared with other runs:
 
