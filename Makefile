@@ -14,7 +14,7 @@ STIMULI := $(patsubst %,build/stimuli/%.inc,convert sfdr psr settle)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlists stimuli layout sine test meas-test signoff signoff-array crossed clean
+.PHONY: all netlists stimuli layout sine test meas-test signoff signoff-macro signoff-array crossed clean
 
 all: netlists stimuli
 
@@ -68,8 +68,13 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) run.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
 
+signoff-macro: all layout
+	signoff run signoff/verdigris.toml
+
+# the drawn array's configuration holds a whole-macro sine (power_drawn), so the two runs go side by side;
+# -O prints each run's report whole, and -j 2 keeps the array's run to two simulations at a time
 signoff-array: all layout
-	signoff run signoff/dac_array.toml
+	signoff run signoff/dac_array.toml -j 2
 
 sine: all
 	signoff sim signoff/verdigris.toml sfdr --corner tt
@@ -78,8 +83,7 @@ meas-test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all layout
-	signoff run signoff/verdigris.toml
-	signoff run signoff/dac_array.toml
+	$(MAKE) --no-print-directory -j 2 -O signoff-macro signoff-array
 
 test: all meas-test signoff
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the CPU table of README.md from the run folders of a signoff run.
+"""Write the CPU table of README.md from the run folders of one or more signoff runs.
 
 Every deck ends each analysis with `rusage time`, so its run.log carries ngspice's own
 analysis time, one line an analysis. A run without that line is listed as having no figure.
@@ -27,27 +27,30 @@ def seconds(folder):
     return sum(times), "stopped" if stopped else ""
 
 
-def runs(spec_folder):
-    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        for where in sorted(path for path in bench.iterdir() if path.is_dir()):
-            yield bench.name, where.name, seconds(where)
+def runs(spec_folders):
+    """Each run as (configuration, bench, corner, seconds); the configuration is the folder above spec."""
+    for spec_folder in spec_folders:
+        benches = sorted(path for path in spec_folder.iterdir() if path.is_dir())
+        if not benches:
+            raise ValueError(f"{spec_folder} holds no run folders")
+        for bench in benches:
+            for where in sorted(path for path in bench.iterdir() if path.is_dir()):
+                yield spec_folder.parent.name, bench.name, where.name, seconds(where)
 
 
-def table(spec_folder):
-    rows = ["| bench | corner | CPU-minutes |", "|---|---|---|"]
+def table(spec_folders):
+    rows = ["| configuration | bench | corner | CPU-minutes |", "|---|---|---|---|"]
     total, longest, missing = 0.0, (0.0, ""), 0
-    for bench, where, (value, word) in runs(spec_folder):
+    for config, bench, where, (value, word) in runs(spec_folders):
         if value is None:
             missing += 1
-            rows.append(f"| {bench} | {where} | {word} |")
+            rows.append(f"| {config} | {bench} | {where} | {word} |")
             continue
         total += value
         if value > longest[0] and not word:
             longest = (value, f"{bench} at {where}")
-        rows.append(f"| {bench} | {where} | {value / 60:.2f}{' (' + word + ')' if word else ''} |")
-    if len(rows) == 2:
-        raise ValueError(f"{spec_folder} holds no run folders")
-    rows.append(f"| all | | {total / 60:.1f} |")
+        rows.append(f"| {config} | {bench} | {where} | {value / 60:.2f}{' (' + word + ')' if word else ''} |")
+    rows.append(f"| all | | | {total / 60:.1f} |")
     rows.append("")
     note = "ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop."
     if longest[1]:
@@ -60,14 +63,15 @@ def table(spec_folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec_folder", help="the run's spec folder, such as build/signoff/verdigris/spec")
+    parser.add_argument("spec_folder", nargs="+", help="a run's spec folder, such as build/signoff/verdigris/spec")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
-    folder = pathlib.Path(args.spec_folder)
-    if not folder.is_dir():
-        sys.exit(f"{folder} is not a folder")
+    folders = [pathlib.Path(name) for name in args.spec_folder]
+    for folder in folders:
+        if not folder.is_dir():
+            sys.exit(f"{folder} is not a folder")
     try:
-        block = f"{BEGIN}{folder} -->\n\n{table(folder)}\n\n{END}"
+        block = f"{BEGIN}{' '.join(map(str, folders))} -->\n\n{table(folders)}\n\n{END}"
     except ValueError as error:
         sys.exit(str(error))
     text = open(args.readme).read()

@@ -18,7 +18,7 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, and the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it at both corners and range_low at ss_cold, and psr, missed on the drawing before its feedback plates lost their Metal4, has not been run on it since. Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, which also runs the sine on the whole macro with the extracted array for the power row power_drawn (doc/notes/power.md); the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it at both corners and range_low at ss_cold, and psr, missed on the drawing before its feedback plates lost their Metal4, has not been run on it since. Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|
@@ -29,7 +29,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 | meas/ | measurement scripts (FFT, settling, held output, endpoint line, device stress) |
 | tests/ | known-answer tests of the measurement scripts, with their inputs in tests/cases/ |
 | tools/ | the array's schematic generator, stimuli, the device table, the crossed-corner runs and the CPU table |
-| signoff/ | the sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and the drawn array with the macro's power on it), the locked limits and the pending list |
 
 ## Results
 
@@ -71,7 +71,7 @@ Run the whole DAC on the 64-point sine at the typical corner and print its figur
 
     make sine
 
-Build everything from source, run the measurement scripts' tests and the whole sign-off:
+Build everything from source, run the measurement scripts' tests and the whole sign-off (the two configurations side by side):
 
     make test
 
