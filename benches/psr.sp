@@ -4,10 +4,11 @@
 .include ../build/stimuli/psr.inc
 .include ../spice/verdigris_dac.spice
 
-* steps are held to 0.1 ns: a longer step that takes a whole self-timed edge sends Newton far off,
-* and the kit's OSDI models, which have no limiting, return NaN there (doc/notes/ngspice_timestep.md)
+* steps are held to 0.05 ns: a longer step that takes a whole self-timed edge sends Newton far off,
+* and the kit's OSDI models, which have no limiting, return NaN there; with 0.1 ns this deck stopped
+* at ss_cold (doc/notes/ngspice_timestep.md)
 .option method=gear
-.tran 1n {(stimulus_periods+1)*period} 0 0.1n uic
+.tran 1n {(stimulus_periods+1)*period} 0 0.05n uic
 
 .control
 save v(out)

@@ -152,5 +152,10 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - major
      - A 60 um PMOS beside it.
      - stab, boosted gates at 10/11 of vref + vdds.
+   * - D15
+     - Power at tt 2.44 mW with the extracted array: the re-sized buffer left less margin than the drawn wiring takes.
+     - major
+     - Timer MIMs of dac_clockgen cut to a third, rsil lengthened.
+     - power_drawn, the sine with the extracted array.
 
 The numerical floor of the whole-circuit runs is recorded in doc/notes/numerical_floor.md: the sine at tt gives 67.49 dB at the default tolerances and 67.55 dB at tolerances ten times tighter.

@@ -89,10 +89,13 @@ class Cell(Schematic):
 
 # timers: rsil length, MIM side, discharge NMOS width. The silicided poly rises with temperature and the MIM
 # falls, so their product holds within about 3 % over the corners, where rppd and MIM move by 18 to 20 %.
+# Each MIM is charged to vdds once a period, so the MIMs are small (0.67, 0.33 and 0.67 pF) and the rsil long;
+# the rsil's own capacitance to the substrate, which the kit's model carries, then lengthens each phase by
+# about a tenth, and the lengths take that back.
 TIMERS = {
-    "t1": ("710u", "36.5u", "8u"),
-    "t2": ("495u", "25.8u", "8u"),
-    "t3": ("900u", "36.5u", "8u"),
+    "t1": ("1894u", "21.08u", "8u"),
+    "t2": ("1271u", "14.9u", "8u"),
+    "t3": ("2351u", "21.08u", "8u"),
 }
 
 
@@ -114,7 +117,7 @@ def timer(sch, name, start, fired, fired_b, purpose):
 def clockgen():
     sch = Cell("dac_clockgen")
     sch.text("dac_clockgen: p1, p1e, p2 and p3 with complements, every one timed from the clk rise, on vdds")
-    sch.text("p1, p2 and p3 end on rppd and MIM timers. p2 and p3 are held by latches set as the phase before them ends, so the clk fall does not touch them.")
+    sch.text("p1, p2 and p3 end on rsil and MIM timers. p2 and p3 are held by latches set as the phase before them ends, so the clk fall does not touch them.")
     sch.text("Each timer node discharges through an rsil into a MIM. The rsil's positive temperature coefficient offsets the MIM's spread over the corners.")
     sch.port("clk", "in")
     for phase in ("p1", "p1_b", "p1e", "p1e_b", "p2", "p2_b", "p3", "p3_b"):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dac_clockgen: p1, p1e, p2 and p3 with complements, every one timed from the clk rise, on vdds} 0 -320 0 0 0.3 0.3 {}
-T {p1, p2 and p3 end on rppd and MIM timers. p2 and p3 are held by latches set as the phase before them ends, so the clk fall does not touch them.} 0 -280 0 0 0.3 0.3 {}
+T {p1, p2 and p3 end on rsil and MIM timers. p2 and p3 are held by latches set as the phase before them ends, so the clk fall does not touch them.} 0 -280 0 0 0.3 0.3 {}
 T {Each timer node discharges through an rsil into a MIM. The rsil's positive temperature coefficient offsets the MIM's spread over the corners.} 0 -240 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=clk}
 C {opin.sym} -200 40 0 0 {name=p2 lab=p1}
@@ -52,14 +52,14 @@ C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 20 830 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {discharge switch, wide so that the rsil sets the time} 45 835 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rsil.sym} 0 960 0 0 {name=Rt1 w=0.5u l=710u model=rsil body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 0 960 0 0 {name=Rt1 w=0.5u l=1894u model=rsil body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l25 sig_type=std_logic lab=t1_r}
 C {lab_pin.sym} 0 990 0 0 {name=l26 sig_type=std_logic lab=t1_r_s}
-T {p1 timer, about 16 ns: rsil 0.5 by 710u} 45 995 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=Ct1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {p1 timer, about 16 ns: rsil 0.5 by 1894u} 45 995 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=Ct1 model=cap_cmim w=21.08u l=21.08u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l27 sig_type=std_logic lab=t1_r}
 C {lab_pin.sym} 0 1150 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {p1 timer, about 16 ns: MIM 36.5u square} 45 1155 0 0 0.2 0.2 {layer=8}
+T {p1 timer, about 16 ns: MIM 21.08u square} 45 1155 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MNt1_det l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l29 sig_type=std_logic lab=t1_q}
 C {lab_pin.sym} -20 1280 0 0 {name=l30 sig_type=std_logic lab=t1_r}
@@ -244,14 +244,14 @@ C {lab_pin.sym} 1060 1120 0 0 {name=l162 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1100 1150 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1120 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {discharge switch, wide so that the rsil sets the time} 1125 1155 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rsil.sym} 1080 1280 0 0 {name=Rt2 w=0.5u l=495u model=rsil body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1080 1280 0 0 {name=Rt2 w=0.5u l=1271u model=rsil body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1250 0 0 {name=l165 sig_type=std_logic lab=t2_r}
 C {lab_pin.sym} 1080 1310 0 0 {name=l166 sig_type=std_logic lab=t2_r_s}
-T {p2 timer, about 5 ns from the latch, so p2 is shorter by the gap: rsil 0.5 by 495u} 1125 1315 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1080 1440 0 0 {name=Ct2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {p2 timer, about 5 ns from the latch, so p2 is shorter by the gap: rsil 0.5 by 1271u} 1125 1315 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1080 1440 0 0 {name=Ct2 model=cap_cmim w=14.9u l=14.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1410 0 0 {name=l167 sig_type=std_logic lab=t2_r}
 C {lab_pin.sym} 1080 1470 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {p2 timer, about 5 ns from the latch, so p2 is shorter by the gap: MIM 25.8u square} 1125 1475 0 0 0.2 0.2 {layer=8}
+T {p2 timer, about 5 ns from the latch, so p2 is shorter by the gap: MIM 14.9u square} 1125 1475 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1600 0 0 {name=MNt2_det l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1570 0 0 {name=l169 sig_type=std_logic lab=t2_q}
 C {lab_pin.sym} 1060 1600 0 0 {name=l170 sig_type=std_logic lab=t2_r}
@@ -387,14 +387,14 @@ C {lab_pin.sym} 1780 1760 0 0 {name=l266 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1820 1790 0 0 {name=l267 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1760 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {discharge switch, wide so that the rsil sets the time} 1845 1795 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rsil.sym} 2160 0 0 0 {name=Rt3 w=0.5u l=900u model=rsil body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 2160 0 0 0 {name=Rt3 w=0.5u l=2351u model=rsil body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 -30 0 0 {name=l269 sig_type=std_logic lab=t3_r}
 C {lab_pin.sym} 2160 30 0 0 {name=l270 sig_type=std_logic lab=t3_r_s}
-T {p3 timer, about 19 ns: rsil 0.5 by 900u} 2205 35 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2160 160 0 0 {name=Ct3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {p3 timer, about 19 ns: rsil 0.5 by 2351u} 2205 35 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2160 160 0 0 {name=Ct3 model=cap_cmim w=21.08u l=21.08u m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 130 0 0 {name=l271 sig_type=std_logic lab=t3_r}
 C {lab_pin.sym} 2160 190 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {p3 timer, about 19 ns: MIM 36.5u square} 2205 195 0 0 0.2 0.2 {layer=8}
+T {p3 timer, about 19 ns: MIM 21.08u square} 2205 195 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 320 0 0 {name=MNt3_det l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 290 0 0 {name=l273 sig_type=std_logic lab=t3_q}
 C {lab_pin.sym} 2140 320 0 0 {name=l274 sig_type=std_logic lab=t3_r}

@@ -47,6 +47,8 @@ The block benches ran again at the crossings on the rebuilt blocks, with `make c
 | plate_error_max_mv (row 0.2) | array_blk | 0.0067 | 0.104 | 0.013 | 0.088 | 0.0060 | 0.0065 |
 | decision errors / time (ns) | comparator_blk | 0 / 1.22 | 0 / 1.44 | 0 / 2.20 | 0 / 1.11 | 0 / 1.31 | 0 / 1.31 |
 
+The clock generator's rows are from its timers before their MIMs were cut to a third (2, 1 and 2 pF on 710, 495 and 900 um of rsil). With the present timers (0.67, 0.33 and 0.67 pF on 1894, 1271 and 2351 um), `python3 tools/crossed.py --benches clockgen_blk` on a copy of the build gave p1 / p2 / p3 widths of 16.14 / 4.93 / 18.70, 16.28 / 5.16 / 19.11, 11.69 / 3.65 / 12.85, 23.99 / none / none, 15.44 / 4.77 / 17.94 and 17.69 / 5.56 / 20.68 ns in the same order of corners, within 0.3 ns of the row above; the other benches were not run again at the crossings.
+
 The clock generator stops working where transistors and passives cross. Its timers are rsil into MIM, and over the locked corners their product holds within a few percent because the passive corner and the temperature pull against each other there (doc/notes/drivers.md). Fast and hot transistors on slow passives have both pulling the same way: the p1 timer runs 24 ns, and p2 and p3 never come within the period. Slow and cold transistors on fast passives shorten every phase by a third, and p3 lasts 12.7 ns, short of the 17 ns a transfer needs. Supply and temperature alone (ss_cold_hv, ff_hot_lv) and the skewed transistors (sf, fs) keep the timeline. A timer that holds over these crossings must not rest on the product of a resistor and a capacitor of the kit, for example one that counts a faster clock or is trimmed against the clk period. This is not built yet and stands in signoff/pending (crossed_corners).
 
 dac_refdriver follows its clock generator: with the short phases of ss_cold_bcs eleven of its gates are wrong, and at ff_hot_wcs its measures find no p3 at all. Where the phases hold, its levels and gates are right, and the hand-over skew misses its row as it does at the locked corners. The buffer misses too: with slow, cold transistors on fast passives its hold loop has 53.0 degrees against 60, and fast, hot transistors at 1.08 V give stab no operating point (gmin and source stepping fail), so its margins there are not known. Start-up, the transfer time, the plate levels and the comparator hold at every crossing. The whole-circuit benches were not run at the crossings.

@@ -50,7 +50,7 @@ The cascode gates come from self-cascode pairs (a long device under one cascode 
 
 The hold loop (feedback factor about 0.87 with the drawn feedback network) crosses about 2.1 times higher than the transfer loop (about 0.45), so its margin sets how high the transfer crossover may go, and the transfer time at ss_cold sets how low. At 200 MHz, four things cost phase: the output pole, the mirror's pole at d3, the feedback switches with C_F, and the zero that RC and Cc leave in the loop gain. The output pole carries more than the 2 pF load. In hold the closed out-side switch puts the out-side plate of the active feedback capacitor on out, and in the drawn array that plate carries about 1.2 pF to the substrate and to the neighbouring bit plates (doc/notes/dac_array_layout.md). The margin is lowest with out at 0.3 V. At 0.9 V the NMOS of the out-side feedback switch, whose gate a booster leaves at about 10/11 of vref + vdds, has little drive, and the 60 um PMOS beside it carries out there (doc/notes/dac_array.md).
 
-- The output stage carries 96 units (48 fingers of MNB4 in MNO, and MPO of 21 fingers), which puts the output pole well above the hold crossover with the plate on out. It costs about 0.33 mW at tt, and the macro stays below 2.4 mW.
+- The output stage carries 96 units (48 fingers of MNB4 in MNO, and MPO of 21 fingers), which puts the output pole well above the hold crossover with the plate on out. It costs about 0.33 mW at tt. With the drawn array's switched wiring that left the macro above 2.4 mW, and the margin came back from the clock generator's timers rather than from the buffer, which loses about 1.3 degrees of hold margin for each 0.1 mW (doc/notes/power.md).
 - Cc is 0.71 pF with RC at about 340 ohm. RC puts a zero at 1/(RC Cc), above which Cc no longer integrates and the loop gain flattens at about gm1 RC, so RC must stay well below 1/gm1. With the plate on out, 340 ohm gave more margin at ss_cold than 410 ohm and about the same at tt.
 - MN3 and MN4 are drawn from fingers of 2/0.5 um. Their gate on d3 sets the mirror's pole-zero pair, and these fingers put it further above the hold crossover than 3/0.7 um did, for about 2.5 degrees in hold. The smaller gate raises the 1/f noise of the mirror, so vn_uv at ff_hot is 128.7 uV against 150.
 - The tail is 24 units with the fold sources at 26. With the degeneration gm1 grows more slowly than the tail current, so the extra current buys slew and a shorter transfer at ss_cold for little margin.

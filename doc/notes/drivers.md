@@ -18,15 +18,15 @@ After p3 every phase stays low until the next clk rise. p2 and p3 are each held 
 
 A timer is a node precharged to vdds by a 4 um PMOS while its start signal is low, and discharged through an rsil into a MIM once the start rises. A detector inverter (1 um NMOS, 0.8 um PMOS) sees only one small inverter, and a second inverter gives the timer its fired output.
 
-We first built the timers from rppd and MIM, as the gap delays were. The product of an rppd and a MIM moves by about a fifth each way over the corners (up at ss_cold, down at ff_hot), and no detector threshold made up for that. A detector near the NMOS threshold made ss_cold slower still, because its weak PMOS needed the node to fall far below the threshold before the output moved. The silicided poly resistor (rsil) rises with temperature while the MIM falls, so their product holds within a few percent over the three corners. These spreads come from short trial decks of the kit's resistor and MIM models at the three corners, which were not kept. The price is length: the p1 timer is a 710 um rsil (0.5 um wide) into a 36.5 um square MIM (2 pF).
+We first built the timers from rppd and MIM, as the gap delays were. The product of an rppd and a MIM moves by about a fifth each way over the corners (up at ss_cold, down at ff_hot), and no detector threshold made up for that. A detector near the NMOS threshold made ss_cold slower still, because its weak PMOS needed the node to fall far below the threshold before the output moved. The silicided poly resistor (rsil) rises with temperature while the MIM falls, so their product holds within a few percent over the three corners. These spreads come from short trial decks of the kit's resistor and MIM models at the three corners, which were not kept. The price is length: the p1 timer is a 1894 um rsil (0.5 um wide) into a 21.08 um square MIM (0.67 pF). Every timer MIM is charged to vdds once a period, so its capacitance is paid for in vdds current, and the MIMs are kept small and the rsil long. The kit's rsil model carries the resistor's own capacitance to the substrate, which at a third of the first MIMs lengthened each phase by 7 to 12 % at tt (clockgen_blk on a copy of the build with each rsil lengthened only in the ratio of its MIM); the lengths below take that back. It also takes a larger share of the timer's capacitance at ss_cold, so p3 there is 0.2 ns shorter than with 2 pF MIMs.
 
 The detector then sets the rest of the spread. In a trial deck of the p1 timer alone, an inverter with a 0.5 um NMOS and a 1.2 um PMOS fired early at ff_hot and late at ss_cold, and a 2 um NMOS with a 0.3 um PMOS did the reverse. 1 um and 0.8 um lie between, and the timers then moved by 3 % at most over the corners in the clockgen_blk runs below (the p3 width). The detector's output must drive nothing but one small inverter: the timer node crosses the threshold slowly, and a detector that also drove the p1e lead RC fired 3.8 ns after the node crossed vdds/2 in a clockgen_blk run at tt.
 
 | timer | rsil (0.5 um wide) | MIM | discharge NMOS |
 |---|---|---|---|
-| p1 | 710 um | 36.5 um square (2 pF) | 8 um |
-| p2 | 495 um | 25.8 um square (1 pF) | 8 um |
-| p3 | 900 um | 36.5 um square (2 pF) | 8 um |
+| p1 | 1894 um | 21.08 um square (0.67 pF) | 8 um |
+| p2 | 1271 um | 14.9 um square (0.33 pF) | 8 um |
+| p3 | 2351 um | 21.08 um square (0.67 pF) | 8 um |
 
 ### Gaps and the p1e lead
 
@@ -34,23 +34,23 @@ The p1e lead is an rppd (0.5 by 6 um) into an 8 um square MIM between the p1 tim
 
 ### Figures
 
-From `signoff sim signoff/verdigris.toml clockgen_blk --corner CORNER --out build/signoff/cg10_CORNER`. The bench runs two clock generators, one at 48 % and one at 52 % clk duty, each phase loaded with 20 fF, and measures the fourth period at vdds/2 from the clk rise. Every figure came out the same at both duties (the largest difference of the p3 start and end between them is printed as duty_shift_ns, 0.000 ns at every corner).
+From `signoff sim signoff/verdigris.toml clockgen_blk --corner CORNER --out build/signoff/cg12_CORNER`. The bench runs two clock generators, one at 48 % and one at 52 % clk duty, each phase loaded with 20 fF, and measures the fourth period at vdds/2 from the clk rise. Every figure came out the same at both duties (the largest difference of the p3 start and end between them is printed as duty_shift_ns, 0.000 ns at every corner).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | p1 rise after the clk rise (ns) | 0.37 | 0.58 | 0.28 |
-| p1 width (ns) | 16.56 | 17.63 | 16.22 |
+| p1 width (ns) | 16.52 | 17.43 | 16.36 |
 | p1e falls ahead of p1 (ns) | 0.36 | 0.47 | 0.28 |
 | p1 to p2 gap (ns) | 0.52 | 0.97 | 0.32 |
-| p2 width (ns) | 5.14 | 5.51 | 5.19 |
-| p2 to p3 gap (ns) | 0.50 | 0.83 | 0.34 |
-| p3 width (ns) | 19.23 | 19.73 | 19.27 |
-| p3 start after the clk rise (ns) | 23.10 | 25.52 | 22.35 |
-| p3 end after the clk rise (ns) | 42.33 | 45.25 | 41.61 |
-| hold, p3 end to the next clk rise (ns) | 7.67 | 4.75 | 8.39 |
-| vdds current (uA) | 116.9 | 107.6 | 140.5 |
+| p2 width (ns) | 5.15 | 5.44 | 5.27 |
+| p2 to p3 gap (ns) | 0.50 | 0.82 | 0.34 |
+| p3 width (ns) | 19.27 | 19.54 | 19.57 |
+| p3 start after the clk rise (ns) | 23.07 | 25.24 | 22.58 |
+| p3 end after the clk rise (ns) | 42.34 | 44.78 | 42.14 |
+| hold, p3 end to the next clk rise (ns) | 7.66 | 5.22 | 7.86 |
+| vdds current (uA) | 63.3 | 55.1 | 86.5 |
 
-The ss_cold column is the longest because the gate delays ahead of each timer and in the gaps grow there, while the timers themselves stay within 3 %. p3 starts 22.35 ns or more after the clk rise, so the sample taken about 21 ns after the clk rise always falls in the hold. Most of the current charges the 5 pF of timer MIMs once a period.
+The ss_cold column is the longest because the gate delays ahead of each timer and in the gaps grow there, while the timers themselves stay within 3 %. p3 starts 22.58 ns or more after the clk rise, so the sample taken about 21 ns after the clk rise always falls in the hold. Most of the current charges the 1.67 pF of timer MIMs and the rsil's own capacitance once a period; with MIMs of 2, 1 and 2 pF it was 116.9, 107.6 and 140.5 uA (cg10 runs of the same bench).
 
 ## Reference and switch driver
 
@@ -189,18 +189,20 @@ From `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out bui
 | lowest internal node, boosted gates and bootstrap plates left out (V) | -0.55 | -0.58 | -0.50 |
 | highest internal node above vdds (V) | 0.20 | 0.22 | 0.16 |
 
-The table above is from the earlier bench, which loaded each boosted gate with a plain capacitor (10 to 120 fF) and fed vref into 20 pF. refdriver_blk now loads every boosted gate with the array's own switches (S_T, S_X and its dummy, the x-side feedback switches, the out-side ones behind their 20 um rppd, and the reset switches), with their channels held at 0.6 V and 10 fF of wiring, and places the macro's decoupling (dac_decap) on vdds and vref. A switch gate holds little charge below its threshold and much above it, so a falling gate crosses 1.1 V later and a rising one sooner than into a capacitor, as in the whole circuit (section on the second cut below). The first cut in the present bench, whose loads also hold the PMOS halves of the out-side feedback switches (60 um on each of gfa_b and gfb_b, channel at 0.6 V), `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER`:
+The table above is from the earlier bench, which loaded each boosted gate with a plain capacitor (10 to 120 fF) and fed vref into 20 pF. refdriver_blk now loads every boosted gate with the array's own switches (S_T, S_X and its dummy, the x-side feedback switches, the out-side ones behind their 20 um rppd, and the reset switches), with their channels held at 0.6 V and 10 fF of wiring, and places the macro's decoupling (dac_decap) on vdds and vref. A switch gate holds little charge below its threshold and much above it, so a falling gate crosses 1.1 V later and a rising one sooner than into a capacitor, as in the whole circuit (section on the second cut below). The first cut in the present bench, whose loads also hold the PMOS halves of the out-side feedback switches (60 um on each of gfa_b and gfb_b, channel at 0.6 V), with the clock generator's present timers, `signoff sim signoff/verdigris.toml refdriver_blk --corner CORNER --out build/signoff/rd12_CORNER`:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hand-over skew at 1.1 V, largest of the three pairs (ps) | 105 | 200 | 54.3 |
-| leaving gate after gx at 1.1 V, periods 3 and 4 (ps) | -46.4, -61.0 | -137.6, -90.3 | -15.8, -24.8 |
-| joining gate after gx at 1.1 V, periods 3 and 4 (ps) | 30.0, 43.6 | 62.8, 61.2 | 21.9, 29.5 |
-| gfa_b or gfb_b at half of vdds after its boosted gate at 1.1 V, leaving and joining (ps) | 397 to 511 | 380 to 525 | 396 to 489 |
-| gate errors | 0 | 4 | 0 |
-| lowest internal node (V) | -0.532 | -0.575 | -0.505 |
-| highest internal node above vdds (V) | 0.198 | 0.209 | 0.153 |
-| largest voltage between two terminals, ordinary pairs (V) | 1.73 | 1.66 | 1.82 |
+| hand-over skew at 1.1 V, largest of the three pairs (ps) | 104.8 | 199.9 | 54.8 |
+| leaving gate after gx at 1.1 V, periods 3 and 4 (ps) | -47.9, -62.6 | -104.4, -130.8 | -14.0, -23.4 |
+| joining gate after gx at 1.1 V, periods 3 and 4 (ps) | 27.8, 42.2 | 48.2, 69.2 | 22.2, 31.4 |
+| gfa_b or gfb_b at half of vdds after its boosted gate at 1.1 V, leaving and joining (ps) | 397 to 510 | 380 to 524 | 397 to 489 |
+| gate errors | 0 | 0 | 0 |
+| lowest internal node (V) | -0.532 | -0.562 | -0.506 |
+| highest internal node above vdds (V) | 0.193 | 0.220 | 0.150 |
+| largest voltage between two terminals, ordinary pairs (V) | 1.73 | 1.64 | 1.82 |
+
+With the timer MIMs at 2, 1 and 2 pF the same bench gave 105, 200 and 54.3 ps of skew and 4 gate errors at ss_cold, all in the first period after power-up, where gx_b and both feedback gates were not boosted (clean-clone CI run of b5fac2c).
 
 In the whole circuit at tt the first cut's leaving gate leads gx by 15 to 41 ps and its joining gate trails by 39 to 52 ps (short deck c1_tt), which the present bench comes closer to than the earlier one (118 to 131 ps and 63 to 75 ps).
 
@@ -214,7 +216,6 @@ What misses:
 - Bit 9's plate is 1.15 to 4.13 % short of 0.6 V when p3 starts. Against vref it is within 0.26 % at tt and 0.09 % at ff_hot, so most of the error is vref itself, which the bench feeds through 50 ohm into 20 pF and which has not recovered from the plate's charge. At ss_cold the plate is also 1.24 % short of vref, because the move starts 2.5 ns after p1e falls there (the break-before-make RC and the gates ahead of it) and the switches are slowest.
 - The pass gate of a booster falls to -0.50 to -0.58 V as the gate turns on: the pass device opens while the pull-down is still on, the top plate discharges into g, and the bottom plate is pushed below vss. MPG then sees 1.67 to 1.85 V from drain to source, which is the worst ordinary pair. A precharge of g from en removed the undershoot, but the enable gates could not drive it for three and six copies and the gates did not boost.
 - Stack nodes of a few complex gates (the latch enable NOR, gfa_en) float 0.16 to 0.22 V above vdds while an input moves.
-- At ss_cold, gx_b and both feedback gates are not boosted in the first period after power-up (4 gate errors, all in period 1: the fourth is gfb_b, which is low as its logic asks while gfb is not yet boosted). From the second period on every gate is right.
 
 
 ## Comparator
