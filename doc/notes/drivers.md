@@ -18,7 +18,7 @@ After p3 every phase stays low until the next clk rise. p2 and p3 are each held 
 
 A timer is a node precharged to vdds by a 4 um PMOS while its start signal is low, and discharged through an rsil into a MIM once the start rises. A detector inverter (1 um NMOS, 0.8 um PMOS) sees only one small inverter, and a second inverter gives the timer its fired output.
 
-We first built the timers from rppd and MIM, as the gap delays were. The product of an rppd and a MIM moves by about a fifth each way over the corners (up at ss_cold, down at ff_hot), and no detector threshold made up for that. A detector near the NMOS threshold made ss_cold slower still, because its weak PMOS needed the node to fall far below the threshold before the output moved. The silicided poly resistor (rsil) rises with temperature while the MIM falls, so their product holds within a few percent over the three corners. These spreads come from short trial decks of the kit's resistor and MIM models at the three corners, which were not kept. The price is length: the p1 timer is a 1894 um rsil (0.5 um wide) into a 21.08 um square MIM (0.67 pF). Every timer MIM is charged to vdds once a period, so its capacitance is paid for in vdds current, and the MIMs are kept small and the rsil long. The kit's rsil model carries the resistor's own capacitance to the substrate, which at a third of the first MIMs lengthened each phase by 7 to 12 % at tt (clockgen_blk on a copy of the build with each rsil lengthened only in the ratio of its MIM); the lengths below take that back. It also takes a larger share of the timer's capacitance at ss_cold, so p3 there is 0.2 ns shorter than with 2 pF MIMs.
+We first built the timers from rppd and MIM, as the gap delays were. The product of an rppd and a MIM moves by about a fifth each way over the corners (up at ss_cold, down at ff_hot), and no detector threshold made up for that. A detector near the NMOS threshold made ss_cold slower still, because its weak PMOS needed the node to fall far below the threshold before the output moved. The silicided poly resistor (rsil) rises with temperature while the MIM falls, so their product holds within a few percent over the three corners. These spreads come from short trial decks of the kit's resistor and MIM models at the three corners, which were not kept. The price is length: the p1 timer is a 1894 um rsil (0.5 um wide) into a 21.08 um square MIM (0.67 pF). Every timer MIM is charged to vdds once a period, so its capacitance is paid for in vdds current, and the MIMs are kept small and the rsil long. The kit's rsil model carries the resistor's own capacitance to the substrate, which at a third of the first MIMs lengthened each phase by 7 to 12 % at tt (clockgen_blk on a copy of the build with each rsil lengthened only in the ratio of its MIM); the lengths below take that back. It also takes a larger share of the timer's capacitance at ss_cold, so p3 there is 0.2 ns shorter than with 2 pF MIMs. With these timers the supply ripple of the psr bench reaches the held output more strongly at ss_cold: spur_dbc there is -46.40 dBc against -49.36 with 2, 1 and 2 pF, both with psr's 50 ps step, and -52.06 and -50.99 dBc at tt and ff_hot, so the psr row holds at ss_cold by 0.4 dB. Why smaller timer MIMs let more of the ripple through was not found in the time.
 
 The detector then sets the rest of the spread. In a trial deck of the p1 timer alone, an inverter with a 0.5 um NMOS and a 1.2 um PMOS fired early at ff_hot and late at ss_cold, and a 2 um NMOS with a 0.3 um PMOS did the reverse. 1 um and 0.8 um lie between, and the timers then moved by 3 % at most over the corners in the clockgen_blk runs below (the p3 width). The detector's output must drive nothing but one small inverter: the timer node crosses the threshold slowly, and a detector that also drove the p1e lead RC fired 3.8 ns after the node crossed vdds/2 in a clockgen_blk run at tt.
 
