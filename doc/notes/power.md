@@ -41,4 +41,4 @@ Tried first on the buffer, in copies of the build (stab and buffer_step at tt an
 | 3 | fold sources 25 units | 61.22 / 61.12 | 16.84 | 1.358 |
 | 4 | output stage 92 units on 5 um fingers, fold 25 units | 60.75 / 60.54 | 16.86 | 1.331 |
 
-MNO and MNB4 on 5 um fingers rather than 4.5 um, MPO of 24 fingers, or RC shortened to 4.4 um moved the margin by 0.3 degrees or less with 88 units. None of these keeps the hold loop a degree above its row for more than about 0.06 mW, so the buffer keeps its sizes and the clock generator, the largest load on vdds, gives the margin back. Its MIMs were first halved (1, 0.5 and 1 pF on 1357, 925 and 1700 um of rsil), which gave 2.387 mW (vdds 0.266 mW) in the same run on a copy of the build; at a third they give 2.373 mW. At a quarter (lengths scaled in the ratio of the MIMs alone) p1 grew by 11 % and p2 by 27 % at tt and p3 ran past the period, because the rsil's own capacitance then takes a large share of each timer; that size was not pursued. The timers at a third cost supply rejection at ss_cold: psr's spur there is -46.40 dBc against -49.36 with the first timers (both with a 50 ps step), within the -46 dBc row by 0.4 dB (doc/notes/drivers.md, Timers).
+MNO and MNB4 on 5 um fingers rather than 4.5 um, MPO of 24 fingers, or RC shortened to 4.4 um moved the margin by 0.3 degrees or less with 88 units. Only the fold sources of 25 units keep the hold loop a degree above its row, and they save about 0.02 mW (0.016 mW at ss_cold), so the buffer keeps its sizes and the clock generator, the largest load on vdds, gives the margin back. Its MIMs were first halved (1, 0.5 and 1 pF on 1357, 925 and 1700 um of rsil), which gave 2.387 mW (vdds 0.266 mW) in the same run on a copy of the build; at a third they give 2.373 mW. At a quarter (lengths scaled in the ratio of the MIMs alone) p1 grew by 11 % and p2 by 27 % at tt and p3 ran past the period, because the rsil's own capacitance then takes a large share of each timer; that size was not pursued. The timers at a third cost supply rejection at ss_cold: psr's spur there is -46.40 dBc against -49.36 with the first timers (both with a 50 ps step), within the -46 dBc row by 0.4 dB (doc/notes/drivers.md, Timers).
