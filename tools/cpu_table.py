@@ -2,7 +2,9 @@
 """Write the CPU table of README.md from the run folders of one or more signoff runs.
 
 Every deck ends each analysis with `rusage time`, so its run.log carries ngspice's own
-analysis time, one line an analysis. A run without that line is listed as having no figure.
+analysis time, one line an analysis. A command bench that runs several decks (sine_drawn) keeps a
+run.log in a folder for each, and their times add up. A run without that line is listed as having
+no figure.
 """
 import argparse
 import pathlib
@@ -16,10 +18,10 @@ ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", r
 
 def seconds(folder):
     """CPU seconds of one run and a word on how it ended, or only the word for a run that gave no time."""
-    log = folder / "run.log"
-    if not log.exists():
+    logs = [folder / "run.log"] if (folder / "run.log").exists() else sorted(folder.glob("*/run.log"))
+    if not logs:
         return None, "no log"
-    text = log.read_text(errors="replace")
+    text = "\n".join(log.read_text(errors="replace") for log in logs)
     times = [float(value) for value in ANALYSIS.findall(text)]
     stopped = "aborted" in text or "Timestep too small" in text
     if not times:

@@ -1,5 +1,6 @@
-* power: the record of the sfdr bench (5 cycles in 64 points at -0.5 dBFS, trims at mid-code),
-* supplies and reference alone; run in the drawn array's configuration, where dac_array is its extraction
+* sine_drawn: the record of the sfdr bench (5 cycles in 64 points at -0.5 dBFS, trims at mid-code) on the
+* whole macro with the extracted dac_array; meas/sine_drawn.py runs it as written and again with ripple
+* set to 20 mV of 5 MHz on vdda and vdds, and weighs power on the first and the ripple's spur on the two
 .param period=50n duty=0.5 ripple=0
 .include common/harness.inc
 .include ../build/stimuli/sfdr.inc
@@ -10,9 +11,11 @@
 .tran 1n {(stimulus_periods+1)*period} 0 0.1n uic
 
 .control
-save v(out) v(vdda_src) v(vdds_src) v(vref_src) i(vvdda) i(vvdds) i(vvref)
+save v(out) v(xdut.p3) v(vdda_src) v(vdds_src) v(vref_src) i(vvdda) i(vvdds) i(vvref)
 run
 rusage time
+set wr_singlescale
+wrdata out.txt v(out) v(xdut.p3)
 
 * whole periods of the record, supplies and reference, each apart and together
 let vdda_power = -v(vdda_src)*i(vvdda)

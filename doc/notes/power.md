@@ -5,9 +5,9 @@ The specification allows at most 2.4 mW at typical, 1.2 V. Two rows judge it, bo
 | row | configuration | bench | array |
 |---|---|---|---|
 | power | signoff/verdigris.toml (locked) | sfdr, power_mw | dac_array's schematic, with its estimated wire loads |
-| power_drawn | signoff/dac_array.toml (the project's own row) | power, power_mw | dac_array as Magic extracts it from layout/dac_array.tcl |
+| power_drawn | signoff/dac_array.toml (the project's own row) | sine_drawn, power_mw | dac_array as Magic extracts it from layout/dac_array.tcl |
 
-signoff/dac_array.toml keeps dac_array's layout key, so every bench it runs simulates the extraction; the other cells are their schematics, which its [spice] include lists. benches/power.sp is the sfdr bench's record, step and window with the supplies alone saved, and prints each rail apart as well as the total. The whole macro on the extracted array does not convert yet (signoff/pending, dac_array_extraction), so power_drawn weighs the switched capacitance of the drawing in a circuit whose held levels are wrong at some codes; the plates and gates switch as they do in a converting circuit, because the drivers and the clock generator follow the code and the clock alone.
+signoff/dac_array.toml keeps dac_array's layout key, so every bench it runs simulates the extraction; the other cells are their schematics, which its [spice] include lists. benches/sine_drawn.sp is the sfdr bench's record, step and window with the supplies, out and p3 saved, and prints each rail apart as well as the total. meas/sine_drawn.py runs it twice side by side, as written and with 20 mV of 5 MHz on vdda and vdds, and power_drawn takes the run without ripple; the two runs also give the ripple rows psr_drawn and psr_drawn_continuous. The whole macro on the extracted array does not convert yet (signoff/pending, dac_array_extraction), so power_drawn weighs the switched capacitance of the drawing in a circuit whose held levels are wrong at some codes; the plates and gates switch as they do in a converting circuit, because the drivers and the clock generator follow the code and the clock alone.
 
 ## Where it goes
 
@@ -21,7 +21,7 @@ The plan gives the buffer 1.6 mW, the bias 0.05, the clock generator, drivers an
 
 | figure (mW, tt) | vdda | vdds | vref | total | run |
 |---|---|---|---|---|---|
-| power_drawn, extracted array | 2.040 | 0.252 | 0.081 | 2.373 | `signoff sim signoff/dac_array.toml power --corner tt --out build/signoff/pw12_tt` |
+| power_drawn, extracted array | 2.040 | 0.252 | 0.081 | 2.373 | `signoff sim signoff/dac_array.toml power --corner tt --out build/signoff/pw12_tt` (the bench was named power then and ran the record without ripple alone) |
 | power, schematic array | | | | 2.230 | `signoff sim signoff/verdigris.toml sfdr --corner tt --samples 0 --out build/signoff/w13_sfdr_tt` |
 
 The power bench on the extracted array took about an hour of CPU at tt (60.0 CPU-minutes in the run above, on a machine running five other simulations), against 33 for the sfdr bench on the schematic in the CI run of b5fac2c.
