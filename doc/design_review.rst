@@ -157,5 +157,10 @@ Before any circuit was drawn, the plan was worked through by hand from the kit's
      - major
      - Timer MIMs of dac_clockgen cut to a third, rsil lengthened.
      - power_drawn, the sine with the extracted array.
+   * - D16
+     - Ripple spur -35.9 dBc on the drawn array at tt: gate buses beside gfa_r and gfb_r left C_FA's reset incomplete.
+     - major
+     - Reset-gate buses spaced 1.5 um in both channels.
+     - psr_drawn and psr_drawn_continuous (sine_drawn).
 
 The numerical floor of the whole-circuit runs is recorded in doc/notes/numerical_floor.md: the sine at tt gives 67.49 dB at the default tolerances and 67.55 dB at tolerances ten times tighter.

@@ -241,8 +241,9 @@ array set bus_y {}
 set y [expr {$channel_top - 0.5}]
 foreach net $channel_nets {
     set width [expr {$net in {vdds vref vss} ? 1.0 : 0.25}]
-    # the plates of the small bits keep a wider space on each side, and fao, which loads out, some too
-    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx} ? 1.5 : ($net eq "fao" ? 0.5 : 0.0)}]
+    # the plates of the small bits keep a wider space on each side, and fao, which loads out, some too;
+    # so do the boosted reset gates, whose level falls with every femtofarad beside them
+    set room [expr {$net in {b0 b1 b2 b3 b4 b5 bx gfa_r gfb_r} ? 1.5 : ($net eq "fao" ? 0.5 : 0.0)}]
     set y [expr {$y - $width / 2.0 - $room}]
     set bus_y($net) $y
     set bus_width($net) $width
@@ -556,10 +557,10 @@ foreach device $devices {
 foreach net {vss vdds} { if {[lsearch $top_nets $net] < 0} { lappend top_nets $net } }
 set join_pitch 0.6
 
-# joins of fao and fbo, which load out, keep a free place on each side
+# joins of fao and fbo, which load out, and of the boosted reset gates keep a free place on each side
 set x -30.5
 foreach net $top_nets {
-    set room [expr {$net in {fao fbo} ? $join_pitch : 0.0}]
+    set room [expr {$net in {fao fbo gfa_r gfb_r} ? $join_pitch : 0.0}]
     set join_x($net) [expr {$x - $room}]
     set x [expr {$x - $join_pitch - 2 * $room}]
 }
@@ -734,7 +735,8 @@ foreach {row y pool body} $row_table {
 set y [expr {$row_top + 1.0}]
 foreach net $top_nets {
     set width $bus_width($net)
-    set room [expr {$net in {fao fbo} ? 0.5 : 0.0}]
+    # in the upper channel too, fao and fbo keep some space, the boosted reset gates more
+    set room [expr {$net in {fao fbo} ? 0.5 : ($net in {gfa_r gfb_r} ? 1.5 : 0.0)}]
     set y [expr {$y + $width / 2.0 + $room}]
     set top_y($net) $y
     set y [expr {$y + $width / 2.0 + $room + $bus_pitch - 0.15}]

@@ -135,8 +135,8 @@ def build(drawn=False):
         sch.wire_load("CWO", "out", c="100f", note="out route, estimated")
         # the feedback plates carry what Magic extracts from the drawn array, to every net but the
         # capacitor's other plate, lumped on vss
-        for name, net, c in (("CWFax", "fax", "580f"), ("CWFao", "fao", "1211f"),
-                             ("CWFbx", "fbx", "562f"), ("CWFbo", "fbo", "1100f")):
+        for name, net, c in (("CWFax", "fax", "535f"), ("CWFao", "fao", "1213f"),
+                             ("CWFbx", "fbx", "528f"), ("CWFbo", "fbo", "1096f")):
             sch.wire_load(name, net, c=c, note="feedback plate, drawn")
         return sch
 

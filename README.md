@@ -18,7 +18,7 @@ which is 0.3 V at code 0 and 0.9 V less one LSB (586 uV) at code 1023. The four 
  strobe --> dac_comparator (out against vref) --> cmp
 ```
 
-The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, which also runs the sine on the whole macro with the extracted array, without and with supply ripple, for the power row power_drawn (doc/notes/power.md) and the supply-rejection rows psr_drawn and psr_drawn_continuous; the other benches simulate its schematic. On the drawn array as it stands the whole circuit fails to convert at tt and ss_cold, so function and range_high are missed on it at both corners and range_low at ss_cold, and psr is missed on it at tt: the ripple's own spur is -35.88 dBc over the hold and -37.07 dBc in the continuous output, against -46 (`signoff sim signoff/dac_array.toml sine_drawn --corner tt`, signoff/pending). Its boosted gates carry several times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
+The cells, their ports and the phase timing are in doc/cells.md. The buffer runs on a reference current that holds over the corners, the plate switches are transmission gates, and every phase is timed from the rising clk edge (doc/notes/rebuilt_blocks.md). dac_array is drawn in Magic by layout/dac_array.tcl and checked on its own in signoff/dac_array.toml, which also runs the sine on the whole macro with the extracted array, without and with supply ripple, for the power row power_drawn (doc/notes/power.md) and the supply-rejection rows psr_drawn and psr_drawn_continuous; the other benches simulate its schematic. On the drawn array the whole circuit does not convert yet at tt and ss_cold, so function and range_high are missed on it at both corners; its supply rejection at tt is judged there by psr_drawn and psr_drawn_continuous. Its boosted gates carry up to about three times the load their boosters were sized for, and the plates of the small bits settle too slowly (signoff/pending, dac_array_extraction). The design review and the run that covers each of its findings are in doc/design_review.rst, the device figures that set every switch in doc/devices.rst, and the design notes of each block, with the failures met on the way, in doc/notes/.
 
 | path | contents |
 |---|---|

@@ -8,7 +8,7 @@ The picture is made by `python3 tools/layout_png.py build/layout/dac_array.gds d
 
 ## Floorplan
 
-The capacitors fill a grid of 51 columns and 66 rows at a pitch of 3.6 um, on the right. The switches stand in seven rows along the left edge of the grid. Along the bottom edge of both runs a channel of Metal2 buses, one for each net, where every connection is made. The four lower rows send their risers (Metal4) down to this channel, and the three upper rows send theirs up to a second channel over the rows. Both channels are joined by Metal3 lines between the rows and the array, so that no riser ever crosses another. Every riser has a slot of its own on a 0.5 um grid, and each row is 1.3 times as wide as its devices, so that the risers of the rows above find slots over the devices below. Every port is labelled on its bus at the left end of the lower channel.
+The capacitors fill a grid of 51 columns and 66 rows at a pitch of 3.6 um, on the right. The switches stand in seven rows along the left edge of the grid. Along the bottom edge of both runs a channel of Metal2 buses, one for each net, where every connection is made. The four lower rows send their risers (Metal4) down to this channel, and the three upper rows send theirs up to a second channel over the rows. Both channels are joined by Metal3 lines between the rows and the array, so that no riser ever crosses another. Every riser has a slot of its own on a 0.5 um grid, and each row is 1.3 times as wide as its devices, so that the risers of the rows above find slots over the devices below. The buses of the boosted reset gates gfa_r and gfb_r keep 1.5 um of space on each side in both channels, and their joins a free place on each side, because every femtofarad beside them lowers the level their boosters reach (see Failures met). Every port is labelled on its bus at the left end of the lower channel.
 
 | region | contents |
 |---|---|
@@ -52,30 +52,31 @@ Bit 9's reference devices are drawn as two of bit 8's in parallel, so that one g
 
 ## Results
 
-From the drawn and extracted array, `signoff run signoff/dac_array.toml -j 2` (SIGNOFF PASS, about 9 minutes on two cores of a host running four other simulations), and the capacitances from the netlist of `signoff extract signoff/dac_array.toml dac_array`:
+From the drawn and extracted array: area from `make layout`, DRC and LVS from `signoff run signoff/dac_array.toml --only drc,lvs -j 2`, and the capacitances from the netlist of `signoff extract signoff/dac_array.toml dac_array`:
 
 | figure | value |
 |---|---|
-| area | 200,500 um2 (588 x 341 um), of which the grid with its buses is about 190 x 250 um |
+| area | 204,700 um2 (590 x 347 um), of which the grid with its buses is about 190 x 250 um |
 | DRC, the kit's KLayout decks | no violation (density and antenna rules not run) |
 | LVS | 3392 devices and 56 ports match |
-| wiring capacitance that Magic extracts | 22,510 fF |
-| fao, fbo to every net but their own capacitor's x-side plate | 1211 fF, 1100 fF (450 and 430 fF of it to vss, 466 and 447 fF to the bit plates beside them, 73 and 54 fF to out) |
-| fax, fbx to every net but their own capacitor's out-side plate | 580 fF, 562 fF (285 and 269 fF of it to T) |
+| wiring capacitance that Magic extracts | 22,425 fF |
+| fao, fbo to every net but their own capacitor's x-side plate | 1213 fF, 1096 fF (450 and 433 fF of it to vss, 466 and 447 fF to the bit plates beside them, 73 and 54 fF to out) |
+| fax, fbx to every net but their own capacitor's out-side plate | 535 fF, 528 fF (286 and 269 fF of it to T) |
+| boosted gates gt, gfa_r, gfb_r: wiring | 168, 110, 105 fF |
 | `signoff extract signoff/dac_array.toml dac_array` | 9 s |
-| extracted netlist | 362 kB, 11,025 lines: 3370 MIM units, 269 MOSFETs (fingers one by one), 2 rppd, 7379 wiring capacitors |
+| extracted netlist | 361 kB, 11,016 lines: 3370 MIM units, 269 MOSFETs (fingers one by one), 2 rppd, 7370 wiring capacitors |
 
-The weights of array_weights on the extracted array, from the same run, without mismatch:
+The weights of array_weights on the extracted array (`signoff sim signoff/dac_array.toml array_weights --corner tt,ss_cold,ff_hot`), without mismatch:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cu_ff | 6.638 | 7.236 | 6.039 |
-| lower_cu | 64.019 | 63.744 | 64.037 |
-| extra_weight_cu (row: 0.3 at most) | 0.019 | 0.256 | 0.037 |
-| weight9_cu | 509.66 | 509.16 | 509.88 |
-| trim_margin_cu | 2.85 | 0.50 | 2.04 |
+| cu_ff | 6.638 | 7.236 | 6.040 |
+| lower_cu | 64.021 | 63.750 | 64.039 |
+| extra_weight_cu (row: 0.3 at most) | 0.021 | 0.250 | 0.039 |
+| weight9_cu | 509.78 | 509.26 | 510.02 |
+| trim_margin_cu | 2.83 | 0.49 | 1.53 |
 
-The four MSBs read heavier than in the same configuration's run on the drawing with Metal4 under the feedback columns, bit 9 by 1.4 to 2.1 Cu (weight9_cu 507.5 to 507.8 there, trim_margin_cu 2.81 to 3.56), about 0.01 Cu for each fF that a bit's plate couples into fbo. Before the PMOS halves of the out-side feedback switches were drawn, weight9_cu read 509.75 to 510.60 and trim_margin_cu 0.46 to 1.80; their drain junctions put part of fbo on the n-well at vdds, which keeps back some of the charge described next. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.50 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
+The four MSBs read heavier than in the same configuration's run on the drawing with Metal4 under the feedback columns, bit 9 by 1.5 to 2.2 Cu (weight9_cu 507.5 to 507.8 there, trim_margin_cu 2.81 to 3.56), about 0.01 Cu for each fF that a bit's plate couples into fbo. Before the PMOS halves of the out-side feedback switches were drawn, weight9_cu read 509.75 to 510.60 and trim_margin_cu 0.46 to 1.80; their drain junctions put part of fbo on the n-well at vdds, which keeps back some of the charge described next. The testbench leaves both plates of C_FB floating, as the whole circuit does with the idle feedback capacitor in p2, when the plates step. A step then reaches fbo, crosses C_FB to fbx, and reaches T through the 269 fF between the TopMetal1 strips of fbx and T. With 1.74 pF from fbo to vss most of that charge used to stay on the plane. The trim of bit 9 now sits 0.49 Cu from the end of its range at ss_cold, against the 1 Cu that the array_trim_margin row asks of the schematic; this configuration holds no row on it.
 
 At ss_cold the plates of bits 1 to 3, whose reference switches are 1 to 1.2 um wide, are still 8 to 18 mV short of vref at the end of their 12 ns window, while b0's plate, on the shortest wire, is 4 mV short (a rerun of the same deck at ss_cold with those plates saved). The testbench weighs the whole group against b0's step, so the group reads low. Their plates carry 70 to 200 fF of wiring (b0 70 fF, b3 133 fF, b5 203 fF), against the 5 to 11 fF that the switches were sized for (the estimated wire loads of the schematic). The same plates miss the plate-level budget on the extracted array. array_blk was run on it through a copy of the array's configuration with that testbench added (kept in build/ only, `signoff sim CONFIG array_blk --corner CORNER`):
 
@@ -112,6 +113,7 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
 - The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF in the same kind of extraction, `signoff extract signoff/dac_array.toml dac_array` on a variant of the script that was not kept, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
 - The PMOS halves of the out-side feedback switches first had their 10 kohm rppd in the array. In the row of the out-side NMOS it widened every row, and the array, by 12 %; in the row of the small vss switches, whose source bar is vss, LVS found the rppd's far end and the PMOS gate on vss; and with PMOS and rppd in the upper rows, out ran beside fax (see Switches). The rppd now sits in dac_refdriver and the PMOS in the lower PMOS row, which left the area within 0.3 % of what it was (`make layout` and `signoff run signoff/dac_array.toml --only drc,lvs` on each variant of the script, not kept).
+- With the PMOS halves of the out-side feedback switches drawn, the ripple's own spur on the whole circuit with the extracted array at tt was -35.88 dBc over the hold and -37.07 dBc in the continuous output, against -46 (`signoff sim signoff/dac_array.toml sine_drawn --corner tt`; SFDR of the held values without ripple 31.25 dB). The buses of their gates gfa_b and gfb_b ran beside those of the reset gates gfa_r and gfb_r in the lower channel, and in the upper one gfa_r ran between fax and vref and gfb_r between fbx and fbo: 244 and 238 fF of wiring on boosted gates whose boosters were sized for 60 fF. In a 20-period copy of the sine_drawn deck with code 0 held and the ripple on (ngspice on the extracted netlist, and on copies of it with capacitors taken out), gfa_r rose only to 1.24 to 1.27 V, C_FA's reset left 4 to 12 mV across it at the end of p1 where C_FB's left 0.06 mV (gfb_r at 1.36 V), and code 0 read 6.6 mV apart in alternate periods. Taking out the 88 fF between the gate buses and the reset gates (39 fF gfa_b to gfa_r, 43 fF gfb_b to gfb_r, 5 fF gfb_b to gfa_r) brought that to 0.48 mV, taking out every wiring capacitor of gfa_r and gfb_r to 0.15 mV, and setting the drain and source areas of the PMOS halves to zero left it at 6.59 mV, so their junctions on fao and fbo were not the cause. The first attempt gave the reset-gate buses 1.5 um of space in the lower channel only: 200 and 147 fF, gfa_r at 1.29 to 1.33 V, C_FA's reset still up to 3.8 mV short at codes 1023 and 768 (a quiet copy of the same deck stepping through codes 0, 512, 1023 and 768), and psr_drawn -50.13 dBc, psr_drawn_continuous -51.21 dBc, the held value -48.29 dBc, power 2.368 mW. The second, kept, gives them the same space in the upper channel and a free place beside their joins: 110 and 105 fF, both gates at 1.42 to 1.47 V, every reset within 0.24 mV, and psr_drawn -49.46 dBc, psr_drawn_continuous -50.03 dBc, the held value -51.23 dBc, SFDR of the held values 38.77 dB, power 2.355 mW (the same bench). The area grew by 2 %. With code 0 or code 1023 held and no ripple, consecutive periods now lie 1.1 to 1.3 mV apart (the drawing before the PMOS halves, dc0bb5a, gives 1.0 to 1.1 mV at code 0 in the same deck on its own netlist), and the two ends move apart from the middle in opposite periods, as a gain difference of about 0.4 % between the two feedback capacitors would make them. Scaling the 340 fF of wiring between fbx and fbo down to the 283 fF between fax and fao in a copy of the netlist left it at 1.2 mV, and its cause was not found.
 
 ## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
 
@@ -125,7 +127,7 @@ In the whole circuit these changes did not convert (`signoff sim signoff/verdigr
 | schematic with the new switches and the drawn wiring lumped | stopped at 1.97 us (timestep too small) | 2.08 LSB | not finished before the CI run |
 | schematic as kept (for comparison) | 1.03 LSB | 1.16 LSB | 1.07 LSB |
 
-On the extracted array at ss_cold the held level alternates from one period to the next, which points at one of the two feedback capacitors, but its cause was not found in the time. The array as drawn now, with the PMOS halves of the out-side feedback switches, converts worse still: max_error_lsb 112.6 at tt and 661.3 at ss_cold, where two held periods of one code lie up to 0.45 V apart (`signoff sim CONFIG convert --corner CORNER` through a copy of signoff/verdigris.toml with the layout key; 85.7 and 418.5 on the drawing before). The buses of gfa_b and gfb_b run beside those of gfa_r and gfb_r in the channel and add 29 and 30 fF to reset gates that already carry several times the load their boosters were sized for; the channel order was not changed. The array, its switches and the benches therefore stay as drawn and sized before (the sections above the failures list), and signoff/pending keeps dac_array_extraction open.
+On the extracted array at ss_cold the held level alternates from one period to the next, which points at one of the two feedback capacitors, but its cause was not found in the time. The array as drawn now, with the PMOS halves of the out-side feedback switches and the reset-gate buses spaced, gives max_error_lsb 70.5 at tt and 81.0 at ss_cold, code 1023 at 0.872 and 0.823 V and code 0 at 0.306 and 0.311 V (`signoff sim CONFIG convert --corner tt,ss_cold` through a copy of signoff/verdigris.toml with the layout key); ff_hot was not run. The switches and the benches therefore stay as sized before (the sections above the failures list), and signoff/pending keeps dac_array_extraction open.
 
 What the extraction costs was measured on the same netlist. It adds 3370 MIM units, 7146 wiring capacitors and the fingers of 292 MOSFETs one by one to the whole circuit, against the 150 MOSFETs and 18 lumped wire loads of the schematic. The convert deck's run folder at tt (from `signoff sim signoff/verdigris.toml convert --corner tt`, stopped once it had started, and the same with a copy of the configuration without the layout key) was copied and run with ngspice for 100 ns, two periods, with `rusage all`, one run at a time on a machine shared with other runs:
 

@@ -22,9 +22,10 @@ The plan gives the buffer 1.6 mW, the bias 0.05, the clock generator, drivers an
 | figure (mW, tt) | vdda | vdds | vref | total | run |
 |---|---|---|---|---|---|
 | power_drawn, extracted array | 2.040 | 0.252 | 0.081 | 2.373 | `signoff sim signoff/dac_array.toml power --corner tt --out build/signoff/pw12_tt` (the bench was named power then and ran the record without ripple alone) |
+| power_drawn, extracted array with the reset-gate buses spaced | 2.027 | 0.248 | 0.081 | 2.355 | `signoff sim signoff/dac_array.toml sine_drawn --corner tt` |
 | power, schematic array | | | | 2.230 | `signoff sim signoff/verdigris.toml sfdr --corner tt --samples 0 --out build/signoff/w13_sfdr_tt` |
 
-The power bench on the extracted array took about an hour of CPU at tt (60.0 CPU-minutes in the run above, on a machine running five other simulations), against 33 for the sfdr bench on the schematic in the CI run of b5fac2c.
+The power bench on the extracted array took about an hour of CPU at tt (60.0 CPU-minutes in the run above, on a machine running five other simulations), against 33 for the sfdr bench on the schematic in the CI run of b5fac2c. sine_drawn runs that record twice side by side; in the sine_drawn run above each took 44.8 to 44.9 CPU-minutes on a machine running six to ten simulations.
 
 ## Failures
 
