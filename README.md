@@ -33,28 +33,29 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit a9793a5 (build/signoff/verdigris/spec in that clone, 85 minutes on eight cores, the two configurations side by side), except power_drawn, which signoff/dac_array.toml takes from the whole circuit on the extracted array in the same run. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates and CMOS out-side feedback switches, the first cut of the drivers timed from the clk rise, and the clock generator's timers on MIMs of 0.67, 0.33 and 0.67 pF; its whole-circuit decks hold the step to 0.1 ns, convert and psr to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 50f8465 (build/signoff/verdigris/spec in that clone, 62 minutes on eight cores, the two configurations side by side), except power_drawn, psr_drawn and psr_drawn_continuous, which signoff/dac_array.toml takes from the whole circuit on the extracted array in the same run. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates (their extracted wiring lumped on vss) and CMOS out-side feedback switches, the first cut of the drivers timed from the clk rise, and the clock generator's timers on MIMs of 0.67, 0.33 and 0.67 pF; its whole-circuit decks hold the step to 0.1 ns, convert and psr to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 0.874 | | |
-| function | convert.max_error_lsb | 2 LSB at most | 0.874 | 0.705 | 1.345 |
-| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2946 | 0.2931 | 0.3023 |
-| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8921 | 0.8904 | 0.8957 |
-| (convert) | convert.hold_drift_lsb | | 3.24 | 2.50 | 3.89 |
+| function_tt | convert.max_error_lsb | 2 LSB at most, tt | 0.885 | | |
+| function | convert.max_error_lsb | 2 LSB at most | 0.885 | 0.711 | 1.450 |
+| range_low | convert.vout_code0_v | 0.285 to 0.315 V | 0.2946 | 0.2930 | 0.3024 |
+| range_high | convert.vout_code1023_v | 0.8844 to 0.9144 V | 0.8920 | 0.8904 | 0.8958 |
+| (convert) | convert.hold_drift_lsb | | 3.23 | 2.45 | 3.76 |
 | sfdr | sfdr.sfdr_db | 50 dBc at least, after calibration, extracted array | not yet: the sfdr bench prints sfdr_mid_trim_db | | |
-| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 64.10 | 62.41 | 60.62 |
-| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 57.07 to 63.84 | | |
+| (sfdr) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 63.59 | stopped at 0.869 us (timestep too small) | 60.57 |
+| (sfdr, five mismatch samples at tt) | sfdr.sfdr_mid_trim_db, trims at mid-code | | 56.63 to 63.72 | | |
 | power | sfdr.power_mw | 2.4 mW at most, tt | 2.230 | | |
-| power_drawn (signoff/dac_array.toml) | sine_drawn.power_mw (then power.power_mw), extracted array | 2.4 mW at most, tt | 2.373 | | |
-| psr | psr.spur_dbc | -46 dBc at most | -52.06 | -46.40 | -50.99 |
+| power_drawn (signoff/dac_array.toml) | sine_drawn.power_mw, extracted array | 2.4 mW at most, tt | 2.355 | | |
+| psr | psr.spur_dbc | -46 dBc at most | -51.96 | -46.50 | -50.92 |
+| psr_drawn, psr_drawn_continuous (signoff/dac_array.toml) | sine_drawn.spur_hold_dbc, spur_continuous_dbc, extracted array | -46 dBc at most, tt | -49.46, -50.03 | | |
 | noise | noise.vn_uv (estimate for a clocked circuit) / vn_sampled_uv | 150 uV rms at most | 98.6 / 251 | 85.0 / 222 | 128.7 / 289 |
-| stability | stab.pm_deg, with the drawn feedback plates, boosted gates at 10/11 of vref + vdds and out at 0.3, 0.6 and 0.9 V | 60 deg at least | 61.5 | 61.6 | 62.4 |
+| stability | stab.pm_deg, with the drawn feedback plates, boosted gates at 10/11 of vref + vdds and out at 0.3, 0.6 and 0.9 V | 60 deg at least | 61.4 | 61.5 | 62.3 |
 | startup | startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | transfer_time | buffer_step.t_transfer_ns, worse direction | 17 ns at most | 15.93 | 16.84 | 13.45 |
-| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | 49.4 | 48.5 |
-| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | 127.7, 4.38, 1.74, 2.92 | 144.6, 5.86, 1.25, 4.47 |
-| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.66, 1.36, 1.77 | 1.58, 1.26, 1.66 | 1.73, 1.44, 1.87 |
+| settling | settle.t_settle_ns | 25 ns at most, extracted array | no step settles before its hold ends | 49.4 | 48.4 |
+| (held output) | settle.hold_move_mv, edge_move_mv, sx_step_mv, sx_recover_mv | 5, 0.3, 2 and 0.3 mV | not printed | 127.3, 4.42, 1.76, 2.95 | 144.8, 5.87, 1.25, 4.55 |
+| (stress) | sfdr.stress_max_v, stress_boot_max_v, stress_junction_max_v | vdds, vdds + 0.3 V, 12 V | 1.65, 1.36, 1.77 | not measured (the sine stopped) | 1.73, 1.44, 1.87 |
 | plate_levels | array_blk.plate_error_max_mv | 0.2 mV at most | 0.0072 | 0.059 | 0.082 |
 | array_trim_margin, array_extra_weight | array_weights, ten mismatch samples at tt | 1 Cu at least, 0.3 Cu at most | 2.87, 0.072 | | |
 | comparator_offset | comparator_offset.offset_abs_mv, ten samples | 15 mV at most | 0.25 to 4.00 | | |
@@ -82,9 +83,9 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the same clean-clone CI run as the results, which took 666.6 CPU-minutes of analysis in both configurations (85 minutes on eight cores), against the plan's 200. A whole-circuit period cost about 34 CPU-s at tt with the 0.1 ns step (sfdr) and 45 CPU-s with 50 ps (convert) in this run, on a machine running eight to ten simulations at once, against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). Two runs are new against the run of b5fac2c (499.1 CPU-minutes): psr now holds its step to 50 ps (about 45 CPU-minutes a corner against 30), and signoff/dac_array.toml runs the sine on the extracted array for power_drawn (70.6 CPU-minutes, the longest run). stab places the whole array as its feedback network and measures fourteen loops, about 1.3 CPU-minutes a corner. The sums of runs on different days compare only roughly: in the run of b5fac2c, clockgen_blk on an unchanged circuit took 1.7 times as long as in the run before it.
+The table is from the same clean-clone CI run as the results, which took 508.9 CPU-minutes of analysis in both configurations (62 minutes on eight cores), against the plan's 200. A whole-circuit period cost about 20 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert) in this run, on a machine running eight to ten simulations at once, against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). Against the run of a9793a5 (666.6 CPU-minutes, 85 minutes), signoff/dac_array.toml now runs the sine on the extracted array twice, without and with supply ripple (sine_drawn, 109.5 CPU-minutes for the two, the longest run, against 70.6 for the one record before), and the sine at ss_cold stopped after 6.2 CPU-minutes; the same benches on a netlist that differs only in four wire loads ran about 0.65 times as long as in that run (convert 22 against 36, psr 35 against 45 CPU-minutes a corner), so this machine was faster. stab places the whole array as its feedback network and measures fourteen loops, about 1 CPU-minute a corner. The sums of runs on different days compare only roughly: in the run of b5fac2c, clockgen_blk on an unchanged circuit took 1.7 times as long as in the run before it.
 
-<!-- cpu: written by tools/cpu_table.py from /work/ci/s20/build/signoff/verdigris/spec /work/ci/s20/build/signoff/dac_array/spec -->
+<!-- cpu: written by tools/cpu_table.py from /work/ci/s24/build/signoff/verdigris/spec /work/ci/s24/build/signoff/dac_array/spec -->
 
 | configuration | bench | corner | CPU-minutes |
 |---|---|---|---|
@@ -104,54 +105,54 @@ The table is from the same clean-clone CI run as the results, which took 666.6 C
 | verdigris | buffer_step | ff_hot | no figure |
 | verdigris | buffer_step | ss_cold | no figure |
 | verdigris | buffer_step | tt | no figure |
-| verdigris | clockgen_blk | ff_hot | 1.50 |
-| verdigris | clockgen_blk | ss_cold | 1.52 |
-| verdigris | clockgen_blk | tt | 1.63 |
-| verdigris | comparator_offset | tt_sample_1 | 0.92 |
-| verdigris | comparator_offset | tt_sample_10 | 0.85 |
-| verdigris | comparator_offset | tt_sample_2 | 0.86 |
-| verdigris | comparator_offset | tt_sample_3 | 0.94 |
-| verdigris | comparator_offset | tt_sample_4 | 0.84 |
-| verdigris | comparator_offset | tt_sample_5 | 0.99 |
-| verdigris | comparator_offset | tt_sample_6 | 1.04 |
-| verdigris | comparator_offset | tt_sample_7 | 1.00 |
-| verdigris | comparator_offset | tt_sample_8 | 1.05 |
-| verdigris | comparator_offset | tt_sample_9 | 1.01 |
-| verdigris | convert | ff_hot | 36.70 |
-| verdigris | convert | ss_cold | 34.71 |
-| verdigris | convert | tt | 35.98 |
+| verdigris | clockgen_blk | ff_hot | 1.14 |
+| verdigris | clockgen_blk | ss_cold | 1.03 |
+| verdigris | clockgen_blk | tt | 1.34 |
+| verdigris | comparator_offset | tt_sample_1 | 0.79 |
+| verdigris | comparator_offset | tt_sample_10 | 0.74 |
+| verdigris | comparator_offset | tt_sample_2 | 0.74 |
+| verdigris | comparator_offset | tt_sample_3 | 0.92 |
+| verdigris | comparator_offset | tt_sample_4 | 0.72 |
+| verdigris | comparator_offset | tt_sample_5 | 0.72 |
+| verdigris | comparator_offset | tt_sample_6 | 0.69 |
+| verdigris | comparator_offset | tt_sample_7 | 0.71 |
+| verdigris | comparator_offset | tt_sample_8 | 0.60 |
+| verdigris | comparator_offset | tt_sample_9 | 0.74 |
+| verdigris | convert | ff_hot | 21.86 |
+| verdigris | convert | ss_cold | 21.72 |
+| verdigris | convert | tt | 22.68 |
 | verdigris | noise | ff_hot | no figure |
 | verdigris | noise | ss_cold | no figure |
 | verdigris | noise | tt | no figure |
-| verdigris | psr | ff_hot | 45.06 |
-| verdigris | psr | ss_cold | 43.47 |
-| verdigris | psr | tt | 45.17 |
+| verdigris | psr | ff_hot | 36.15 |
+| verdigris | psr | ss_cold | 33.81 |
+| verdigris | psr | tt | 34.68 |
 | verdigris | refdriver_blk | ff_hot | no figure |
 | verdigris | refdriver_blk | ss_cold | no figure |
 | verdigris | refdriver_blk | tt | no figure |
-| verdigris | settle | ff_hot | 14.22 |
-| verdigris | settle | ss_cold | 13.79 |
-| verdigris | settle | tt | 14.61 |
-| verdigris | sfdr | ff_hot | 39.21 |
-| verdigris | sfdr | ss_cold | 33.74 |
-| verdigris | sfdr | tt | 38.86 |
-| verdigris | sfdr | tt_sample_1 | 37.51 |
-| verdigris | sfdr | tt_sample_2 | 37.99 |
-| verdigris | sfdr | tt_sample_3 | 35.92 |
-| verdigris | sfdr | tt_sample_4 | 35.65 |
-| verdigris | sfdr | tt_sample_5 | 35.59 |
-| verdigris | stab | ff_hot | 1.08 |
-| verdigris | stab | ss_cold | 1.44 |
-| verdigris | stab | tt | 1.13 |
+| verdigris | settle | ff_hot | 11.98 |
+| verdigris | settle | ss_cold | 10.89 |
+| verdigris | settle | tt | 11.20 |
+| verdigris | sfdr | ff_hot | 24.22 |
+| verdigris | sfdr | ss_cold | 6.23 (stopped) |
+| verdigris | sfdr | tt | 23.35 |
+| verdigris | sfdr | tt_sample_1 | 24.27 |
+| verdigris | sfdr | tt_sample_2 | 23.85 |
+| verdigris | sfdr | tt_sample_3 | 23.29 |
+| verdigris | sfdr | tt_sample_4 | 27.75 |
+| verdigris | sfdr | tt_sample_5 | 27.49 |
+| verdigris | stab | ff_hot | 0.85 |
+| verdigris | stab | ss_cold | 1.33 |
+| verdigris | stab | tt | 0.96 |
 | verdigris | startup | ff_hot | no figure |
 | verdigris | startup | ss_cold | no figure |
 | verdigris | startup | tt | no figure |
 | dac_array | array_weights | ff_hot | no figure |
 | dac_array | array_weights | ss_cold | no figure |
 | dac_array | array_weights | tt | no figure |
-| dac_array | power | tt | 70.63 |
-| all | | | 666.6 |
+| dac_array | sine_drawn | tt | 109.45 |
+| all | | | 508.9 |
 
-ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was power at tt, 70.6 minutes. 28 runs print no analysis time and are not in the sum.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sine_drawn at tt, 109.5 minutes. 28 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->

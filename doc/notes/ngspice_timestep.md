@@ -88,7 +88,7 @@ A 600 ns copy is not proof enough. With 0.2 ns in the decks, the convert runs st
 
 Note that a shorter step only makes a divergent Newton step rarer; it does not make one impossible. A run that stops still fails its rows, as it should.
 
-Such stops still come, and where they fall moves with the netlist. In the clean-clone CI run of 391d36c the third mismatch sample of the sine at tt stopped at 173 ns. In that of b5fac2c, whose array has PMOS halves on its out-side feedback switches, that sample ran to its end and the sine at ss_cold stopped at 3.126 us instead, at a p3 start, where the run before had finished it. A copy of that sfdr run at ss_cold with the step held to 50 ps, as in convert, ran to its end (sfdr_mid_trim_db 63.04, 2,865 s of analysis on a host running two other simulations; `signoff sim signoff/verdigris.toml sfdr --corner ss_cold --samples 0` on a copy of the build with the deck edited, not kept). The sine keeps 0.1 ns: 50 ps would cost about twice its analysis time at every corner and sample, and its row waits on the calibration in any case. With the clock generator's timer MIMs cut to a third, psr at ss_cold stopped at 2.619 us (`signoff sim signoff/verdigris.toml psr --corner ss_cold`), where it had run through on the netlist before. psr's row is met and must be printed at every corner, so psr now holds its step to 50 ps, as convert does; at 50 ps it ran through at every corner, with spur_dbc of -52.06, -46.40 and -50.99 dBc at tt, ss_cold and ff_hot (`signoff sim signoff/verdigris.toml psr --corner CORNER --out build/signoff/w13_psr_CORNER`), against -52.24, -49.06 and -51.20 at 0.1 ns on the netlist before. At ss_cold the largest bin is the ripple's own (bin 16), 2.7 dB higher than before; the netlist before, with the same 50 ps step, gave -49.36 dBc there (`signoff sim signoff/verdigris.toml psr --corner ss_cold` on a clone of 8cba784 with this deck), so the new timers, not the step, moved it (doc/notes/drivers.md, Timers). The sfdr bench keeps 0.1 ns for the reason above; at tt and ff_hot it ran to its end on the present netlist.
+Such stops still come, and where they fall moves with the netlist. In the clean-clone CI run of 391d36c the third mismatch sample of the sine at tt stopped at 173 ns. In that of b5fac2c, whose array has PMOS halves on its out-side feedback switches, that sample ran to its end and the sine at ss_cold stopped at 3.126 us instead, at a p3 start, where the run before had finished it. A copy of that sfdr run at ss_cold with the step held to 50 ps, as in convert, ran to its end (sfdr_mid_trim_db 63.04, 2,865 s of analysis on a host running two other simulations; `signoff sim signoff/verdigris.toml sfdr --corner ss_cold --samples 0` on a copy of the build with the deck edited, not kept). The sine keeps 0.1 ns: 50 ps would cost about twice its analysis time at every corner and sample, and its row waits on the calibration in any case. With the clock generator's timer MIMs cut to a third, psr at ss_cold stopped at 2.619 us (`signoff sim signoff/verdigris.toml psr --corner ss_cold`), where it had run through on the netlist before. psr's row is met and must be printed at every corner, so psr now holds its step to 50 ps, as convert does; at 50 ps it ran through at every corner, with spur_dbc of -52.06, -46.40 and -50.99 dBc at tt, ss_cold and ff_hot (`signoff sim signoff/verdigris.toml psr --corner CORNER --out build/signoff/w13_psr_CORNER`), against -52.24, -49.06 and -51.20 at 0.1 ns on the netlist before. At ss_cold the largest bin is the ripple's own (bin 16), 2.7 dB higher than before; the netlist before, with the same 50 ps step, gave -49.36 dBc there (`signoff sim signoff/verdigris.toml psr --corner ss_cold` on a clone of 8cba784 with this deck), so the new timers, not the step, moved it (doc/notes/drivers.md, Timers). The sfdr bench keeps 0.1 ns for the reason above. In the clean-clone CI run of 50f8465, the first with the schematic's feedback-plate lumps following the drawing with the reset-gate buses spaced (fax 535 and fbx 528 fF against 580 and 562 before), the sine at ss_cold stopped again, at 0.869 us (timestep too small, at node vdda_l), where the run of a9793a5 had finished it; at tt and ff_hot, and in every mismatch sample at tt, it ran to its end.
 
 ## What did not help
 
