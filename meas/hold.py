@@ -45,18 +45,20 @@ def read_columns(path, count):
     return time, [data[:, 2 * k + 1] for k in range(count)]
 
 
+def wave_edges(time, wave, name):
+    """(time, rising) of every edge of one phase, at half of its swing."""
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low < 0.5:
+        raise MeasureError(f"{name} never switches (swing {high - low:.3g} V)")
+    level = 0.5 * (low + high)
+    above = wave > level
+    return [(float(time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])), bool(above[i + 1]))
+            for i in np.flatnonzero(above[1:] != above[:-1])]
+
+
 def phase_edges(time, phases):
     """Every rising and falling edge of every phase, at half of its swing."""
-    edges = []
-    for name, wave in zip(PHASES, phases):
-        low, high = float(np.min(wave)), float(np.max(wave))
-        if high - low < 0.5:
-            raise MeasureError(f"{name} never switches (swing {high - low:.3g} V)")
-        level = 0.5 * (low + high)
-        above = wave > level
-        for i in np.flatnonzero(above[1:] != above[:-1]):
-            t = time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
-            edges.append(Edge(name, bool(above[i + 1]), float(t)))
+    edges = [Edge(name, rising, t) for name, wave in zip(PHASES, phases) for t, rising in wave_edges(time, wave, name)]
     return sorted(edges, key=lambda edge: edge.time)
 
 

@@ -20,6 +20,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fft import MeasureError, parse_bins, parse_quantity, read_table, sfdr_db  # noqa: E402
+from hold import wave_edges  # noqa: E402
+from settle import segment  # noqa: E402
 
 RIPPLE_PARAM = re.compile(r"^(\.param\b.*\bripple=)0(\s|$)", re.I)
 INCLUDE = re.compile(r"^(\.include\s+)(\"?)([^\"\s]+)(\"?)\s*$", re.I)
@@ -78,23 +80,14 @@ def power_figures(log):
     return figures
 
 
-def edges(time, level, threshold, rising):
-    """Instants where level crosses threshold in the given direction, by linear interpolation."""
-    above = level > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = level[index], level[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
-def hold_values(time, out, p3, first, points, period, threshold, before):
+def hold_values(time, out, p3, first, points, period, before):
     """Held value `before` ahead of each p3 rise, and the mean over each hold, for `points` holds.
 
     Hold k runs from the p3 fall in period first - 1 + k to the p3 rise in period first + k.
     """
-    rises = edges(time, p3, threshold, True)
-    falls = edges(time, p3, threshold, False)
+    edges = wave_edges(time, p3, "p3")
+    rises = np.array([t for t, rising in edges if rising])
+    falls = np.array([t for t, rising in edges if not rising])
     held, means = [], []
     for k in range(points):
         start, end = (first + k) * period, (first + k + 1) * period
@@ -104,9 +97,7 @@ def hold_values(time, out, p3, first, points, period, threshold, before):
             raise MeasureError(f"period {first + k}: {len(rise)} p3 rises and {len(fall)} falls before it")
         rise, fall = rise[0], fall[0]
         held.append(float(np.interp(rise - before, time, out)))
-        inside = (time > fall) & (time < rise)
-        t = np.concatenate(([fall], time[inside], [rise]))
-        v = np.interp(t, time, out)
+        t, v = segment(time, out, fall, rise, 0.0)
         means.append(float(np.trapezoid(v, t) / (rise - fall)))
     return np.array(held), np.array(means)
 
@@ -150,7 +141,7 @@ def figures(quiet_file, ripple_file, args):
     records = {}
     for name, path in (("quiet", quiet_file), ("ripple", ripple_file)):
         time, out, p3 = read_record(path)
-        held, means = hold_values(time, out, p3, args.first, args.points, period, args.p3_threshold, before)
+        held, means = hold_values(time, out, p3, args.first, args.points, period, before)
         cont = continuous(time, out, (args.first - 1) * period, args.points * period, step)
         records[name] = (held, means, cont)
     (qh, qm, qc), (rh, rm, rc) = records["quiet"], records["ripple"]
@@ -172,7 +163,6 @@ def main(argv=None):
     parser.add_argument("--spur-bins", required=True)
     parser.add_argument("--before", default="0.5n", help="held value this long before p3 rises")
     parser.add_argument("--step", default="0.1n", help="step of the continuous output's resampling")
-    parser.add_argument("--p3-threshold", type=float, default=0.6, help="p3 level taken as its edge (V)")
     parser.add_argument("--only-measure", action="store_true",
                         help="measure quiet/out.txt and ripple/out.txt in the run folder without running")
     args = parser.parse_args(argv)

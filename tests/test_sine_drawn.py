@@ -52,7 +52,7 @@ def measure(tmp_path, quiet, ripple):
     write(tmp_path / "q.txt", *quiet)
     write(tmp_path / "r.txt", *ripple)
     args = argparse.Namespace(period="50n", before="0.5n", step="0.1n", spur_bins="11,16,21",
-                              points=POINTS, carrier_bin=CARRIER, first=FIRST, p3_threshold=0.6)
+                              points=POINTS, carrier_bin=CARRIER, first=FIRST)
     return sine_drawn.figures(tmp_path / "q.txt", tmp_path / "r.txt", args)
 
 
