@@ -33,7 +33,7 @@ The cells, their ports and the phase timing are in doc/cells.md. The buffer runs
 
 ## Results
 
-Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 50f8465 (build/signoff/verdigris/spec in that clone, 62 minutes on eight cores, the two configurations side by side), except power_drawn, psr_drawn and psr_drawn_continuous, which signoff/dac_array.toml takes from the whole circuit on the extracted array in the same run. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates (their extracted wiring lumped on vss) and CMOS out-side feedback switches, the first cut of the drivers timed from the clk rise, and the clock generator's timers on MIMs of 0.67, 0.33 and 0.67 pF; its whole-circuit decks hold the step to 0.1 ns, convert and psr to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
+Every figure below is from the schematic (the kit's device models, estimated wire loads, no layout but the extracted capacitance of the four feedback plates) of the whole circuit or of the named block, from one clean-clone run of `.ci/run` on commit 3236ce7 (build/signoff/verdigris/spec in that clone, 50 minutes on eight cores, the two configurations side by side; the run of 50f8465 before it gave the same figures), except power_drawn, psr_drawn and psr_drawn_continuous, which signoff/dac_array.toml takes from the whole circuit on the extracted array in the same run. The netlist holds the re-sized buffer and bias, the transmission-gate array with the drawn feedback plates (their extracted wiring lumped on vss) and CMOS out-side feedback switches, the first cut of the drivers timed from the clk rise, and the clock generator's timers on MIMs of 0.67, 0.33 and 0.67 pF; its whole-circuit decks hold the step to 0.1 ns, convert and psr to 50 ps (doc/notes/ngspice_timestep.md). refdriver_blk loads the boosted gates with the array's own switches and places dac_decap (doc/notes/drivers.md). The drawn array has its own figures in doc/notes/dac_array_layout.md, and the same run gave SIGNOFF PASS for signoff/dac_array.toml. Rows that wait for the real-number model, the calibration logic or the extraction, and rows missed so far, stand in signoff/pending with their reasons; the run ended in SIGNOFF OPEN, with every failed row on that list. The sfdr bench runs the sine with every trim word at mid-code (10000) and prints sfdr_mid_trim_db, which is not the specification's post-calibration figure. The stress figures are printed at every corner and judged at ff_hot.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -83,9 +83,9 @@ Run the short block benches once at the crossed corners (slow and cold at 1.32 V
 
 ## CPU time
 
-The table is from the same clean-clone CI run as the results, which took 508.9 CPU-minutes of analysis in both configurations (62 minutes on eight cores), against the plan's 200. A whole-circuit period cost about 20 CPU-s at tt with the 0.1 ns step (sfdr) and 28 CPU-s with 50 ps (convert) in this run, on a machine running eight to ten simulations at once, against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). Against the run of a9793a5 (666.6 CPU-minutes, 85 minutes), signoff/dac_array.toml now runs the sine on the extracted array twice, without and with supply ripple (sine_drawn, 109.5 CPU-minutes for the two, the longest run, against 70.6 for the one record before), and the sine at ss_cold stopped after 6.2 CPU-minutes; the same benches on a netlist that differs only in four wire loads ran about 0.65 times as long as in that run (convert 22 against 36, psr 35 against 45 CPU-minutes a corner), so this machine was faster. stab places the whole array as its feedback network and measures fourteen loops, about 1 CPU-minute a corner. The sums of runs on different days compare only roughly: in the run of b5fac2c, clockgen_blk on an unchanged circuit took 1.7 times as long as in the run before it.
+The table is from the same clean-clone CI run as the results, which took 422.2 CPU-minutes of analysis in both configurations (50 minutes on eight cores), against the plan's 200. A whole-circuit period cost about 20 CPU-s at tt with the 0.1 ns step (sfdr) and 26 CPU-s with 50 ps (convert) in this run, on a machine running eight to ten simulations at once, against the plan's 10, because of the step limit and the kit's PSP model is evaluated for 712 MOSFETs at every Newton iteration; the four attempts on that cost are in doc/notes/ngspice_timestep.md, and both budgets stand in signoff/pending (cpu_budget). Against the run of a9793a5 (666.6 CPU-minutes, 85 minutes), signoff/dac_array.toml now runs the sine on the extracted array twice, without and with supply ripple (sine_drawn, 87.3 CPU-minutes for the two, the longest run, against 70.6 for the one record before), and the sine at ss_cold stopped after 5.8 CPU-minutes; the same benches on a netlist that differs only in four wire loads ran about 0.6 times as long as in that run (convert 21 against 36, psr 25 against 45 CPU-minutes a corner), so this machine was faster. stab places the whole array as its feedback network and measures fourteen loops, under 1 CPU-minute a corner. The sums of runs on different days compare only roughly: the run of 50f8465 just before this one, on the same netlist, took 508.9 CPU-minutes, and in the run of b5fac2c clockgen_blk on an unchanged circuit took 1.7 times as long as in the run before it.
 
-<!-- cpu: written by tools/cpu_table.py from /work/ci/s24/build/signoff/verdigris/spec /work/ci/s24/build/signoff/dac_array/spec -->
+<!-- cpu: written by tools/cpu_table.py from /work/ci/s25/build/signoff/verdigris/spec /work/ci/s25/build/signoff/dac_array/spec -->
 
 | configuration | bench | corner | CPU-minutes |
 |---|---|---|---|
@@ -105,54 +105,54 @@ The table is from the same clean-clone CI run as the results, which took 508.9 C
 | verdigris | buffer_step | ff_hot | no figure |
 | verdigris | buffer_step | ss_cold | no figure |
 | verdigris | buffer_step | tt | no figure |
-| verdigris | clockgen_blk | ff_hot | 1.14 |
-| verdigris | clockgen_blk | ss_cold | 1.03 |
-| verdigris | clockgen_blk | tt | 1.34 |
-| verdigris | comparator_offset | tt_sample_1 | 0.79 |
-| verdigris | comparator_offset | tt_sample_10 | 0.74 |
-| verdigris | comparator_offset | tt_sample_2 | 0.74 |
-| verdigris | comparator_offset | tt_sample_3 | 0.92 |
-| verdigris | comparator_offset | tt_sample_4 | 0.72 |
-| verdigris | comparator_offset | tt_sample_5 | 0.72 |
-| verdigris | comparator_offset | tt_sample_6 | 0.69 |
-| verdigris | comparator_offset | tt_sample_7 | 0.71 |
-| verdigris | comparator_offset | tt_sample_8 | 0.60 |
-| verdigris | comparator_offset | tt_sample_9 | 0.74 |
-| verdigris | convert | ff_hot | 21.86 |
-| verdigris | convert | ss_cold | 21.72 |
-| verdigris | convert | tt | 22.68 |
+| verdigris | clockgen_blk | ff_hot | 0.87 |
+| verdigris | clockgen_blk | ss_cold | 0.81 |
+| verdigris | clockgen_blk | tt | 0.94 |
+| verdigris | comparator_offset | tt_sample_1 | 0.51 |
+| verdigris | comparator_offset | tt_sample_10 | 0.52 |
+| verdigris | comparator_offset | tt_sample_2 | 0.52 |
+| verdigris | comparator_offset | tt_sample_3 | 0.55 |
+| verdigris | comparator_offset | tt_sample_4 | 0.49 |
+| verdigris | comparator_offset | tt_sample_5 | 0.56 |
+| verdigris | comparator_offset | tt_sample_6 | 0.58 |
+| verdigris | comparator_offset | tt_sample_7 | 0.55 |
+| verdigris | comparator_offset | tt_sample_8 | 0.56 |
+| verdigris | comparator_offset | tt_sample_9 | 0.61 |
+| verdigris | convert | ff_hot | 21.50 |
+| verdigris | convert | ss_cold | 21.76 |
+| verdigris | convert | tt | 21.08 |
 | verdigris | noise | ff_hot | no figure |
 | verdigris | noise | ss_cold | no figure |
 | verdigris | noise | tt | no figure |
-| verdigris | psr | ff_hot | 36.15 |
-| verdigris | psr | ss_cold | 33.81 |
-| verdigris | psr | tt | 34.68 |
+| verdigris | psr | ff_hot | 25.57 |
+| verdigris | psr | ss_cold | 24.01 |
+| verdigris | psr | tt | 25.49 |
 | verdigris | refdriver_blk | ff_hot | no figure |
 | verdigris | refdriver_blk | ss_cold | no figure |
 | verdigris | refdriver_blk | tt | no figure |
-| verdigris | settle | ff_hot | 11.98 |
-| verdigris | settle | ss_cold | 10.89 |
-| verdigris | settle | tt | 11.20 |
-| verdigris | sfdr | ff_hot | 24.22 |
-| verdigris | sfdr | ss_cold | 6.23 (stopped) |
-| verdigris | sfdr | tt | 23.35 |
-| verdigris | sfdr | tt_sample_1 | 24.27 |
-| verdigris | sfdr | tt_sample_2 | 23.85 |
-| verdigris | sfdr | tt_sample_3 | 23.29 |
-| verdigris | sfdr | tt_sample_4 | 27.75 |
-| verdigris | sfdr | tt_sample_5 | 27.49 |
-| verdigris | stab | ff_hot | 0.85 |
-| verdigris | stab | ss_cold | 1.33 |
-| verdigris | stab | tt | 0.96 |
+| verdigris | settle | ff_hot | 8.68 |
+| verdigris | settle | ss_cold | 7.55 |
+| verdigris | settle | tt | 7.76 |
+| verdigris | sfdr | ff_hot | 23.35 |
+| verdigris | sfdr | ss_cold | 5.84 (stopped) |
+| verdigris | sfdr | tt | 22.76 |
+| verdigris | sfdr | tt_sample_1 | 22.44 |
+| verdigris | sfdr | tt_sample_2 | 23.84 |
+| verdigris | sfdr | tt_sample_3 | 21.67 |
+| verdigris | sfdr | tt_sample_4 | 20.50 |
+| verdigris | sfdr | tt_sample_5 | 20.94 |
+| verdigris | stab | ff_hot | 0.55 |
+| verdigris | stab | ss_cold | 0.87 |
+| verdigris | stab | tt | 0.65 |
 | verdigris | startup | ff_hot | no figure |
 | verdigris | startup | ss_cold | no figure |
 | verdigris | startup | tt | no figure |
 | dac_array | array_weights | ff_hot | no figure |
 | dac_array | array_weights | ss_cold | no figure |
 | dac_array | array_weights | tt | no figure |
-| dac_array | sine_drawn | tt | 109.45 |
-| all | | | 508.9 |
+| dac_array | sine_drawn | tt | 87.33 |
+| all | | | 422.2 |
 
-ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sine_drawn at tt, 109.5 minutes. 28 runs print no analysis time and are not in the sum.
+ngspice's own analysis time, summed over the analyses of each run; a run that ngspice stopped counts up to its stop. The longest finished run was sine_drawn at tt, 87.3 minutes. 28 runs print no analysis time and are not in the sum.
 
 <!-- cpu end -->

@@ -90,7 +90,7 @@ At ss_cold b3 is 8.0 mV and b2 6.3 mV off at the end of p1e, and every plate is 
 
 ## Planted fault
 
-tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In the clean-clone CI run of 50f8465 the row caught it at every corner, with 0.441 to 0.537 Cu against 0.3 (the unbroken array gives 0.021 to 0.250 Cu in the same run, SIGNOFF PASS).
+tests/faults/layout_b0_beside_t.patch moves the bus of bit 0's bottom plate in the channel from among the trim plates to the place beside the bus of T, a slip in the order of one list that DRC and LVS both pass. signoff/dac_array.toml holds it as a [[fault]] that the extra_weight row must catch. In the clean-clone CI runs of 50f8465 and 3236ce7 the row caught it at every corner, with 0.441 to 0.537 Cu against 0.3 (the unbroken array gives 0.021 to 0.250 Cu in the same run, SIGNOFF PASS).
 
 ## Weights and the floating C_FB
 
@@ -113,7 +113,7 @@ The weights can be predicted from the extracted netlist alone, by solving the fl
 - The first full run of the array's configuration could not judge the row. dac_decap, which the testbench needs, was listed as a cell without a layout, so the row was not measured, and the row gave no reason for a deck that never uses {vdd}. dac_decap now comes in through the configuration's SPICE includes, and the row says why vdd is unused.
 - The out-side plates of the feedback capacitors sat over the grounded Metal4 like every other bottom plate, which put 1.76 pF of fao and 1.74 pF of fbo on vss. Through the closed out-side switch that loaded out, and the buffer's hold loop fell to 39.5 to 45.9 degrees. The plane now stops at the edges of each pair of A or B columns (a plane on the plate's own net, with a gap to the ground around it, left 1.67 pF in the same kind of extraction, `signoff extract signoff/dac_array.toml dac_array` on a variant of the script that was not kept, because the Metal4 then sees the substrate and the ground across the gap), and the buses and joins of fao and fbo keep 0.5 um more space from vref, br0, gfb_r and T. That left about 1.1 pF on each plate.
 - The PMOS halves of the out-side feedback switches first had their 10 kohm rppd in the array. In the row of the out-side NMOS it widened every row, and the array, by 12 %; in the row of the small vss switches, whose source bar is vss, LVS found the rppd's far end and the PMOS gate on vss; and with PMOS and rppd in the upper rows, out ran beside fax (see Switches). The rppd now sits in dac_refdriver and the PMOS in the lower PMOS row, which left the area within 0.3 % of what it was (`make layout` and `signoff run signoff/dac_array.toml --only drc,lvs` on each variant of the script, not kept).
-- With the PMOS halves of the out-side feedback switches drawn, the ripple's own spur on the whole circuit with the extracted array at tt was -35.88 dBc over the hold and -37.07 dBc in the continuous output, against -46 (`signoff sim signoff/dac_array.toml sine_drawn --corner tt`; SFDR of the held values without ripple 31.25 dB). The buses of their gates gfa_b and gfb_b ran beside those of the reset gates gfa_r and gfb_r in the lower channel, and in the upper one gfa_r ran between fax and vref and gfb_r between fbx and fbo: 244 and 238 fF of wiring on boosted gates whose boosters were sized for 60 fF. In a 20-period copy of the sine_drawn deck with code 0 held and the ripple on (ngspice on the extracted netlist, and on copies of it with capacitors taken out), gfa_r rose only to 1.24 to 1.27 V, C_FA's reset left 4 to 12 mV across it at the end of p1 where C_FB's left 0.06 mV (gfb_r at 1.36 V), and code 0 read 6.6 mV apart in alternate periods. Taking out the 88 fF between the gate buses and the reset gates (39 fF gfa_b to gfa_r, 43 fF gfb_b to gfb_r, 5 fF gfb_b to gfa_r) brought that to 0.48 mV, taking out every wiring capacitor of gfa_r and gfb_r to 0.15 mV, and setting the drain and source areas and perimeters of the PMOS halves to zero left it at 6.59 mV, so their junctions on fao and fbo were not the cause. The first attempt gave the reset-gate buses 1.5 um of space in the lower channel only: 200 and 147 fF, gfa_r at 1.29 to 1.33 V, C_FA's reset still up to 3.8 mV short at codes 1023 and 768 (a quiet copy of the same deck stepping through codes 0, 512, 1023 and 768), and psr_drawn -50.13 dBc, psr_drawn_continuous -51.21 dBc, the held value -48.29 dBc, power 2.368 mW. The second, kept, gives them the same space in the upper channel and a free place beside their joins: 110 and 105 fF, both gates at 1.42 to 1.47 V, every reset within 0.24 mV, and psr_drawn -49.46 dBc, psr_drawn_continuous -50.03 dBc, the held value -51.23 dBc, SFDR of the held values 38.77 dB, power 2.355 mW (the same bench). The area grew by 2 %. With code 0 or code 1023 held and no ripple, consecutive periods now lie 1.1 to 1.4 mV apart once settled (the drawing before the PMOS halves, dc0bb5a, gives 1.0 to 1.2 mV at code 0 in the same deck on its own netlist), and the two ends move apart from the middle in opposite periods, as a gain difference of about 0.4 % between the two feedback capacitors would make them. Scaling the 340 fF of wiring between fbx and fbo down to the 283 fF between fax and fao in a copy of the netlist left it at 1.2 mV, and its cause was not found.
+- With the PMOS halves of the out-side feedback switches drawn, the ripple's own spur on the whole circuit with the extracted array at tt was -35.88 dBc over the hold and -37.07 dBc in the continuous output, against -46 (`signoff sim signoff/dac_array.toml sine_drawn --corner tt`; SFDR of the held values without ripple 31.25 dB). The buses of their gates gfa_b and gfb_b ran beside those of the reset gates gfa_r and gfb_r in the lower channel, and in the upper one gfa_r ran between fax and vref and gfb_r between fbx and fbo: 244 and 238 fF of wiring on boosted gates whose boosters were sized for 60 fF. In a 20-period copy of the sine_drawn deck with code 0 held and the ripple on (ngspice on the extracted netlist, and on copies of it with capacitors taken out; the decks were not kept), gfa_r rose only to 1.24 to 1.27 V, C_FA's reset left 4 to 12 mV across it at the end of p1 where C_FB's left 0.06 mV (gfb_r at 1.36 V), and code 0 read 6.6 mV apart in alternate periods. Taking out the 88 fF between the gate buses and the reset gates (39 fF gfa_b to gfa_r, 43 fF gfb_b to gfb_r, 5 fF gfb_b to gfa_r) brought that to 0.48 mV, taking out every wiring capacitor of gfa_r and gfb_r to 0.15 mV, and setting the drain and source areas and perimeters of the PMOS halves to zero left it at 6.59 mV, so their junctions on fao and fbo were not the cause. The first attempt gave the reset-gate buses 1.5 um of space in the lower channel only: 200 and 147 fF, gfa_r at 1.29 to 1.33 V, C_FA's reset still up to 3.8 mV short at codes 1023 and 768 (a quiet copy of the same deck stepping through codes 0, 512, 1023 and 768), and psr_drawn -50.13 dBc, psr_drawn_continuous -51.21 dBc, the held value -48.29 dBc, power 2.368 mW. The second, kept, gives them the same space in the upper channel and a free place beside their joins: 110 and 105 fF, both gates at 1.42 to 1.47 V, every reset within 0.24 mV, and psr_drawn -49.46 dBc, psr_drawn_continuous -50.03 dBc, the held value -51.23 dBc, SFDR of the held values 38.77 dB, power 2.355 mW (the same bench). The area grew by 2 %. With code 0 or code 1023 held and no ripple, consecutive periods now lie 1.1 to 1.4 mV apart once settled (the drawing before the PMOS halves, dc0bb5a, gives 1.0 to 1.2 mV at code 0 in the same deck on its own netlist), and the two ends move apart from the middle in opposite periods, as a gain difference of about 0.4 % between the two feedback capacitors would make them. Scaling the 340 fF of wiring between fbx and fbo down to the 283 fF between fax and fao in a copy of the netlist left it at 1.2 mV, and its cause was not found.
 
 ## Switches sized for the drawn wiring, and the extraction in the whole circuit (not kept)
 
